@@ -1,0 +1,43 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+CONFIG := signoff/babuwb.toml
+
+.PHONY: all build deps typical test signoff iip3 clean
+
+all: build
+
+include mk/seq.mk
+include mk/tables.mk
+
+build: $(SEQ_OUTPUTS)
+
+# PYTHON PACKAGES
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# WHOLE CIRCUIT AT THE TYPICAL CORNER
+typical: build deps
+	signoff sim $(CONFIG) sparams --corner tt --samples 0
+	signoff sim $(CONFIG) noise --corner tt
+	signoff sim $(CONFIG) wake --corner tt
+
+test: build deps seq-check seq-check-cells
+	$(PYTHON) -m pytest -q tests
+
+signoff: build deps
+	signoff run $(CONFIG)
+
+# Longer than CI allows, so the result is recorded in runs/
+iip3: build deps
+	mkdir -p runs
+	signoff sim $(CONFIG) iip3 --corner tt | tee build/iip3.log
+	echo "# Written by make iip3 on $$(date -u +%F): two tones of -25 dBm at 3.95 and 4.05 GHz, tt" > runs/iip3.txt
+	grep -E 'row iip3' build/iip3.log >> runs/iip3.txt
+
+clean:
+	rm -rf build

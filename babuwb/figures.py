@@ -1,0 +1,72 @@
+import argparse
+import math
+import sys
+
+from babuwb import MeasurementError
+from babuwb.picks import Pick
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m babuwb.figures",
+                                     description="Print a bench's figures as 'name = number'.")
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    bench = benches.add_parser("sparams", help="wide.s2p and band.s2p")
+    bench.add_argument("folder")
+
+    bench = benches.add_parser("noise", help="noise.raw")
+    bench.add_argument("folder")
+
+    bench = benches.add_parser("wake", help="wake.raw")
+    bench.add_argument("folder")
+    bench.add_argument("--stop", type=float, required=True, help="transient stop time (s)")
+    bench.add_argument("--emf", type=float, required=True, help="source EMF amplitude (V)")
+    bench.add_argument("--tone", type=float, required=True, help="tone frequency (Hz)")
+
+    bench = benches.add_parser("iip3", help="iip3.raw")
+    bench.add_argument("folder")
+    bench.add_argument("--stop", type=float, required=True, help="transient stop time (s)")
+    bench.add_argument("--pin", type=float, required=True, help="available power of each tone (dBm)")
+    bench.add_argument("--f1", type=float, required=True, help="lower tone (Hz)")
+    bench.add_argument("--f2", type=float, required=True, help="upper tone (Hz)")
+    return parser
+
+
+def figures(args):
+    # Import per bench, since scikit-rf and scipy take most of a run's time.
+    if args.bench == "sparams":
+        from babuwb.sparams import read_sparam_figures
+        return read_sparam_figures(args.folder)
+    if args.bench == "noise":
+        from babuwb.noise import read_noise_figures
+        return read_noise_figures(args.folder)
+    if args.bench == "wake":
+        from babuwb.wake import read_wake_figures
+        return read_wake_figures(args.folder, args.stop, args.emf, args.tone)
+    from babuwb.iip3 import read_iip3_figures
+    return read_iip3_figures(args.folder, args.stop, args.pin, args.f1, args.f2)
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        results = figures(args)
+        lines = []
+        for name, result in results.items():
+            value = result.value if isinstance(result, Pick) else float(result)
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}, not a number")
+            if isinstance(result, Pick):
+                print(f"{name} at {result.where}", file=sys.stderr)
+            lines.append(f"{name} = {value:.6g}")
+    except (MeasurementError, OSError) as error:
+        print(f"babuwb.figures {args.bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print only once every figure is taken, so a failed run leaves stdout empty.
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

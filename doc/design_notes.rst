@@ -1,0 +1,108 @@
+Design notes
+============
+
+These notes keep each failure met while the first transistor cut of babuwb was brought up, with its
+cause and its fix, and each change to the starting sizes with its reason. Figures name the run that
+made them. "signoff sim" runs are of the schematic, at the corner given, from the project root.
+
+Failures and fixes
+------------------
+
+Noise figure of 5.6 to 6.4 dB at tt
+   The first noise run (``signoff sim signoff/babuwb.toml noise --corner tt``) read 5.6 dB at 5 GHz and
+   6.4 dB at 3.1 GHz against a budget of 3.0 dB. The per-device noise of ``.noise`` put 60 % of the
+   output noise in the gate resistance of M1. The kit's RF model (``rfmode=1``) adds its gate offset
+   resistance ``rgo`` of 40 ohm to every instance and divides only the sheet part by the finger count,
+   so a 28-finger M1 written as one instance had about 41 ohm in series with its gate. An AC probe of
+   the real part of the gate impedance read 81 ohm for one 12 um finger, 61 ohm for two and 41 ohm
+   for 28, independent of width. We now write M1, M2, M3 and M4 finger by finger, as the extracted
+   netlist will give them. NF fell to 2.8 dB at tt and 3.8 dB at ss_hot.
+
+Tone gain short of the budget with the starting sizes
+   With M1 as 28 fingers of 8.5 um at 14 mA the sizing table gives gm/ID 7.3 at tt and 6.1 at
+   ss_hot, so gm is 102 and 85 mS, well short of the 130 mS that equation (5) of the seed paper asks
+   for. S21 read 9.1 dB at 3.1 GHz at tt. We widened the fingers to 12 um (336 um in all,
+   41.7 uA/um), which gives gm/ID 8.2 at tt and 7.0 at ss_hot, and chose Rf from a sweep of S21
+   against S11 at tt, ss_hot and ff_cold.
+
+Reference current 12 % low
+   The first operating point had 0.88 mA into the mirror. The reference switch dropped 130 mV and
+   the bench's PMOS mirror then ran out of compliance. The switch was widened to 40 um NMOS and
+   80 um PMOS, and the bench mirror to 200 um of 0.5 um length. The reference now reads 0.98 mA at tt
+   and 0.94 to 1.01 mA over corners.
+
+Cascode gate 45 mV low
+   vcas read 0.97 V in place of 1.02 V at tt because the 4 um divider switch dropped 50 mV at
+   100 uA. It is now 20 um.
+
+No Touchstone file from wrs2p
+   ngspice's wrs2p writes nothing and prints "No Rbase vector given" after an ``sp`` analysis, which
+   makes no Rbase vector. The sparams deck sets ``let Rbase = 50`` before each wrs2p.
+
+Timestep too small at the first step of the wake run
+   With the d_cosim sequencer in the deck, ``tran 2p 400n 0 10p`` stopped at 20 fs on the reference
+   source's branch. ``tran 10p 400n`` runs, with the same 10 ps step limit.
+
+Wake run twice as slow with d_cosim
+   ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present. The wake run at tt had not
+   finished after 8 minutes. The 10 ps step limit already bounds the error at 4 GHz, so the deck
+   sets ``xtrtol=7``, and the run takes 3.5 minutes.
+
+Clock gate toggling above its sleep budget
+   The synthesised sequencer draws 0.74 uA at tt and 1.32 uA at ff, 125 C, 1.26 V with the clock
+   running, against 0.5 uA budgeted for the clock gate and cell leakage. The inverters of
+   sg13g2_lgcp_1 toggle with the free-running clock. The whole macro still reads 2.87 uA at ff_hot
+   (sleep bench), inside 5 uA. Stopping the toggle with a gate ahead of the clock gate would let part
+   of a clock pulse through when enable rises while the clock is high, so it was not added.
+
+Changes to the starting sizes
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Start
+     - Now
+     - Reason
+   * - M1, M2
+     - 30 fingers or fewer of 8.5 um
+     - 28 fingers of 12 um, one instance a finger
+     - gm/ID at ss_hot, and the kit's gate resistance per instance
+   * - M3, M4
+     - two of M1's fingers
+     - two 12 um fingers, N = 14
+     - follows M1
+   * - Rf
+     - 300 ohm
+     - 370 ohm (w 4 um, l 5.5 um)
+     - S21 at ss_hot against S11 at tt
+   * - Ld
+     - 3 nH
+     - 2.4 nH
+     - holds S21 at 5 GHz with M2's larger drain
+   * - Lf
+     - 1.5 nH
+     - 2.5 nH
+     - props up the top of the band; Lf and Cf resonate at 2.3 GHz
+   * - Rp
+     - 150 ohm
+     - 150 ohm (w 2 um, l 0.9 um)
+     -
+   * - Reference switch
+     -
+     - 40 um NMOS, 80 um PMOS
+     - 1 mA at a few tens of mV
+
+S11 without Lin
+---------------
+
+The sparams decks of the full sign-off run, with Lin taken out and run by hand, read a greatest S11
+in band of -3.7 dB at ss_hot, -4.4 dB at tt and -4.8 dB at ff_cold. With Lin the same decks read
+-8.3, -9.9 and -10.7 dB. A series gate inductor was not tried, because Lin alone meets the row.
+
+Sleep current without the clock gate
+------------------------------------
+
+The sleep bench at ff_hot, with sg13g2_lgcp_1 replaced by a buffer from clk to the flops and run by
+hand, reads 10.1 uA against 2.87 uA with the clock gate.

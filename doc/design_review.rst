@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the specification, the plan, the
+locked rows, the seed paper and the kit's files, with hand calculations and small nodal models.
+The table keeps each fault found, the fix taken into the design, and the test or run that covers
+it, with what that run showed. Runs are of the schematic netlists, at the corners of the locked
+rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 6 22 20 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - What the run showed
+   * - R1
+     - 0.55 to 0.8 pF at the input with nothing to tune it, S11 near -5 dB at 5 GHz
+     - binding row
+     - shunt Lin of 2.2 nH at rfin
+     - s11_band at every corner; S11 without Lin in the design notes
+     - -8.30 dB worst (ss_hot); without Lin -3.7 dB at ss_hot (hand run of the same decks)
+   * - R2
+     - Lf with 0.5 pF of Cf resonates at 5.8 GHz, so the branch is capacitive in band
+     - gain at 5 GHz
+     - Cf of 2 pF; Lf and Cf resonate at 2.3 GHz
+     - s21_band, flatness; branch impedance in the design notes
+     - branch 393+j15, 400+j30 and 409+j42 ohm at 3.1, 4 and 5 GHz (hand calculation from the kit resistor values); flatness 0.975 dB at tt
+   * - R3
+     - 10 mA gives too little gm for the feedback resistor at ss_hot
+     - binding row
+     - 14 mA, M1 widened to 336 um
+     - s21_band and s21_mismatch at ss_hot; active_power; the gm/ID table
+     - S21 10.24 dB at ss_hot; 18.03 mW at tt; table gm/ID 7.0 at ss_hot, 98 mS
+   * - R4
+     - k budget of 1.5 impossible; k below 1 at low frequency and near Lf's self-resonance
+     - binding row
+     - k budget near 1.05 to 1.2; Lin roll-off, Rp across Lf, rfmode=1 on M1 and M2
+     - stability_k and stability_delta on 100 points a decade; spur_dbc at ff_cold
+     - k 1.186 at ff_cold, Delta 0.814 at ss_cold; spur_dbc -40.5 dBc at ff_cold
+   * - R5
+     - diode mirror is no drain-voltage replica of M1
+     - gain margin
+     - cascoded replica M3, M4 with M4's gate on vcas
+     - i_core_error_pct and vds_margin_m1_mv of the sparams bench
+     - error 1.1 to 4.0 % over corners (ff_hot worst); M1 margin 29 mV at ss_cold, 125 mV at tt
+   * - R6
+     - mirror ratio of 40 gives 4.4 to 4.8 % sigma
+     - binding row
+     - N of 14, M3 two 12 um fingers (2.9 um2)
+     - mirror_mismatch and s21_mismatch, 20 samples
+     - sigma/mean 2.36 %; S21 11.43 dB worst sample
+   * - R7
+     - clocked flops draw 5 to 10 uA in sleep; a d_cosim bench cannot see it
+     - binding row
+     - kit clock gate ahead of the flops, flops cleared while enable is low; sleep bench on the synthesised cells at transistor level
+     - sleep_current at ff_hot; design note with and without the clock gate
+     - 2.86 uA with the gate; 10.1 uA with the gate replaced by a buffer (hand run)
+   * - R8
+     - a short drop of enable after ready brings ready back with no precharge
+     - function
+     - enable low clears the synchroniser and counter asynchronously
+     - sequencer self-check (``make seq-check``, Icarus, RTL and synthesised netlist); ready_ns of the wake bench; ``make rewake``
+     - self-check 3251 checks, 0 failures, with drops of 0.1, 1, 5, 20 and 40 ns at six clock phases; ready_ns 80 ns at every corner; make rewake not built yet
+   * - R9
+     - wake budget left out the synchroniser
+     - binding row
+     - budget counts 4 to 6 periods; enable just after a rising clock edge
+     - wake_time at every corner
+     - 18.8 to 20.8 ns at tt and ss; 80.0 ns at ff_cold and ff_hot, where the step at release exceeds 0.5 dB
+   * - R10
+     - CPU budget did not add up; extraction multiplies the wake bench
+     - CI time
+     - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic
+     - CI wall time and longest run in the README
+     - full sign-off 4 min 31 s wall, 21 CPU minutes; wake at ff_hot 4 min 28 s
+   * - R11
+     - tone gain against the voltage at rfin is off by 20 log of 1 + S11
+     - measurement
+     - gain taken against the source's EMF of 20 mV
+     - pytest: wake measurement on a resistive attenuator
+     - tone gain equals the attenuator's S21 within the test's 0.05 dB (73 passed)
+   * - R12
+     - a transient stopped by "timestep too small" reads as a good run
+     - measurement
+     - every reader checks the stop time and the sweep grid
+     - pytest: truncated, garbled and missing raw files
+     - each one fails, as the tests require (73 passed)
+   * - B1
+     - the models configuration would keep reading the schematic core once it is drawn
+     - binding rows
+     - sparams, noise and wake must load the extracted core at every corner, and fail on the schematic core
+     - not built yet (core_layout and extracted_benches in signoff/pending)
+     - not run yet
+   * - B2
+     - extraction can lose rfmode=1 and with it the gate resistance noise
+     - binding row
+     - carry rfmode=1 into the extracted fingers; benches fail where a finger lacks it
+     - not built yet (extracted_rfmode in signoff/pending)
+     - not run yet; the schematic already simulates M1 and M2 finger by finger with rfmode=1
+   * - B3
+     - a log grid misses both band edges, where S21 and S11 are worst
+     - binding rows
+     - band figures from a linear sweep of 96 points, 3.1 to 5.0 GHz, both ends included; the figure function fails without them
+     - sparams bench; pytest grid tests
+     - band.s2p runs from exactly 3.1 to 5.0 GHz; a band file with either end line removed fails (pytest)
+
+Lesser points
+-------------
+
+- With Lin the NF at ss_hot reads 3.81 dB against the hand figure of 4.3 dB, so the noise bench at
+  ss_hot was watched first.
+- The kit's sg13_lv_nmos carries gate resistance and its noise only with rfmode=1. Its offset part
+  is 40 ohm on every instance, which the design notes describe.

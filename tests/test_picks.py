@@ -1,0 +1,99 @@
+import numpy as np
+import pytest
+import skrf
+
+from babuwb import MeasurementError
+from babuwb.noise import noise_figure_db, noise_figures
+from babuwb.picks import greatest, least, spread
+from babuwb.sparams import sparam_figures
+
+WIDE = 1e8 * 10 ** (np.arange(231) / 100)
+BAND = np.linspace(3.1e9, 5.0e9, 20)
+ORDERS = ["rising", "falling"]
+
+
+def ramp(low, high, count, order):
+    values = np.linspace(low, high, count)
+    return values if order == "rising" else values[::-1]
+
+
+def network(frequency, s11=0.1, s21=3.0, s12=0.05, s22=0.2):
+    s = np.zeros((frequency.size, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return skrf.Network(frequency=frequency, s=s, f_unit="Hz", z0=50)
+
+
+def rollet_by_hand(s11, s21, s12, s22):
+    delta = abs(s11 * s22 - s12 * s21)
+    return (1 - abs(s11) ** 2 - abs(s22) ** 2 + delta ** 2) / (2 * abs(s12 * s21)), delta
+
+
+def end_of(order, source):
+    frequency = BAND if source == "band" else WIDE
+    return frequency[-1] if order == "rising" else frequency[0]
+
+
+# PLAIN PICKS
+
+@pytest.mark.parametrize("values, low, high", [([1.0, 3.0], 0, 1), ([3.0, 1.0], 1, 0)])
+def test_least_and_greatest_both_orders(values, low, high):
+    where = ["first", "second"]
+    assert least(values, where).value == min(values)
+    assert least(values, where).where == where[low]
+    assert greatest(values, where).value == max(values)
+    assert greatest(values, where).where == where[high]
+    assert spread(values, where).value == 2.0
+
+
+def test_pick_refuses_nan_and_empty():
+    with pytest.raises(MeasurementError):
+        least([1.0, float("nan")], ["a", "b"])
+    with pytest.raises(MeasurementError):
+        greatest([], [])
+
+
+# S-PARAMETER PICKS
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_s21_min_and_flatness(order):
+    gain = ramp(2.0, 4.0, BAND.size, order)
+    figures = sparam_figures(network(WIDE), network(BAND, s21=gain))
+    low = BAND[-1] if order == "falling" else BAND[0]
+    assert figures["s21_min_db"].value == pytest.approx(20 * np.log10(2.0))
+    assert figures["s21_min_db"].where.startswith(f"{low / 1e9:.6g} GHz")
+    assert figures["flatness_db"].value == pytest.approx(20 * np.log10(2.0))
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_s11_max(order):
+    match = ramp(0.1, 0.4, BAND.size, order)
+    figures = sparam_figures(network(WIDE), network(BAND, s11=match))
+    assert figures["s11_max_db"].value == pytest.approx(20 * np.log10(0.4))
+    assert figures["s11_max_db"].where.startswith(f"{end_of(order, 'band') / 1e9:.6g} GHz")
+
+
+@pytest.mark.parametrize("source", ["wide", "band"])
+@pytest.mark.parametrize("order", ORDERS)
+def test_k_min_and_delta_max(order, source):
+    frequency = WIDE if source == "wide" else BAND
+    feedback = ramp(0.02, 0.2, frequency.size, order)
+    varied = network(frequency, s12=feedback)
+    wide, band = (varied, network(BAND)) if source == "wide" else (network(WIDE), varied)
+    figures = sparam_figures(wide, band)
+
+    k, delta = rollet_by_hand(0.1, 3.0, feedback, 0.2)
+    assert figures["k_min"].value == pytest.approx(k.min())
+    assert figures["delta_max"].value == pytest.approx(delta.max())
+    place = f"{end_of(order, source) / 1e9:.6g} GHz in {source}.s2p"
+    assert figures["k_min"].where == place
+    assert figures["delta_max"].where == place
+
+
+# NOISE PICK
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_nf_max(order):
+    inoise = ramp(0.5e-9, 1.5e-9, BAND.size, order)
+    pick = noise_figures(BAND, inoise)["nf_max_db"]
+    assert pick.value == pytest.approx(noise_figure_db(1.5e-9))
+    assert pick.where.startswith(f"{end_of(order, 'band') / 1e9:.6g} GHz")

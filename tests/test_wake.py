@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+
+from babuwb import MeasurementError
+from babuwb.wake import wake_figures
+
+STOP = 400e-9
+TONE = 4e9
+EMF = 0.02
+ENABLE_AT = 30e-9
+READY_AT = 100e-9
+TAU = 20e-9
+SETTLED = 0.01  # V, half the EMF, so the tone gain is 0 dB
+
+INSIDE_BELOW = 10 ** (-0.5 / 20)
+INSIDE_ABOVE = 10 ** (0.5 / 20)
+
+
+def time_grid(seed=1):
+    steps = np.random.default_rng(seed).uniform(2e-12, 6e-12, int(STOP / 2e-12))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return np.append(time[time < STOP], STOP)
+
+
+def logic(time, at):
+    """A 1.2 V pin with a 100 ps edge centred on at."""
+    return np.clip((time - at) / 100e-12 + 0.5, 0, 1) * 1.2
+
+
+def run(shape, spur=0.0):
+    time = time_grid()
+    since = np.clip(time - ENABLE_AT, 0, None)
+    amplitude = SETTLED * shape(since)
+    tone = np.sin(2 * np.pi * TONE * since) + spur * np.sin(2 * np.pi * 6.1e9 * time)
+    rfout = np.where(time >= ENABLE_AT, amplitude * tone, 0.0)
+    return time, rfout, logic(time, ENABLE_AT), logic(time, READY_AT)
+
+
+def rising(since):
+    return 1 - np.exp(-since / TAU)
+
+
+def falling(since):
+    return 1 + 2 * np.exp(-since / TAU)
+
+
+def figures(time, rfout, enable, ready, stop=STOP):
+    return wake_figures(time, rfout, enable, ready, stop=stop, emf=EMF, tone=TONE)
+
+
+# KNOWN ANSWERS
+
+def test_envelope_settling_from_below():
+    result = figures(*run(rising))
+    assert result["wake_ns"] == pytest.approx(-TAU * np.log(1 - INSIDE_BELOW) * 1e9, abs=0.05)
+    assert result["tone_gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert result["ready_ns"] == pytest.approx((READY_AT - ENABLE_AT) * 1e9, abs=0.01)
+
+
+def test_envelope_settling_from_above():
+    result = figures(*run(falling))
+    assert result["wake_ns"] == pytest.approx(TAU * np.log(2 / (INSIDE_ABOVE - 1)) * 1e9, abs=0.05)
+    assert result["tone_gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_envelope_already_settled_at_the_edge():
+    result = figures(*run(lambda since: np.ones_like(since)))
+    assert result["wake_ns"] < 1.0
+
+
+def test_tone_gain_follows_the_amplitude():
+    time, rfout, enable, ready = run(rising)
+    assert figures(time, 2 * rfout, enable, ready)["tone_gain_db"] == pytest.approx(
+        20 * np.log10(2), abs=0.01)
+
+
+def test_spur_against_the_tone():
+    result = figures(*run(lambda since: np.ones_like(since), spur=0.01))
+    assert result["spur_dbc"] == pytest.approx(-40.0, abs=0.2)
+    assert figures(*run(rising))["spur_dbc"] < -100
+
+
+# SWAPPED OR MISSING EDGES
+
+def test_swapped_enable_and_ready_fails():
+    time, rfout, enable, ready = run(rising)
+    with pytest.raises(MeasurementError, match="before the enable edge"):
+        figures(time, rfout, ready, enable)
+
+
+def test_enable_that_never_rises_fails():
+    time, rfout, enable, ready = run(rising)
+    with pytest.raises(MeasurementError, match="v\\(enable\\)"):
+        figures(time, rfout, np.zeros_like(time), ready)
+
+
+def test_enable_held_low_with_noise_fails():
+    time, rfout, enable, ready = run(rising)
+    noise = 1e-6 * np.random.default_rng(3).standard_normal(time.size)
+    with pytest.raises(MeasurementError, match="v\\(enable\\) ends at"):
+        figures(time, rfout, noise, ready)
+
+
+def test_ready_that_never_rises_fails():
+    time, rfout, enable, ready = run(rising)
+    with pytest.raises(MeasurementError, match="v\\(ready\\)"):
+        figures(time, rfout, enable, np.zeros_like(time))
+
+
+def test_enable_that_falls_at_the_end_fails():
+    time, rfout, enable, ready = run(rising)
+    with pytest.raises(MeasurementError, match="v\\(enable\\)"):
+        figures(time, rfout, np.where(time > 390e-9, 0.0, enable), ready)
+
+
+# RUN AND WINDOW
+
+def test_truncated_run_fails():
+    time, rfout, enable, ready = run(rising)
+    keep = time <= 250e-9
+    with pytest.raises(MeasurementError, match="truncated"):
+        figures(time[keep], rfout[keep], enable[keep], ready[keep])
+
+
+def test_settled_window_before_the_enable_edge_fails():
+    time, rfout, enable, ready = run(rising)
+    keep = time <= 120e-9
+    with pytest.raises(MeasurementError, match="settled window"):
+        figures(time[keep], rfout[keep], enable[keep], ready[keep], stop=time[keep][-1])
+
+
+def test_coarse_steps_before_the_enable_edge_are_taken():
+    time, rfout, enable, ready = run(rising)
+    keep = (time >= ENABLE_AT) | (np.arange(time.size) % 200 == 0)
+    result = figures(time[keep], rfout[keep], enable[keep], ready[keep])
+    assert result["wake_ns"] == pytest.approx(-TAU * np.log(1 - INSIDE_BELOW) * 1e9, abs=0.05)
+
+
+def test_coarse_time_step_fails():
+    time, rfout, enable, ready = run(rising)
+    with pytest.raises(MeasurementError, match="too coarse"):
+        figures(time[::10], rfout[::10], enable[::10], ready[::10], stop=time[::10][-1])
