@@ -76,7 +76,7 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - CI time
      - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic
      - CI wall time and longest run in the README
-     - full sign-off 4 min 31 s wall, 21 CPU minutes; wake at ff_hot 4 min 28 s
+     - CI on a fresh clone 267 s wall, 20 CPU minutes; longest run the wake bench at ff_hot, 248 s
    * - R11
      - tone gain against the voltage at rfin is off by 20 log of 1 + S11
      - measurement

@@ -41,8 +41,10 @@ doc/design_review.rst the faults found in the plan with the runs that cover them
 ## Results
 
 All figures are from the schematic netlists with wire loads, since the core is not drawn yet. They
-come from the full sign-off run of 2026-12-23 (`make signoff`, table in
-build/signoff/babuwb/spec/table.md), at the corners of signoff/babuwb.limits.toml.
+come from the `.ci/run` of 2026-12-23 on a fresh clone of this revision's first commit, with an
+empty HOME (its table is build/signoff/babuwb/spec/table.md), at the corners of
+signoff/babuwb.limits.toml. A full `make signoff` in the work tree the same day gave the same
+figures.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -65,8 +67,8 @@ The model, the sequencer's own bench, reset test and flow, the layout and the pl
 not built yet. They stand in signoff/pending, which CI prints, so the sign-off verdict is
 SIGNOFF OPEN.
 
-The full sign-off run took 4 min 31 s of wall time and 21 CPU minutes on 8 cores. Its longest
-single run was the wake bench at ff_hot, 4 min 28 s.
+That CI run took 267 s of wall time on 8 cores, pytest and the sequencer self-check included, and
+20 CPU minutes. Its longest single run was the wake bench at ff_hot, 248 s.
 
 ## Running
 
