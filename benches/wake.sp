@@ -33,7 +33,7 @@ Xdut rfin rfout vdd 0 iref sleep_n precharge babuwb_rf
 .control
 set num_threads=1
 save v(rfout) v(enable) v(ready) v(vdd) i(Vdd) i(Vref_out)
-* ngspice drops trtol to 1 for XSPICE devices, which triples the steps that the 10 ps limit already bounds
+* ngspice drops trtol to 1 for XSPICE devices, which more than doubled this run; the 10 ps limit already bounds the error
 set xtrtol=7
 tran 10p 400n
 meas tran idd_avg avg i(Vdd) from=300n to=400n
