@@ -1,6 +1,7 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIG := signoff/babuwb.toml
 
 .PHONY: all build deps typical test signoff iip3 clean
@@ -15,8 +16,10 @@ build: $(SEQ_OUTPUTS)
 # PYTHON PACKAGES
 deps: build/deps.stamp
 
+# The distribution's python3 refuses pip (PEP 668), so the packages live in a virtual environment.
 build/deps.stamp: requirements.txt
 	mkdir -p build
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 

@@ -10,7 +10,6 @@ NGSPICE  ?= ngspice
 YOSYS    ?= yosys
 IVERILOG ?= iverilog
 VVP      ?= vvp
-PYTHON   ?= python3
 
 # vlnggen sits in share/ngspice/scripts under ngspice's install prefix.
 SEQ_NGSPICE_PREFIX := $(patsubst %/bin/,%,$(dir $(shell command -v $(NGSPICE))))
@@ -50,7 +49,7 @@ $(SEQ_BUILD)/wake_seq_cells.json: $(SEQ_RTL) scripts/synth_wake_seq.tcl
 
 $(SEQ_BUILD)/wake_seq_cells.v: $(SEQ_BUILD)/wake_seq_cells.json ;
 
-$(SEQ_CELLS): $(SEQ_BUILD)/wake_seq_cells.json scripts/cells_to_spice.py
+$(SEQ_CELLS): $(SEQ_BUILD)/wake_seq_cells.json scripts/cells_to_spice.py | build/deps.stamp
 	$(PYTHON) scripts/cells_to_spice.py $< $(SEQ_KIT_SPICE) $@
 
 seq-demo: seq-cosim-demo seq-cells-demo

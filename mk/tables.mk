@@ -1,7 +1,6 @@
 # SIZING TABLES
-PYTHON ?= python3
 TABLES_BUILD ?= build/tables
 
 .PHONY: tables
-tables:
+tables: build/deps.stamp
 	$(PYTHON) scripts/make_tables.py --build $(TABLES_BUILD) --csv tables/sg13_lv_nmos.csv
