@@ -10,8 +10,21 @@ all: build
 
 include mk/seq.mk
 include mk/tables.mk
+include mk/layout_rules.mk
 
-build: $(SEQ_OUTPUTS)
+build: $(SEQ_OUTPUTS) $(LAYOUT_GDS)
+
+# CORE LAYOUT
+# The kit's PCell library loads only in KLayout's own interpreter, with KLAYOUT_PATH on the kit.
+$(LAYOUT_GDS): layout/babuwb_core.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/babuwb_core.py -rd out=$(@:.gds=.part.gds) > build/layout.log 2>&1 \
+	  || (grep -v destroy build/layout.log | tail -20; false)
+	@test -s $(@:.gds=.part.gds) || (echo "the layout script wrote no GDS"; false)
+	mv $(@:.gds=.part.gds) $@
+
+doc/figures/layout.png: $(LAYOUT_GDS) layout/plot_layout.py
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 # PYTHON PACKAGES
 deps: build/deps.stamp
@@ -29,7 +42,7 @@ typical: build deps
 	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) wake --corner tt
 
-test: build deps seq-check seq-check-cells
+test: build deps seq-check seq-check-cells layout-rules
 	$(PYTHON) -m pytest -q tests
 
 signoff: build deps

@@ -23,8 +23,9 @@ let ld_series = 2*pi*4e9*2.4e-9/10
 let i_core_ma = 1e3*(v(vdd) - v(xdut.d))/ld_series
 let iref_ma = -1e3*i(Vref_out)
 let i_core_error_pct = 100*(i_core_ma/(14*iref_ma) - 1)
-let vds_margin_m1_mv = 1e3*(v(xdut.xcore.xamp.x) - @n.xdut.xcore.xamp.xm1_01.nsg13_lv_nmos[vdss])
-print i_core_ma iref_ma i_core_error_pct vds_margin_m1_mv
+* M1's drain voltage, on the extracted net; its devices are renumbered there, so vdsat cannot be probed
+let vds_m1_mv = 1e3*v(xdut.xcore.xamp_x)
+print i_core_ma iref_ma i_core_error_pct vds_m1_mv
 
 * wrs2p reads its reference impedance from a vector that sp does not make
 sp dec 100 0.1g 20g

@@ -5,5 +5,4 @@ XM3b y bias vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
 XM4a bias vcas y vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1  ; two of M2's fingers, hold M3 at M1's drain voltage
 XM4b bias vcas y vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
 XRbias bias g vss rppd w=0.5u l=3.6u b=0  ; 2 kohm, keeps the mirror off the RF gate
-XWy y vss cparasitic c=2f
 .ends bias_mirror

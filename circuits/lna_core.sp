@@ -65,13 +65,9 @@ XM2_28 d vcas x vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
 * SHUNT FEEDBACK
 XRf d rf_mid vss rppd w=4u l=5.5u b=0  ; 370 ohm, S21 at ss_hot against S11
 XCf rf_mid fb cap_cmim w=36.5u l=36.5u  ; 2 pF, resonates with Lf below 3.1 GHz
-XRp fb g vss rppd w=2u l=0.9u b=0  ; 150 ohm across Lf, damps its self-resonance
+XRp fb g vss rppd w=4u l=0.5u b=0  ; 50 ohm across Lf, holds k above 1 on the extraction up to 20 GHz
 
 * DC BLOCKS
 XCin in g cap_cmim w=57.7u l=57.7u  ; 5 pF
 XCout d out cap_cmim w=57.7u l=57.7u  ; 5 pF
-
-* WIRE LOADS
-XWx x vss cparasitic c=10f  ; runs the length of M1
-XWmid rf_mid vss cparasitic c=2f
 .ends lna_core

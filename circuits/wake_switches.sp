@@ -21,8 +21,4 @@ XMdp top sleep vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; 100 uA at under 10 mV
 * RBIAS SHORT
 XMbn bias precharge g vss sg13_lv_nmos w=10u l=0.13u ng=2  ; precharge path for the 1 mA reference
 XMbp bias precharge_n g vdd sg13_lv_pmos w=20u l=0.13u ng=4
-
-* WIRE LOADS
-XWs sleep vss cparasitic c=2f
-XWp precharge_n vss cparasitic c=2f
 .ends wake_switches
