@@ -1,6 +1,7 @@
 import argparse
 import math
 import sys
+from pathlib import Path
 
 from babuwb import MeasurementError
 from babuwb.picks import Pick
@@ -29,10 +30,23 @@ def _parser():
     bench.add_argument("--pin", type=float, required=True, help="available power of each tone (dBm)")
     bench.add_argument("--f1", type=float, required=True, help="lower tone (Hz)")
     bench.add_argument("--f2", type=float, required=True, help="upper tone (Hz)")
+
+    for bench in benches.choices.values():
+        bench.add_argument("--core", metavar="SCHEMATIC",
+                           help="fail unless the run's cells.spice holds the extracted core, with rfmode=1 "
+                                "on as many transistors as this schematic has")
     return parser
 
 
 def figures(args):
+    results = {}
+    if args.core:
+        from babuwb.netlist import radio_figures
+        results = radio_figures(Path(args.folder) / "cells.spice", args.core)
+    return results | bench_figures(args)
+
+
+def bench_figures(args):
     # Import per bench, since scikit-rf and scipy take most of a run's time.
     if args.bench == "sparams":
         from babuwb.sparams import read_sparam_figures

@@ -1,0 +1,88 @@
+import re
+from pathlib import Path
+
+from babuwb import MeasurementError
+
+CORE = "babuwb_core"
+KIT_MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
+KIT_PASSIVES = {"rppd", "rhigh", "rsil", "cap_cmim", "cap_rfcmim"}
+
+
+def _cards(path):
+    """Element and dot lines of a SPICE file, continuations joined, comments dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    cards = []
+    for line in path.read_text(errors="replace").splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:]
+        else:
+            cards.append(line.strip())
+    return cards
+
+
+def _is_radio(card):
+    return card[0] in "XxMm" and re.search(r"\brfmode=1\b", card, re.I) is not None
+
+
+def schematic_radio_count(path, seen=None):
+    """Devices with rfmode=1 in a schematic and the files it includes."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        return 0
+    seen.add(path.resolve())
+    count = 0
+    for card in _cards(path):
+        words = card.split()
+        if words[0].lower() == ".include":
+            count += schematic_radio_count(path.parent / words[1].strip("'\""), seen)
+        elif _is_radio(card):
+            count += 1
+    return count
+
+
+def core_cards(path, name=CORE):
+    """The element cards of one subcircuit of a netlist."""
+    inside, cards = False, []
+    for card in _cards(path):
+        words = card.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            return cards
+        elif inside:
+            cards.append(card)
+    raise MeasurementError(f"{path}: no subcircuit {name}")
+
+
+def _model(card):
+    return [word for word in card.split()[1:] if "=" not in word][-1].lower()
+
+
+def radio_figures(cells, schematic):
+    """Check that the simulated core is the extraction and that each of its RF fingers keeps rfmode=1."""
+    devices = [card for card in core_cards(cells) if card[0] in "XxMm"]
+    foreign = sorted({_model(card) for card in devices} - KIT_PASSIVES
+                     - {_model(card) for card in devices if KIT_MOS.fullmatch(_model(card))})
+    if foreign:
+        raise MeasurementError(f"{cells}: {CORE} holds subcircuits ({', '.join(foreign)}), "
+                               f"so it is the schematic and not the extraction")
+    mos = [card for card in devices if KIT_MOS.fullmatch(_model(card))]
+    drawn = [card for card in mos if re.search(r"\bpre_layout=0\b", card)]
+    if not mos or len(drawn) != len(mos):
+        raise MeasurementError(f"{cells}: {len(mos) - len(drawn)} of {len(mos)} transistors of {CORE} "
+                               f"lack pre_layout=0, so it is not the extraction")
+
+    expected = schematic_radio_count(schematic)
+    found = sum(_is_radio(card) for card in mos)
+    if expected == 0:
+        raise MeasurementError(f"{schematic}: no device with rfmode=1")
+    if found != expected:
+        raise MeasurementError(f"{cells}: {found} transistors of {CORE} have rfmode=1, "
+                               f"the schematic has {expected}")
+    return {"rf_fingers": found, "rf_fingers_without_rfmode": expected - found}
