@@ -11,6 +11,7 @@ all: build
 include mk/seq.mk
 include mk/tables.mk
 include mk/layout_rules.mk
+include mk/modes.mk
 
 build: $(SEQ_OUTPUTS) $(LAYOUT_GDS)
 

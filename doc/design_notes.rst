@@ -106,3 +106,99 @@ Sleep current without the clock gate
 
 The sleep bench at ff_hot, with sg13g2_lgcp_1 replaced by a buffer from clk to the flops and run by
 hand, reads 10.1 uA against 2.87 uA with the clock gate.
+
+Re-wake and reset with the sequencer
+------------------------------------
+
+Two mode cases run the whole circuit with the Verilator sequencer, as the wake bench does, with the
+-30 dBm tone at 4 GHz applied from the first enable edge. The first wake is the wake bench's own
+sequence. Once it has settled, the macro is sent to sleep for a moment while it is active:
+
+* benches/rewake.sp drops enable for 5 ns, from 1 ns after a rising clock edge to 2 ns before the
+  falling one, so no clock edge sees the drop. This is the failing case of finding R8 in the design
+  review.
+* benches/reset.sp pulls rst_n low for 20 ns across one rising clock edge and releases it 0.5 ns
+  after the next one, the longest case.
+
+``make rewake`` and ``make reset-case`` run each deck at tt from a scratch copy of the configuration
+under build/modes/, which adds the bench and two rows of its own. Ready must return 4 to 6 clock
+periods after the re-enable or the release of rst_n, which is a full precharge, and the tone must be
+back within 0.5 dB of its settled amplitude within 200 ns, the specification's wake-time limit.
+These rows exist in the scratch copy alone. ``signoff run`` does not simulate a bench that no row
+uses (a probe configuration printed "not run, as no row uses them"), so neither case adds CPU time
+to CI. Each transient stops at 340 ns, which puts the 100 ns settled window after ready in both
+cases. Every run, failed or not, is recorded in runs/rewake.txt and runs/reset_case.txt.
+
+The table gives the runs of 2026-12-24 recorded there, on the schematic netlists with wire loads as
+committed, at tt. Times count from the re-enable or the release, except the fall of ready, which
+counts from the drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Re-wake
+     - Reset
+   * - Ready falls
+     - 0.34 ns
+     - 0.34 ns
+   * - Precharge rises
+     - 0.34 ns
+     - 0.34 ns
+   * - Ready returns, precharge falls
+     - 74.5 ns (4.65 periods)
+     - 80.0 ns (4.99 periods)
+   * - Lowest tone, against settled
+     - -35.8 dB
+     - -30.2 dB
+   * - Tone first within 0.5 dB
+     - 10.3 ns
+     - 18.8 ns
+   * - Tone last outside 0.5 dB
+     - 74.8 ns
+     - 80.0 ns
+   * - Settled tone gain
+     - 12.45 dB
+     - 12.45 dB
+   * - Wall time of the run
+     - 183 s
+     - 185 s
+
+Both rows are met in both cases. Ready falls with the pin and returns only after a full precharge,
+so the fault of finding R8 is not seen at the transistor level. In wake_seq enable and rst_n meet in
+one AND gate, so both cases put the macro fully to sleep (sleep_n falls and the clamps ground both
+gates) and differ only in timing. Before each drop the tone was within 0.004 dB of its settled
+amplitude.
+
+The tone enters the band while Rbias is still shorted and reads about 0.38 dB low for the rest of
+the precharge. As the precharge ends it dips for under 1 ns, to -0.71 dB in the re-wake run and
+-0.59 dB in the reset run (read from the raw files of those runs), so the last instant outside the
+band is the ready edge. The depth of this dip follows the phase of the tone at the end of the
+precharge. We reran the re-wake deck with ``signoff sim`` at tt on the same netlists, with the tone
+started 62.5 ps and 125 ps later (scratch copies under build/modes/phase/):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone delay
+     - Dip at the end of the first wake
+     - Dip at the end of the re-wake
+     - Tone last outside 0.5 dB, re-wake
+   * - 0
+     - -0.38 dB
+     - -0.71 dB
+     - 74.8 ns
+   * - 62.5 ps
+     - -0.68 dB
+     - -0.50 dB
+     - 74.0 ns
+   * - 125 ps
+     - -0.54 dB
+     - -0.39 dB
+     - 10.2 ns
+
+The recovery here, and the wake bench's wake_ns at tt as well, can therefore read either 10 to 20 ns
+or the whole precharge, depending on where the tone's phase falls at the release. Every reading stays
+well inside 200 ns. Only these three phases were run, and only at tt on the schematic. Other corners,
+the extracted core, and drops at other clock phases or during the precharge were not run at the
+transistor level. The sequencer self-check covers those drops in Icarus.
