@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These notes keep each failure met while the first transistor cut of babuwb was brought up, with its
-cause and its fix, and each change to the starting sizes with its reason. Figures name the run that
-made them. "signoff sim" runs are of the schematic, at the corner given, from the project root.
+These notes keep each failure met while babuwb was brought up, with its cause and its fix, and each
+change to the starting sizes with its reason. Figures name the run that made them. "signoff sim"
+runs are from the project root, at the corner given. Up to the drawing of the core they simulated
+the schematic with wire loads, and since then the extracted core.
 
 Failures and fixes
 ------------------
@@ -55,6 +56,54 @@ Clock gate toggling above its sleep budget
    (sleep bench), inside 5 uA. Stopping the toggle with a gate ahead of the clock gate would let part
    of a clock pulse through when enable rises while the clock is high, so it was not added.
 
+Drawing the core
+----------------
+
+layout/babuwb_core.py draws babuwb_core from the kit's PCells. M1 and M3 stand in one column and M2
+and M4 in the next, each column a stack of rfnmos devices (a dummy finger, 14 fingers of M1 or M2,
+the two mirror fingers, 14 more fingers and a dummy) that share their guard ring rows. Strips run
+along x, and Metal3 bars in four fixed slots across each column collect the sources and drains. The
+switches stand in a row below the columns, and each of their terminals rises on Metal3 to a Metal4
+track of its net. The four MIMs surround the columns, Rbias and Rp sit beside the gate buses, and a
+ring of substrate ties encloses everything. Each resistor has a shorted dummy on both sides.
+
+k below 1 on the first extraction
+   The first sparams run on the extracted core (``signoff sim signoff/babuwb_core.toml sparams
+   --corner tt``) read k_min 0.837 at 14.5 GHz and flatness 1.47 dB, against 1.19 worst on the
+   schematic. Two causes were found by editing copies of that run's netlist. Deleting every wiring
+   capacitor raised k_min to 1.095, and deleting the 115 fF from d to x alone to 1.031. That
+   capacitance bypasses M2: most of it lies between the interleaved source and drain strips of M2,
+   and the rest where the Metal4 plate of x crossed M2's drain bars. Setting pre_layout=1 on the
+   extracted devices, which gives back the schematic's gate resistance, raised k_min to 1.168. We
+   moved M2's drain bars to one side of the column, away from the x plate (115 to 109 fF), and cut Rp
+   from 150 to 50 ohm (rppd w 4 um, l 0.5 um), which damps Lf and the input above 8 GHz with no loss
+   in band. A shunt resistor at the output port was also tried: 500 ohm gave k_min 1.20 at ff_cold
+   but cost 0.4 dB of S21 and of S11 at every corner, so it was not kept. With Rp at 50 ohm the same
+   netlists read k_min 1.10 to 1.18 over the five corners.
+
+Gate and bias shorted by a switch stub
+   The first LVS of the full core joined bias to g. The Rbias short switch Mbn had landed under the
+   bias bus, and its source stub rose through the bus to the g track. The switch row now steps each
+   device right until none of its stubs lies within 0.7 um of the g, bias and vcas buses or of
+   Rtop's stub.
+
+Overlapping via arrays
+   KLayout's deck reported V3.a and V2.b where a vss stub met the vss bars, and where Rbias's jog met
+   M1's gate jog on the g bus. Both pairs are on one net. The script now leaves out a cut that would
+   crowd a cut already placed on its layer.
+
+No drain voltage margin on the extraction
+   The sparams deck printed M1's margin from the device's own vdsat, and the extracted devices are
+   renumbered, so the probe failed. The deck now prints M1's drain voltage (vds_m1_mv) from the
+   extracted net xamp_x.
+
+Wake and sleep rows reported on the schematic
+   With the core extracted, the wake and sleep rows still read "met on the schematic", because the
+   kit's buffers and the synthesised sequencer's cells were simulated from the kit's SPICE. They are
+   now listed with ``parasitics = "c"`` and simulated from the kit's layouts, extracted. The sleep
+   current at ff_hot moved from 2.86 to 3.01 uA (``signoff sim signoff/babuwb.toml sleep --corner
+   ff_hot``).
+
 Changes to the starting sizes
 -----------------------------
 
@@ -87,8 +136,8 @@ Changes to the starting sizes
      - props up the top of the band; Lf and Cf resonate at 2.3 GHz
    * - Rp
      - 150 ohm
-     - 150 ohm (w 2 um, l 0.9 um)
-     -
+     - 50 ohm (w 4 um, l 0.5 um)
+     - k above 1 on the extraction
    * - Reference switch
      -
      - 40 um NMOS, 80 um PMOS

@@ -1,20 +1,12 @@
-"""Measure two of the IHP SG13G2 kit's rules on a drawn GDS: LU.b and the wide-line spaces.
-
-    layout_rules.py GDS [TOP]
-
-Prints one figure a line as `name = number` and exits 1 on a violation, 2 when it cannot run
-(missing or unreadable file, no such top cell, no Activ or no metal at all). A least space of
-`inf` means that no wide line has a neighbour within the search window.
-
-Layers, derived layers and rule values are those of the kit's KLayout DRC (layer map sg13g2.lyp,
-derivations in ihp-sg13g2.drc, values in sg13g2_tech_default.json).
-"""
+#!/usr/bin/env python3
 import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+# LAYERS AND RULES
+# Layer numbers, derived layers and values follow the kit's KLayout DRC deck.
 ACTIV, NSD_BLOCK, PSD, NWELL = (1, 0), (7, 21), (14, 0), (31, 0)
 PWELL_BLOCK, DIGISUB, IND = (46, 21), (60, 0), (27, 0)
 METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0),
