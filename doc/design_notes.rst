@@ -178,38 +178,51 @@ uses (a probe configuration printed "not run, as no row uses them"), so neither 
 to CI. Each transient stops at 340 ns, which puts the 100 ns settled window after ready in both
 cases. Every run, failed or not, is recorded in runs/rewake.txt and runs/reset_case.txt.
 
-The table gives the runs of 2026-12-24 recorded there, on the schematic netlists with wire loads as
-committed, at tt. Times count from the re-enable or the release, except the fall of ready, which
-counts from the drop.
+The table gives the runs of 2026-12-24 recorded there, on the extracted core, at tt, with the
+schematic runs of the same day beside them. Times count from the re-enable or the release, except
+the fall of ready, which counts from the drop.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Re-wake
-     - Reset
+     - Re-wake, extracted
+     - Reset, extracted
+     - Re-wake, schematic
+     - Reset, schematic
    * - Ready falls
      - 0.34 ns
      - 0.34 ns
-   * - Precharge rises
      - 0.34 ns
      - 0.34 ns
    * - Ready returns, precharge falls
      - 74.5 ns (4.65 periods)
      - 80.0 ns (4.99 periods)
+     - 74.5 ns (4.65 periods)
+     - 80.0 ns (4.99 periods)
    * - Lowest tone, against settled
+     - -43.1 dB
+     - -33.9 dB
      - -35.8 dB
      - -30.2 dB
    * - Tone first within 0.5 dB
+     - 10.0 ns
+     - 18.6 ns
      - 10.3 ns
      - 18.8 ns
    * - Tone last outside 0.5 dB
+     - 74.6 ns
+     - 18.5 ns
      - 74.8 ns
      - 80.0 ns
    * - Settled tone gain
+     - 12.91 dB
+     - 12.91 dB
      - 12.45 dB
      - 12.45 dB
    * - Wall time of the run
+     - 209 s
+     - 200 s
      - 183 s
      - 185 s
 
@@ -248,6 +261,5 @@ started 62.5 ps and 125 ps later (scratch copies under build/modes/phase/):
 
 The recovery here, and the wake bench's wake_ns at tt as well, can therefore read either 10 to 20 ns
 or the whole precharge, depending on where the tone's phase falls at the release. Every reading stays
-well inside 200 ns. Only these three phases were run, and only at tt on the schematic. Other corners,
-the extracted core, and drops at other clock phases or during the precharge were not run at the
-transistor level. The sequencer self-check covers those drops in Icarus.
+well inside 200 ns. Only these three phases were run, and only at tt on the schematic. Other corners
+and drops at other clock phases or during the precharge were not run at the transistor level. The sequencer self-check covers those drops in Icarus.
