@@ -12,6 +12,7 @@ include mk/seq.mk
 include mk/tables.mk
 include mk/layout_rules.mk
 include mk/modes.mk
+include mk/crossings.mk
 
 build: $(SEQ_OUTPUTS) $(LAYOUT_GDS)
 

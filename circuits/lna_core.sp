@@ -67,6 +67,9 @@ XRf d rf_mid vss rppd w=4u l=5.5u b=0  ; 370 ohm, S21 at ss_hot against S11
 XCf rf_mid fb cap_cmim w=36.5u l=36.5u  ; 2 pF, resonates with Lf below 3.1 GHz
 XRp fb g vss rppd w=4u l=0.5u b=0  ; 50 ohm across Lf, holds k above 1 on the extraction up to 20 GHz
 
+* OUTPUT SHUNT
+XRsh out vss vss rppd w=0.5u l=3.6u b=0  ; 2 kohm at the output port, holds k above 1 up to 20 GHz at the cold corners
+
 * DC BLOCKS
 XCin in g cap_cmim w=57.7u l=57.7u  ; 5 pF
 XCout d out cap_cmim w=57.7u l=57.7u  ; 5 pF

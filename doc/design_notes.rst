@@ -81,6 +81,27 @@ k below 1 on the first extraction
    but cost 0.4 dB of S21 and of S11 at every corner, so it was not kept. With Rp at 50 ohm the same
    netlists read k_min 1.10 to 1.18 over the five corners.
 
+k below 1 at the fast, cold crossing
+   The first crossings run on the extracted core (``make crossings``, sparams) read k_min 0.986 at
+   20 GHz at ff transistors with wcs passives, -40 C and 1.26 V, a case the locked corners leave out.
+   k fell toward 20 GHz at every cold corner (1.10 at ss_cold). A smaller Rp did not help there
+   (33 ohm gave 1.011). A shunt resistor at the output port, as in section III.A of the seed paper,
+   did: 2 kohm from out to vss (Rsh, rppd w 0.5 um, l 3.6 um, in the core beside Cout) raised k_min
+   to 1.13 or more at all eleven corners and crossings, for 0.1 to 0.2 dB of S21. These figures come
+   from copies of the crossings and sign-off runs' netlists with the shunt added, run by hand.
+
+S21 margin at the passives-against-transistors crossing (E2)
+   On the schematic, ss transistors at 125 C and 1.14 V with bcs passives read s21_band 9.55 dB. On
+   the first extraction (before the changes below) the same crossing read 9.85 dB against 10.49 dB at
+   ss_hot, so the bcs passives cost 0.64 dB. Two causes add up there. The bcs rppd sheet (234 against
+   286 ohm per square at wcs) lowers Rf by 18 % while gm is at its lowest, and the gain is tilted up
+   toward a peak near 5 GHz, so the least S21 sits at 3.1 GHz at every corner (flatness 1.3 to 1.4 dB
+   on the extraction). We raised Ld from 2.4 to 2.7 nH, which moves the drain resonance toward 4.2 GHz
+   and lifts the bottom of the band. With the output shunt, the crossing reads 10.00 dB by hand on
+   the same netlists, flatness falls to about 1.1 dB, and NF moves by under 0.01 dB (noise decks of
+   the same runs at tt, ss_hot, ss_hot_bcs and ff_hot_low). The figures of the committed design are
+   in runs/crossings.txt and the README.
+
 Gate and bias shorted by a switch stub
    The first LVS of the full core joined bias to g. The Rbias short switch Mbn had landed under the
    bias bus, and its source stub rose through the bus to the g track. The switch row now steps each
@@ -128,8 +149,12 @@ Changes to the starting sizes
      - S21 at ss_hot against S11 at tt
    * - Ld
      - 3 nH
-     - 2.4 nH
-     - holds S21 at 5 GHz with M2's larger drain
+     - 2.7 nH
+     - 2.4 nH held S21 at 5 GHz on the schematic; 2.7 nH lifts 3.1 GHz on the extraction
+   * - Rsh
+     -
+     - 2 kohm (w 0.5 um, l 3.6 um), out to vss
+     - k above 1 up to 20 GHz at the cold corners
    * - Lf
      - 1.5 nH
      - 2.5 nH

@@ -436,6 +436,16 @@ rect("Metal4", 18.0, d_bus[0], 28.0, 36.0)
 stack("Metal4", "TopMetal1", 18.0, 33.0, 28.0, 36.0)
 rect("TopMetal1", 18.0, 33.0, 28.0, cout.y1 + 0.5)
 
+# OUTPUT SHUNT
+# Rsh stands right of Cout; its lower head reaches Cbyp's lower plate (vss), its upper head Cout's (out).
+rsh, = resistor_group(0.5, 3.6, cout.x2 + 3.3, cout.y1 + 0.5, 1, 1.5)
+x1, y1, x2, y2 = rsh.pad("bottom", 2.07)
+stack("Metal1", "Metal5", x1, y1, x2, y1 + 1.0)
+rect("Metal5", x1, cbyp.y2 + 0.3, x2, y1 + 1.0)
+x1, y1, x2, y2 = rsh.pad("top", 2.0)
+stack("Metal1", "Metal5", x1, y1 + 0.5, x2, y2)
+rect("Metal5", cout.x2, y1 + 0.5, x2, y2)
+
 # BUSES AND TRACKS
 for net, bus, upper in (("g", g_bus, g_top), ("bias", bias_bus, column_top - 0.5), ("vcas", vcas_bus, vcas_top)):
     rect("Metal3", bus[0], track[net][0], bus[1], upper)
