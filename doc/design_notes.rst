@@ -181,6 +181,87 @@ Sleep current without the clock gate
 The sleep bench at ff_hot, with sg13g2_lgcp_1 replaced by a buffer from clk to the flops and run by
 hand, reads 10.1 uA against 2.87 uA with the clock gate.
 
+Crossings
+---------
+
+``make crossings`` runs the sparams, noise, sleep and wake benches on the extracted core at six
+corners that the specification's ranges allow and the locked corners leave out, from a scratch copy
+of the configuration under build/crossings/. Each run is recorded in runs/crossings.txt, with the
+corners' definitions. The run of 2026-12-24, after the changes to Ld and Rsh, met every binding row
+at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - k
+     - abs(Delta)
+     - Tone gain (dB)
+     - Wake (ns)
+     - Sleep (uA)
+   * - ss_cold_bcs
+     - 11.41
+     - -10.58
+     - 2.40
+     - 1.181
+     - 0.899
+     - 12.30
+     - 18.2
+     - 0.84
+   * - ff_hot_low
+     - 10.80
+     - -10.05
+     - 3.70
+     - 1.210
+     - 0.891
+     - 11.74
+     - 79.5
+     - 2.80
+   * - ss_hot_bcs
+     - 9.99
+     - -9.41
+     - 3.95
+     - 1.232
+     - 0.893
+     - 10.98
+     - 16.0
+     - 0.92
+   * - ff_cold_wcs
+     - 13.10
+     - -10.37
+     - 2.08
+     - 1.129
+     - 0.910
+     - 13.99
+     - 79.5
+     - 0.94
+   * - tt_cold
+     - 12.38
+     - -10.66
+     - 2.20
+     - 1.145
+     - 0.906
+     - 13.28
+     - 20.1
+     - 0.89
+   * - tt_hot
+     - 11.02
+     - -9.47
+     - 3.63
+     - 1.195
+     - 0.898
+     - 12.02
+     - 79.5
+     - 1.37
+
+The least S21 is 9.99 dB at ss_hot_bcs, the case of finding E2, and the least k is 1.129 at
+ff_cold_wcs. Flatness, a stretch row, reads 1.09 to 1.19 dB at the crossings. The wake time reads
+either the settling after the enable edge (16 to 20 ns) or the release of the precharge (79 to
+80 ns), as described under the mode cases below.
+
 Re-wake and reset with the sequencer
 ------------------------------------
 

@@ -22,59 +22,59 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - binding row
      - shunt Lin of 2.2 nH at rfin
      - s11_band at every corner; S11 without Lin in the design notes
-     - -8.30 dB worst (ss_hot); without Lin -3.7 dB at ss_hot (hand run of the same decks)
+     - -8.37 dB worst (ss_hot); without Lin -3.7 dB at ss_hot (hand run of the schematic decks)
    * - R2
      - Lf with 0.5 pF of Cf resonates at 5.8 GHz, so the branch is capacitive in band
      - gain at 5 GHz
      - Cf of 2 pF; Lf and Cf resonate at 2.3 GHz
      - s21_band, flatness; branch impedance in the design notes
-     - branch 393+j15, 400+j30 and 409+j42 ohm at 3.1, 4 and 5 GHz (hand calculation from the kit resistor values); flatness 0.975 dB at tt
+     - branch 393+j15, 400+j30 and 409+j42 ohm at 3.1, 4 and 5 GHz (hand calculation from the kit resistor values, Rp of 150 ohm); flatness 1.13 dB at tt on the extraction, against 0.975 dB on the schematic
    * - R3
      - 10 mA gives too little gm for the feedback resistor at ss_hot
      - binding row
      - 14 mA, M1 widened to 336 um
      - s21_band and s21_mismatch at ss_hot; active_power; the gm/ID table
-     - S21 10.24 dB at ss_hot; 18.03 mW at tt; table gm/ID 7.0 at ss_hot, 98 mS
+     - S21 10.66 dB at ss_hot; 18.03 mW at tt; table gm/ID 7.0 at ss_hot, 98 mS
    * - R4
      - k budget of 1.5 impossible; k below 1 at low frequency and near Lf's self-resonance
      - binding row
-     - k budget near 1.05 to 1.2; Lin roll-off, Rp across Lf, rfmode=1 on M1 and M2
+     - k budget near 1.05 to 1.2; Lin roll-off, Rp across Lf (50 ohm since the extraction), a 2 kohm shunt at the output port, rfmode=1 on M1 and M2
      - stability_k and stability_delta on 100 points a decade; spur_dbc at ff_cold
-     - k 1.186 at ff_cold, Delta 0.814 at ss_cold; spur_dbc -40.5 dBc at ff_cold
+     - k 1.145 at ff_cold, Delta 0.907 at ss_cold; 1.129 at the ff_cold_wcs crossing (make crossings); the first extraction read 0.837 at tt, see the design notes
    * - R5
      - diode mirror is no drain-voltage replica of M1
      - gain margin
      - cascoded replica M3, M4 with M4's gate on vcas
      - i_core_error_pct and vds_margin_m1_mv of the sparams bench
-     - error 1.1 to 4.0 % over corners (ff_hot worst); M1 margin 29 mV at ss_cold, 125 mV at tt
+     - error 1.0 to 4.0 % over corners (ff_hot worst); on the schematic M1's margin over vdsat was 29 mV at ss_cold; the extracted devices cannot be probed for vdsat, so the bench now prints M1's drain voltage (vds_m1_mv), 238 mV at ss_cold
    * - R6
      - mirror ratio of 40 gives 4.4 to 4.8 % sigma
      - binding row
      - N of 14, M3 two 12 um fingers (2.9 um2)
      - mirror_mismatch and s21_mismatch, 20 samples
-     - sigma/mean 2.36 %; S21 11.43 dB worst sample
+     - sigma/mean 1.97 %; S21 11.86 dB worst sample
    * - R7
      - clocked flops draw 5 to 10 uA in sleep; a d_cosim bench cannot see it
      - binding row
      - kit clock gate ahead of the flops, flops cleared while enable is low; sleep bench on the synthesised cells at transistor level
      - sleep_current at ff_hot; design note with and without the clock gate
-     - 2.86 uA with the gate; 10.1 uA with the gate replaced by a buffer (hand run)
+     - 3.01 uA with the gate, on the kit cells' extracted layouts; 10.1 uA with the gate replaced by a buffer (hand run on the schematic)
    * - R8
      - a short drop of enable after ready brings ready back with no precharge
      - function
      - enable low clears the synchroniser and counter asynchronously
-     - sequencer self-check (``make seq-check``, Icarus, RTL and synthesised netlist); ready_ns of the wake bench; ``make rewake``
-     - self-check 3251 checks, 0 failures, with drops of 0.1, 1, 5, 20 and 40 ns at six clock phases; ready_ns 80 ns at every corner; make rewake not built yet
+     - sequencer self-check (``make seq-check``, Icarus, RTL and synthesised netlist); ready_ns of the wake bench; ``make rewake`` and ``make reset-case`` on the extracted core
+     - self-check 3251 checks, 0 failures, with drops of 0.1, 1, 5, 20 and 40 ns at six clock phases; ready_ns 80 ns at every corner; make rewake: ready back 74.5 ns (4.65 periods) after the re-enable, tone back within 0.5 dB at 74.6 ns; make reset-case: ready back 80.0 ns after the release (runs/rewake.txt, runs/reset_case.txt)
    * - R9
      - wake budget left out the synchroniser
      - binding row
      - budget counts 4 to 6 periods; enable just after a rising clock edge
      - wake_time at every corner
-     - 18.8 to 20.8 ns at tt and ss; 80.0 ns at ff_cold and ff_hot, where the step at release exceeds 0.5 dB
+     - 18.9 ns at tt, 79.6 ns worst (ff_hot), where the dip at the release exceeds 0.5 dB; the dip follows the tone's phase at the release, so any corner can read the release time (design notes, mode cases)
    * - R10
      - CPU budget did not add up; extraction multiplies the wake bench
      - CI time
-     - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic
+     - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic; bench minutes from the extracted runs
      - CI wall time and longest run in the README
      - CI on a fresh clone 267 s wall, 20 CPU minutes; longest run the wake bench at ff_hot, 248 s
    * - R11
@@ -92,21 +92,33 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
    * - B1
      - the models configuration would keep reading the schematic core once it is drawn
      - binding rows
-     - sparams, noise and wake must load the extracted core at every corner, and fail on the schematic core
-     - not built yet (core_layout and extracted_benches in signoff/pending)
-     - not run yet
-   * - B2
+     - babuwb_core is the listed cell with its layout; the post of sparams, noise, wake and iip3 fails unless the run's core is the extraction
+     - every row of the sign-off run; pytest (tests/test_netlist.py)
+     - closed: every transistor row met on the extraction, status "met" in the table; ``signoff sim ... noise --schematic`` fails with "it is the schematic and not the extraction"
+   * - B2, E3
      - extraction can lose rfmode=1 and with it the gate resistance noise
      - binding row
-     - carry rfmode=1 into the extracted fingers; benches fail where a finger lacks it
-     - not built yet (extracted_rfmode in signoff/pending)
-     - not run yet; the schematic already simulates M1 and M2 finger by finger with rfmode=1
+     - signoff gives rfmode=1 to an extracted MOS whose gate net carries an rfmode=1 device in the schematic; the bench posts count those transistors against the schematic
+     - rf_fingers and rf_fingers_without_rfmode of sparams, noise, wake and iip3; pytest with a finger stripped of rfmode
+     - closed: 60 of 60 fingers of M1 to M4 keep rfmode=1 in every run; the stripped case fails as it must
    * - B3
      - a log grid misses both band edges, where S21 and S11 are worst
      - binding rows
      - band figures from a linear sweep of 96 points, 3.1 to 5.0 GHz, both ends included; the figure function fails without them
      - sparams bench; pytest grid tests
      - band.s2p runs from exactly 3.1 to 5.0 GHz; a band file with either end line removed fails (pytest)
+   * - E1
+     - with an empty HOME and a system-only PATH, pip refuses to install into the distribution's python3, so make and .ci/run stop
+     - CI
+     - packages in a virtual environment under build/venv, used by the Makefile, the bench posts and .ci/run, which installs python3-venv
+     - ``.ci/run`` on a fresh clone with an empty HOME and PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin
+     - passed (README)
+   * - E2
+     - ss at 125 C and 1.14 V with bcs passives read S21 9.55 dB on the schematic, and layout would take the margin
+     - binding row
+     - the bcs Rf against the least gm, and a gain tilted toward 5 GHz; Ld raised from 2.4 to 2.7 nH, with Rp and Rsh set for k on the extraction
+     - ``make crossings`` on the extracted core (runs/crossings.txt)
+     - 9.85 dB on the first extraction, 9.99 dB after the fix; every binding row met at the six crossings
 
 Lesser points
 -------------
