@@ -61,25 +61,29 @@ def bench_figures(args):
     return read_iip3_figures(args.folder, args.stop, args.pin, args.f1, args.f2)
 
 
+def report(results, label):
+    """Print figures as 'name = number', only once every one is a number, so a failed run leaves stdout empty."""
+    lines = []
+    for name, result in results.items():
+        value = result.value if isinstance(result, Pick) else float(result)
+        if not math.isfinite(value):
+            print(f"{label}: error: {name} is {value}, not a number", file=sys.stderr)
+            return 1
+        if isinstance(result, Pick):
+            print(f"{name} at {result.where}", file=sys.stderr)
+        lines.append(f"{name} = {value:.6g}")
+    print("\n".join(lines))
+    return 0
+
+
 def main(argv=None):
     args = _parser().parse_args(argv)
     try:
         results = figures(args)
-        lines = []
-        for name, result in results.items():
-            value = result.value if isinstance(result, Pick) else float(result)
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}, not a number")
-            if isinstance(result, Pick):
-                print(f"{name} at {result.where}", file=sys.stderr)
-            lines.append(f"{name} = {value:.6g}")
     except (MeasurementError, OSError) as error:
         print(f"babuwb.figures {args.bench}: error: {error}", file=sys.stderr)
         return 1
-
-    # Print only once every figure is taken, so a failed run leaves stdout empty.
-    print("\n".join(lines))
-    return 0
+    return report(results, f"babuwb.figures {args.bench}")
 
 
 if __name__ == "__main__":

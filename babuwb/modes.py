@@ -1,11 +1,11 @@
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from babuwb import MeasurementError
+from babuwb.figures import report
 from babuwb.raw import read_plot
 from babuwb.transient import check_run, check_steps, check_window, resample
 from babuwb.wake import (ENVELOPE_PERIODS, LOGIC_HIGH_MIN, SAMPLES_PER_PERIOD, SETTLE_BAND_DB,
@@ -139,18 +139,10 @@ def main(argv=None):
     try:
         results = read_mode_figures(args.case, args.folder, args.stop, args.emf, args.tone,
                                     args.clock)
-        lines = []
-        for name, value in results.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}, not a number")
-            lines.append(f"{name} = {value:.6g}")
     except (MeasurementError, OSError) as error:
         print(f"babuwb.modes {args.case}: error: {error}", file=sys.stderr)
         return 1
-
-    # Print only once every figure is taken, so a failed run leaves stdout empty.
-    print("\n".join(lines))
-    return 0
+    return report(results, f"babuwb.modes {args.case}")
 
 
 if __name__ == "__main__":
