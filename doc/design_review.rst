@@ -76,19 +76,19 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - CI time
      - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic; bench minutes from the extracted runs
      - CI wall time and longest run in the README
-     - CI on a fresh clone 267 s wall, 20 CPU minutes; longest run the wake bench at ff_hot, 248 s
+     - CI on a fresh clone 404 s wall, 28 CPU minutes; longest run the wake bench at ss_cold on the extraction, 325 s (267 s and 248 s on the schematic)
    * - R11
      - tone gain against the voltage at rfin is off by 20 log of 1 + S11
      - measurement
      - gain taken against the source's EMF of 20 mV
      - pytest: wake measurement on a resistive attenuator
-     - tone gain equals the attenuator's S21 within the test's 0.05 dB (73 passed)
+     - tone gain equals the attenuator's S21 within the test's 0.05 dB (125 passed in the CI run)
    * - R12
      - a transient stopped by "timestep too small" reads as a good run
      - measurement
      - every reader checks the stop time and the sweep grid
      - pytest: truncated, garbled and missing raw files
-     - each one fails, as the tests require (73 passed)
+     - each one fails, as the tests require (125 passed in the CI run)
    * - B1
      - the models configuration would keep reading the schematic core once it is drawn
      - binding rows
