@@ -79,18 +79,21 @@ def pcell(name, x, y, **params):
     return cell
 
 
+def outline(kind, ws, ng):
+    """The PCell's NWell margin, width, height, and the x range of its strips, from its origin."""
+    edge = 0.0 if kind == "rfnmos" else 0.28
+    return edge, ws + 2.28 + 2 * edge, 3.32 + 0.52 * (ng - 1) + 2 * edge, (1.19 + edge, 1.09 + edge + ws)
+
+
 class Transistor:
     """An RF MOS PCell with gate ring and guard ring; strips run along x and alternate source and drain."""
 
     def __init__(self, kind, ws, ng, x, y):
         self.x, self.y, self.ws, self.ng = x, y, ws, ng
-        self.edge = 0.0 if kind == "rfnmos" else 0.28
         pcell(kind, x, y, w=f"{ws * ng:g}u", ws=f"{ws:g}u", l="0.13u", ng=ng,
               cnt_rows=1, Met2Cont="Yes", gat_ring="Yes", guard_ring="Yes")
-        self.width = ws + 2.28 + 2 * self.edge
-        self.height = 3.32 + 0.52 * (ng - 1) + 2 * self.edge
-        self.left = x + 1.19 + self.edge
-        self.right = self.left + ws - 0.1
+        self.edge, self.width, self.height, (left, right) = outline(kind, ws, ng)
+        self.left, self.right = x + left, x + right
 
     def strip(self, index):
         bottom = self.y + 1.30 + self.edge + 0.52 * index
@@ -350,12 +353,10 @@ def clear(ranges):
 
 x = -12.0
 for kind, ws, ng, source, drain, gate, bulk in SWITCHES:
-    edge = 0.28 if kind == "rfpmos" else 0.0
+    _, _, height, (left, right) = outline(kind, ws, ng)
     bar = min(2.0, (ws - 0.1 - 0.3) / 2)
-    left, right = 1.19 + edge, 1.19 + edge + ws - 0.1
     while not clear([(x + a, x + b) for a, b in ((-0.9, -0.4), (left, left + bar), (right - bar, right + 0.75))]):
         x += 0.5
-    height = 3.32 + 0.52 * (ng - 1) + 2 * edge
     device = Transistor(kind, ws, ng, x, row_top - height)
     for parity, net, (x1, x2) in ((0, source, (device.left, device.left + bar)),
                                   (1, drain, (device.right - bar, device.right))):
