@@ -76,7 +76,7 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - CI time
      - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic; bench minutes from the extracted runs
      - CI wall time and longest run in the README
-     - CI on a fresh clone 404 s wall, 28 CPU minutes; longest run the wake bench at ss_cold on the extraction, 325 s (267 s and 248 s on the schematic)
+     - CI on a fresh clone 359 s wall, 26 CPU minutes; longest run the wake bench at ss_cold on the extraction, 296 s (267 s and 248 s on the schematic)
    * - R11
      - tone gain against the voltage at rfin is off by 20 log of 1 + S11
      - measurement

@@ -91,9 +91,9 @@ The model, the sequencer's own bench, reset test and flow, two of the four plant
 datasheet are not built yet. They stand in signoff/pending, which CI prints, so the sign-off verdict
 of signoff/babuwb.toml is SIGNOFF OPEN. signoff/babuwb_core.toml reads SIGNOFF PASS.
 
-That CI run took 404 s of wall time on 8 cores and 28 CPU minutes, with `make test` (125 pytest
+That CI run took 359 s of wall time on 8 cores and 26 CPU minutes, with `make test` (125 pytest
 cases, the sequencer self-check and the own layout rules) and both configurations. Its longest single
-run was the wake bench at ss_cold, 325 s.
+run was the wake bench at ss_cold, 296 s.
 
 ## Running
 
