@@ -19,7 +19,7 @@ Xdut rfin rfout vdd 0 iref sleep_n precharge babuwb_rf
 set num_threads=1
 op
 * core current from the drop across Ld's series loss (Ld of circuits/babuwb_rf.sp, Q of 10 at 4 GHz)
-let ld_series = 2*pi*4e9*2.7e-9/10
+let ld_series = 2*pi*4e9*3.6e-9/10
 let i_core_ma = 1e3*(v(vdd) - v(xdut.d))/ld_series
 let iref_ma = -1e3*i(Vref_out)
 let i_core_error_pct = 100*(i_core_ma/(14*iref_ma) - 1)

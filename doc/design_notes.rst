@@ -96,11 +96,13 @@ S21 margin at the passives-against-transistors crossing (E2)
    ss_hot, so the bcs passives cost 0.64 dB. Two causes add up there. The bcs rppd sheet (234 against
    286 ohm per square at wcs) lowers Rf by 18 % while gm is at its lowest, and the gain is tilted up
    toward a peak near 5 GHz, so the least S21 sits at 3.1 GHz at every corner (flatness 1.3 to 1.4 dB
-   on the extraction). We raised Ld from 2.4 to 2.7 nH, which moves the drain resonance toward 4.2 GHz
-   and lifts the bottom of the band. With the output shunt, the crossing reads 10.00 dB by hand on
-   the same netlists, flatness falls to about 1.1 dB, and NF moves by under 0.01 dB (noise decks of
-   the same runs at tt, ss_hot, ss_hot_bcs and ff_hot_low). The figures of the committed design are
-   in runs/crossings.txt and the README.
+   on the extraction). Raising Ld lifts the bottom of the band. A first step to 2.7 nH, with the
+   output shunt, read 9.99 dB at the crossing (``make crossings``) and moved NF by under 0.01 dB
+   (noise decks of the same runs at tt, ss_hot, ss_hot_bcs and ff_hot_low, by hand). A sweep of Ld
+   from 2.7 to 4.0 nH, under "Runs behind finding E2" below, settled on 3.6 nH, which reads 10.36 dB
+   there and brings flatness under 1 dB. The split of the loss between the resistor and capacitor
+   corners is in the same section. The figures of the committed design are in runs/crossings.txt and
+   the README.
 
 Gate and bias shorted by a switch stub
    The first LVS of the full core joined bias to g. The Rbias short switch Mbn had landed under the
@@ -149,8 +151,8 @@ Changes to the starting sizes
      - S21 at ss_hot against S11 at tt
    * - Ld
      - 3 nH
-     - 2.7 nH
-     - 2.4 nH held S21 at 5 GHz on the schematic; 2.7 nH lifts 3.1 GHz on the extraction
+     - 3.6 nH
+     - 2.4 nH held S21 at 5 GHz on the schematic; 3.6 nH lifts 3.1 GHz on the extraction
    * - Rsh
      -
      - 2 kohm (w 0.5 um, l 3.6 um), out to vss
@@ -368,4 +370,104 @@ started 62.5 ps and 125 ps later (scratch copies under build/modes/phase/):
 The recovery here, and the wake bench's wake_ns at tt as well, can therefore read either 10 to 20 ns
 or the whole precharge, depending on where the tone's phase falls at the release. Every reading stays
 well inside 200 ns. Only these three phases were run, and only at tt on the schematic. Other corners
-and drops at other clock phases or during the precharge were not run at the transistor level. The sequencer self-check covers those drops in Icarus.
+and drops at other clock phases or during the precharge were not run at the transistor level. The
+sequencer self-check covers those drops in Icarus.
+
+Runs behind finding E2
+----------------------
+
+We split the S21 shortfall at ss_hot_bcs with the sparams bench on the extracted core as it stood
+before the changes to Ld and Rsh (Ld 2.4 nH, no shunt). Each run is ``signoff sim`` on a scratch copy
+of signoff/babuwb.toml with extra corners, as ``make crossings`` writes it, at the corner named. The
+least S21 lies at 3.1 GHz in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistors, 1.14 V, 125 C
+     - Resistors
+     - Capacitors
+     - Least S21
+     - Peak S21
+   * - ss (ss_hot)
+     - wcs
+     - wcs
+     - 10.49 dB
+     - 11.94 dB at 4.76 GHz
+   * - ss
+     - bcs
+     - wcs
+     - 9.94 dB
+     -
+   * - ss
+     - wcs
+     - bcs
+     - 10.39 dB
+     -
+   * - ss (ss_hot_bcs)
+     - bcs
+     - bcs
+     - 9.85 dB
+     - 11.25 dB at 4.82 GHz
+
+The resistor corner takes 0.55 dB of the 0.64 dB and the capacitor corner 0.10 dB. Rf alone (rppd
+w 4 um, l 5.5 um, in an operating-point deck) reads 416 ohm at wcs and 343 ohm at bcs at 125 C, and
+374 ohm typical at 27 C. The locked ss_hot corner therefore pairs the least gm with the largest Rf,
+which hides most of the loss of gm, while the crossing pairs it with the smallest. The second part
+is the tilt of the band, since 3.1 GHz lies 1.4 dB under a peak near 4.8 GHz on the extraction.
+
+Other levers were measured on scratch copies of the first cut's schematic, with wire loads. Each
+0.3 um more length of Rf (about 20 ohm) gave 0.15 dB at the crossing and cost 0.3 dB of S11 at
+ss_hot. Lin of 2.6 nH in place of 2.2 nH gave 0.23 dB and took S11 at ss_hot from -8.30 to -7.21 dB.
+Mirror fingers (M3) of 10 um in place of 12 um, which raise the core current to 16.5 mA, gave
+0.20 dB but left M1 with no drain margin at ss_cold (-8 mV). Ld is the lever that costs no other row.
+
+On the committed core with Rsh, Ld moves the figures as below. Each column is one run of sparams at
+the five corners and the six crossings, with Ld changed in a scratch copy of circuits/babuwb_rf.sp
+and the bench's ld_series to match.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ld
+     - 2.7 nH
+     - 3.3 nH
+     - 3.6 nH
+     - 4.0 nH
+   * - S21 at ss_hot_bcs
+     - 9.99 dB
+     - 10.28 dB
+     - 10.36 dB
+     - 10.42 dB
+   * - S21 at ss_hot
+     - 10.66 dB
+     - 10.98 dB
+     - 11.07 dB
+     - 11.14 dB
+   * - S11 at ss_hot
+     - -8.37 dB
+     - -8.35 dB
+     - -8.31 dB
+     - -8.22 dB
+   * - k at ff_cold_wcs
+     - 1.129
+     - 1.127
+     - 1.126
+     - 1.125
+   * - Flatness at tt
+     - 1.13 dB
+     - 0.93 dB
+     - 0.86 dB
+     - 0.80 dB
+
+With Ld at 3.6 nH a copy of the project ran every bench of ``make crossings`` and the locked
+corners (sparams, noise, wake, sleep at ff_hot, and sparams with 20 mismatch samples at tt). Every
+binding row was met at every corner and crossing. The least S21 read 11.07 dB at ss_hot and 10.36 dB at ss_hot_bcs,
+S11 -8.31 dB at ss_hot, NF 3.74 dB at ss_hot and 3.94 dB at ss_hot_bcs, k 1.126 at ff_cold_wcs,
+the tone gain 11.12 dB at ss_hot_bcs, and active power 18.01 mW at tt. Flatness read 0.81 to
+0.91 dB at every corner and crossing, so the stretch row is met as well. We took 3.6 nH.
+
+Before the shunt, k at ff_cold_wcs read 0.986 at 19.95 GHz, where S22 is -0.08 dB, so k rests on
+a small output loss. The off-core inductors moved it little. Ld of 4.0 nH gave 1.014, and Lf of 3.0
+or 3.5 nH with it 1.020 or 1.027. Rp of 33 ohm (a resistor added across Lf in a scratch copy) added
+0.024 at Ld 3.2 nH.

@@ -116,7 +116,7 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
    * - E2
      - ss at 125 C and 1.14 V with bcs passives read S21 9.55 dB on the schematic, and layout would take the margin
      - binding row
-     - the bcs Rf against the least gm, and a gain tilted toward 5 GHz; Ld raised from 2.4 to 2.7 nH, with Rp and Rsh set for k on the extraction
+     - the bcs Rf against the least gm, and a gain tilted toward 5 GHz; Ld raised from 2.4 to 3.6 nH, with Rp and Rsh set for k on the extraction
      - ``make crossings`` on the extracted core (runs/crossings.txt)
      - 9.85 dB on the first extraction, 9.99 dB after the fix; every binding row met at the six crossings
 

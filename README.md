@@ -78,7 +78,7 @@ build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limit
 
 The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (80 devices, ten
 ports). Both planted faults of signoff/babuwb_core.toml are caught: the drain bars of M2 tapped onto
-the source strips fail LVS, and Ld written as 27 nH fails s21_band.
+the source strips fail LVS, and Ld written as 36 nH fails s21_band.
 
 The crossings of the ranges that the locked corners leave out were run once on the extracted core
 (`make crossings`, runs/crossings.txt). Every binding row is met there; the least S21 is 9.99 dB
