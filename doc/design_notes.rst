@@ -189,8 +189,8 @@ Crossings
 ``make crossings`` runs the sparams, noise, sleep and wake benches on the extracted core at six
 corners that the specification's ranges allow and the locked corners leave out, from a scratch copy
 of the configuration under build/crossings/. Each run is recorded in runs/crossings.txt, with the
-corners' definitions. The run of 2026-12-24, after the changes to Ld and Rsh, met every binding row
-at every crossing:
+corners' definitions. The run of 2026-12-24, with Ld at 3.6 nH and the output shunt, met every binding
+row at every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -205,63 +205,63 @@ at every crossing:
      - Wake (ns)
      - Sleep (uA)
    * - ss_cold_bcs
-     - 11.41
-     - -10.58
+     - 11.77
+     - -10.81
      - 2.40
-     - 1.181
-     - 0.899
-     - 12.30
-     - 18.2
+     - 1.177
+     - 0.900
+     - 12.47
+     - 18.7
      - 0.84
    * - ff_hot_low
-     - 10.80
-     - -10.05
-     - 3.70
-     - 1.210
-     - 0.891
-     - 11.74
+     - 11.16
+     - -10.16
+     - 3.69
+     - 1.206
+     - 0.892
+     - 11.88
      - 79.5
      - 2.80
    * - ss_hot_bcs
-     - 9.99
-     - -9.41
-     - 3.95
-     - 1.232
-     - 0.893
-     - 10.98
-     - 16.0
+     - 10.36
+     - -9.38
+     - 3.94
+     - 1.228
+     - 0.894
+     - 11.12
+     - 16.5
      - 0.92
    * - ff_cold_wcs
-     - 13.10
-     - -10.37
+     - 13.48
+     - -10.69
      - 2.08
-     - 1.129
+     - 1.126
      - 0.910
-     - 13.99
+     - 14.20
      - 79.5
-     - 0.94
+     - 0.95
    * - tt_cold
-     - 12.38
-     - -10.66
+     - 12.76
+     - -10.95
      - 2.20
-     - 1.145
+     - 1.142
      - 0.906
-     - 13.28
-     - 20.1
+     - 13.47
+     - 20.9
      - 0.89
    * - tt_hot
-     - 11.02
-     - -9.47
+     - 11.41
+     - -9.49
      - 3.63
-     - 1.195
-     - 0.898
-     - 12.02
+     - 1.190
+     - 0.899
+     - 12.18
      - 79.5
      - 1.37
 
-The least S21 is 9.99 dB at ss_hot_bcs, the case of finding E2, and the least k is 1.129 at
-ff_cold_wcs. Flatness, a stretch row, reads 1.09 to 1.19 dB at the crossings. The wake time reads
-either the settling after the enable edge (16 to 20 ns) or the release of the precharge (79 to
+The least S21 is 10.36 dB at ss_hot_bcs, the case of finding E2, and the least k is 1.126 at
+ff_cold_wcs. Flatness, a stretch row, reads 0.83 to 0.88 dB at the crossings. The wake time reads
+either the settling after the enable edge (16 to 21 ns) or the release of the precharge (79 to
 80 ns), as described under the mode cases below.
 
 Re-wake and reset with the sequencer
@@ -286,7 +286,7 @@ uses (a probe configuration printed "not run, as no row uses them"), so neither 
 to CI. Each transient stops at 340 ns, which puts the 100 ns settled window after ready in both
 cases. Every run, failed or not, is recorded in runs/rewake.txt and runs/reset_case.txt.
 
-The table gives the runs of 2026-12-24 recorded there, on the extracted core, at tt, with the
+The table gives the runs of 2026-12-24 recorded there, on the extracted core with Ld at 3.6 nH, at tt, with the
 schematic runs of the same day beside them. Times count from the re-enable or the release, except
 the fall of ready, which counts from the drop.
 
@@ -309,28 +309,28 @@ the fall of ready, which counts from the drop.
      - 74.5 ns (4.65 periods)
      - 80.0 ns (4.99 periods)
    * - Lowest tone, against settled
-     - -43.1 dB
-     - -33.9 dB
+     - -52.6 dB
+     - -35.4 dB
      - -35.8 dB
      - -30.2 dB
    * - Tone first within 0.5 dB
-     - 10.0 ns
-     - 18.6 ns
+     - 10.3 ns
+     - 19.8 ns
      - 10.3 ns
      - 18.8 ns
    * - Tone last outside 0.5 dB
      - 74.6 ns
-     - 18.5 ns
+     - 19.8 ns
      - 74.8 ns
      - 80.0 ns
    * - Settled tone gain
-     - 12.91 dB
-     - 12.91 dB
+     - 13.11 dB
+     - 13.11 dB
      - 12.45 dB
      - 12.45 dB
    * - Wall time of the run
-     - 209 s
-     - 200 s
+     - 221 s
+     - 214 s
      - 183 s
      - 185 s
 

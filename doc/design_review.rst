@@ -22,37 +22,37 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - binding row
      - shunt Lin of 2.2 nH at rfin
      - s11_band at every corner; S11 without Lin in the design notes
-     - -8.37 dB worst (ss_hot); without Lin -3.7 dB at ss_hot (hand run of the schematic decks)
+     - -8.31 dB worst (ss_hot); without Lin -3.7 dB at ss_hot (hand run of the schematic decks)
    * - R2
      - Lf with 0.5 pF of Cf resonates at 5.8 GHz, so the branch is capacitive in band
      - gain at 5 GHz
      - Cf of 2 pF; Lf and Cf resonate at 2.3 GHz
      - s21_band, flatness; branch impedance in the design notes
-     - branch 393+j15, 400+j30 and 409+j42 ohm at 3.1, 4 and 5 GHz (hand calculation from the kit resistor values, Rp of 150 ohm); flatness 1.13 dB at tt on the extraction, against 0.975 dB on the schematic
+     - branch 393+j15, 400+j30 and 409+j42 ohm at 3.1, 4 and 5 GHz (hand calculation from the kit resistor values, Rp of 150 ohm); flatness 0.86 dB at tt on the extraction with Ld of 3.6 nH (1.33 dB with Ld of 2.4 nH), against 0.975 dB on the schematic
    * - R3
      - 10 mA gives too little gm for the feedback resistor at ss_hot
      - binding row
      - 14 mA, M1 widened to 336 um
      - s21_band and s21_mismatch at ss_hot; active_power; the gm/ID table
-     - S21 10.66 dB at ss_hot; 18.03 mW at tt; table gm/ID 7.0 at ss_hot, 98 mS
+     - S21 11.07 dB at ss_hot; 18.01 mW at tt; table gm/ID 7.0 at ss_hot, 98 mS
    * - R4
      - k budget of 1.5 impossible; k below 1 at low frequency and near Lf's self-resonance
      - binding row
      - k budget near 1.05 to 1.2; Lin roll-off, Rp across Lf (50 ohm since the extraction), a 2 kohm shunt at the output port, rfmode=1 on M1 and M2
      - stability_k and stability_delta on 100 points a decade; spur_dbc at ff_cold
-     - k 1.145 at ff_cold, Delta 0.907 at ss_cold; 1.129 at the ff_cold_wcs crossing (make crossings); the first extraction read 0.837 at tt, see the design notes
+     - k 1.142 at ff_cold, Delta 0.907 at ss_cold; 1.126 at the ff_cold_wcs crossing (make crossings); the first extraction read 0.837 at tt, see the design notes
    * - R5
      - diode mirror is no drain-voltage replica of M1
      - gain margin
      - cascoded replica M3, M4 with M4's gate on vcas
-     - i_core_error_pct and vds_margin_m1_mv of the sparams bench
-     - error 1.0 to 4.0 % over corners (ff_hot worst); on the schematic M1's margin over vdsat was 29 mV at ss_cold; the extracted devices cannot be probed for vdsat, so the bench now prints M1's drain voltage (vds_m1_mv), 238 mV at ss_cold
+     - i_core_error_pct and vds_m1_mv of the sparams bench (vds_margin_m1_mv on the schematic)
+     - error 0.9 to 3.9 % over corners (ff_hot worst); on the schematic M1's margin over vdsat was 29 mV at ss_cold; the extracted devices cannot be probed for vdsat, so the bench now prints M1's drain voltage (vds_m1_mv), 239 mV at ss_cold
    * - R6
      - mirror ratio of 40 gives 4.4 to 4.8 % sigma
      - binding row
      - N of 14, M3 two 12 um fingers (2.9 um2)
      - mirror_mismatch and s21_mismatch, 20 samples
-     - sigma/mean 1.97 %; S21 11.86 dB worst sample
+     - sigma/mean 1.97 %; S21 12.24 dB worst sample
    * - R7
      - clocked flops draw 5 to 10 uA in sleep; a d_cosim bench cannot see it
      - binding row
@@ -70,13 +70,13 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - binding row
      - budget counts 4 to 6 periods; enable just after a rising clock edge
      - wake_time at every corner
-     - 18.9 ns at tt, 79.6 ns worst (ff_hot), where the dip at the release exceeds 0.5 dB; the dip follows the tone's phase at the release, so any corner can read the release time (design notes, mode cases)
+     - 19.7 ns at tt, 79.6 ns worst (ff_hot), where the dip at the release exceeds 0.5 dB; the dip follows the tone's phase at the release, so any corner can read the release time (design notes, mode cases)
    * - R10
      - CPU budget did not add up; extraction multiplies the wake bench
      - CI time
      - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic; bench minutes from the extracted runs
      - CI wall time and longest run in the README
-     - CI on a fresh clone 359 s wall, 26 CPU minutes; longest run the wake bench at ss_cold on the extraction, 296 s (267 s and 248 s on the schematic)
+     - CI on a fresh clone 440 s wall, 24 CPU minutes; longest run the wake bench at ss_hot on the extraction, 382 s (267 s and 248 s on the schematic)
    * - R11
      - tone gain against the voltage at rfin is off by 20 log of 1 + S11
      - measurement
@@ -118,7 +118,7 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - binding row
      - the bcs Rf against the least gm, and a gain tilted toward 5 GHz; Ld raised from 2.4 to 3.6 nH, with Rp and Rsh set for k on the extraction
      - ``make crossings`` on the extracted core (runs/crossings.txt)
-     - 9.85 dB on the first extraction, 9.99 dB after the fix; every binding row met at the six crossings
+     - 9.85 dB on the first extraction, 9.99 dB with Ld of 2.7 nH, 10.36 dB with 3.6 nH; every binding row met at the six crossings
 
 Lesser points
 -------------

@@ -60,30 +60,30 @@ build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limit
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 over 3.1 to 5.0 GHz | at least 9 dB | 10.66 dB | ss_hot | extraction |
-| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.37 dB | ss_hot | extraction |
+| S21 over 3.1 to 5.0 GHz | at least 9 dB | 11.07 dB | ss_hot | extraction |
+| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.31 dB | ss_hot | extraction |
 | NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.74 dB | ss_hot | extraction |
-| Rollet k, 0.1 to 20 GHz | above 1 | 1.145 | ff_cold | extraction |
+| Rollet k, 0.1 to 20 GHz | above 1 | 1.142 | ff_cold | extraction |
 | \|Delta\|, 0.1 to 20 GHz | below 1 | 0.907 | ss_cold | extraction |
-| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.93 dB | tt | extraction |
-| Tone gain at 4 GHz, every corner | at least 9 dB | 11.71 dB | ss_hot | extraction |
+| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 13.11 dB | tt | extraction |
+| Tone gain at 4 GHz, every corner | at least 9 dB | 11.87 dB | ss_hot | extraction |
 | Wake time | at most 200 ns | 79.6 ns | ff_hot | extraction |
 | Sleep current | at most 5 uA | 3.01 uA | ff_hot | extraction, kit cells from their layouts |
-| Active power, supply and reference | at most 24 mW | 18.03 mW | tt | extraction |
-| S21, 20 mismatch samples | at least 9 dB | 11.86 dB | tt | extraction |
+| Active power, supply and reference | at most 24 mW | 18.01 mW | tt | extraction |
+| S21, 20 mismatch samples | at least 9 dB | 12.24 dB | tt | extraction |
 | Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0197 | tt | extraction |
-| S21 of babuwb_core's own configuration | at least 9 dB | 10.66 dB | ss_hot | extraction |
-| Flatness (stretch) | at most 1 dB | 1.13 dB, missed | tt | extraction |
-| IIP3 (stretch) | at least -10 dBm | +3.70 dBm | tt | extraction |
+| S21 of babuwb_core's own configuration | at least 9 dB | 11.07 dB | ss_hot | extraction |
+| Flatness (stretch) | at most 1 dB | 0.86 dB | tt | extraction |
+| IIP3 (stretch) | at least -10 dBm | +3.38 dBm | tt | extraction |
 
 The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (80 devices, ten
 ports). Both planted faults of signoff/babuwb_core.toml are caught: the drain bars of M2 tapped onto
 the source strips fail LVS, and Ld written as 36 nH fails s21_band.
 
 The crossings of the ranges that the locked corners leave out were run once on the extracted core
-(`make crossings`, runs/crossings.txt). Every binding row is met there; the least S21 is 9.99 dB
-with ss transistors and bcs passives at 125 C and 1.14 V, and the least k 1.129 with ff transistors
-and wcs passives at -40 C. The mode cases with the sequencer, a 5 ns drop of enable after ready
+(`make crossings`, runs/crossings.txt). Every binding row is met there. The least S21 is 10.36 dB,
+with ss transistors and bcs passives at 125 C and 1.14 V, and the least k is 1.126, with ff
+transistors and wcs passives at -40 C. The mode cases with the sequencer, a 5 ns drop of enable after ready
 (`make rewake`) and a pulse of rst_n (`make reset-case`), are recorded in runs/rewake.txt and
 runs/reset_case.txt. In both, ready returns only after a full precharge.
 
@@ -91,9 +91,9 @@ The model, the sequencer's own bench, reset test and flow, two of the four plant
 datasheet are not built yet. They stand in signoff/pending, which CI prints, so the sign-off verdict
 of signoff/babuwb.toml is SIGNOFF OPEN. signoff/babuwb_core.toml reads SIGNOFF PASS.
 
-That CI run took 359 s of wall time on 8 cores and 26 CPU minutes, with `make test` (125 pytest
+That CI run took 440 s of wall time on 8 cores and 24 CPU minutes, with `make test` (125 pytest
 cases, the sequencer self-check and the own layout rules) and both configurations. Its longest single
-run was the wake bench at ss_cold, 296 s.
+run was the wake bench at ss_hot, 382 s.
 
 ## Running
 
