@@ -66,13 +66,12 @@ def _model(card):
 
 def radio_figures(cells, schematic):
     """Check that the simulated core is the extraction and that each of its RF fingers keeps rfmode=1."""
-    devices = [card for card in core_cards(cells) if card[0] in "XxMm"]
-    foreign = sorted({_model(card) for card in devices} - KIT_PASSIVES
-                     - {_model(card) for card in devices if KIT_MOS.fullmatch(_model(card))})
+    devices = [(card, _model(card)) for card in core_cards(cells) if card[0] in "XxMm"]
+    mos = [card for card, model in devices if KIT_MOS.fullmatch(model)]
+    foreign = sorted({model for _, model in devices if not KIT_MOS.fullmatch(model)} - KIT_PASSIVES)
     if foreign:
         raise MeasurementError(f"{cells}: {CORE} holds subcircuits ({', '.join(foreign)}), "
                                f"so it is the schematic and not the extraction")
-    mos = [card for card in devices if KIT_MOS.fullmatch(_model(card))]
     drawn = [card for card in mos if re.search(r"\bpre_layout=0\b", card)]
     if not mos or len(drawn) != len(mos):
         raise MeasurementError(f"{cells}: {len(mos) - len(drawn)} of {len(mos)} transistors of {CORE} "
