@@ -9,12 +9,14 @@ CONFIG := signoff/babuwb.toml
 all: build
 
 include mk/seq.mk
+include mk/flow.mk
 include mk/tables.mk
 include mk/layout_rules.mk
 include mk/modes.mk
 include mk/crossings.mk
+include mk/datasheet.mk
 
-build: $(SEQ_OUTPUTS) $(LAYOUT_GDS)
+build: $(SEQ_OUTPUTS) $(SEQ_ROUTED) $(LAYOUT_GDS)
 
 # CORE LAYOUT
 # The kit's PCell library loads only in KLayout's own interpreter, with KLAYOUT_PATH on the kit.

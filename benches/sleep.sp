@@ -1,10 +1,10 @@
-* babuwb powered-down current, synthesised sequencer at transistor level, clock running
+* babuwb powered-down current, routed sequencer at transistor level, clock running
 .include ../circuits/babuwb_rf.sp
 .include ports.inc
-.include ../build/seq/wake_seq_cells.sp
+.include ../build/seq/wake_seq_routed.sp
 .param tclk = '1/62.4e6'
 
-* The sequencer, its buffers and the amplifier share the macro supply
+* The routed sequencer, its buffers and the amplifier share the macro supply
 Vdd vdd 0 {vdd}
 Vref_diode ref_diode 0 {vdd}
 Vref_out ref_out 0 {vdd}
@@ -18,7 +18,7 @@ Rrst rst_source rst_n 50
 Venable enable_source 0 0
 Renable enable_source enable 50
 
-Xseq clk rst_n enable sleep_n_logic precharge_logic ready_logic vdd 0 wake_seq_cells
+Xseq clk rst_n enable sleep_n_logic precharge_logic ready_logic vdd 0 wake_seq_routed
 Xbuf_sleep sleep_n sleep_n_logic vdd 0 sg13g2_buf_4
 Xbuf_precharge precharge precharge_logic vdd 0 sg13g2_buf_4
 Xbuf_ready ready ready_logic vdd 0 sg13g2_buf_4

@@ -183,6 +183,212 @@ Sleep current without the clock gate
 The sleep bench at ff_hot, with sg13g2_lgcp_1 replaced by a buffer from clk to the flops and run by
 hand, reads 10.1 uA against 2.87 uA with the clock gate.
 
+Sequencer verification
+----------------------
+
+wake_seq has a testbench and a reset test of its own, which signoff runs as the command benches
+sequencer and sequencer_reset (``make -s seq-bench`` and ``make -s seq-reset`` with SEQ_RUN_DIR set
+to the run folder). Each builds its own copy in the run folder and prints only its figures. Tool
+logs and FAIL lines stay in the run folder, and the first 20 FAIL lines also go to stderr.
+
+The testbench (benches/sequencer/wake_seq_tb.sv) runs the RTL under Verilator with ``--timing``.
+Its reference model reads only the clock and the two inputs. It counts the rising clock edges since
+enable and rst_n were last both high and expects ready from the fifth edge on (two synchroniser
+edges and PRECHARGE_CYCLES of 3). sleep_n must equal enable AND rst_n, and precharge must be high
+while awake and not ready. The three outputs are compared with the model 5 ps after every clock
+edge, every input change and every output change. The stimulus is:
+
+- enable drops of 1, 5, 20 and 40 ns at 0.5, 4, 8 and 12 ns after a rising clock edge, once after
+  ready and once in each step of the precharge (before its first edge and after each of the next
+  four), every drop ending in a re-enable
+- the same pulses on rst_n
+- enable rising while rst_n is held low
+- 20000 random toggles of enable and rst_n from a fixed seed, held for 0.1 to 150 ns
+
+Random input edges are kept at least 50 ps from a rising clock edge. An enable that rises on the
+clock edge itself may be counted by the RTL and not by the model, or the reverse, and neither order
+is wrong.
+
+The reset test (benches/sequencer/wake_seq_reset_tb.sv) runs in Icarus on the RTL and on the
+netlist of kit cells. The netlist is synthesised in the run folder by scripts/synth_wake_seq.tcl and
+read with the kit's Verilog models, as in ``make seq-check-cells``. The test starts with both inputs
+high and the clock stopped, so every flop and the clock gate's latch are unknown when the first
+reset comes. Then rst_n is pulsed in sleep, in each step of the precharge and in ready. The pulses
+are 0.3 and 40 ns wide, start with the clock high and with it low, and come with enable held or
+dropped inside them. From the first reset on, the outputs are sampled every 50 ps and 1 ps after
+each change, and a sample with x or z on any output counts as unknown. Before that reset, 41
+samples of each netlist read unknown outputs, which shows that the power-up state is reached.
+
+The runs ``signoff sim signoff/babuwb.toml sequencer`` and ``signoff sim signoff/babuwb.toml
+sequencer_reset`` on the committed RTL read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Row figure
+     - Other figures
+     - Wall time
+   * - sequencer
+     - failures = 0
+     - checks = 168774, ready_rises = 2847, random_events = 20000
+     - 5.2 s
+   * - sequencer_reset
+     - unknown_outputs = 0
+     - samples = 590794, half on each netlist
+     - 1.5 s
+
+Both benches have ``minutes = 1``. ``make seq-check``, the older Icarus self-check, still reads
+failures = 0 on the same RTL.
+
+The planted fault tests/cases/fault_enable_drop_kept.patch clears the flops with rst_n alone, the
+failing case of finding R8 in the design review. We applied it with ``patch -p1`` to a copy of the
+project under build/seqfault/ and ran ``make -s seq-bench`` there. It read failures = 31105. The
+first is at the first drop after ready (1 ns, 0.5 ns after a clock edge), where ready came back with
+enable and no precharge. signoff's faults check was not run here.
+
+We also ran other slips on scratch copies of rtl/wake_seq.sv. They are not planted faults.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Bench
+     - Result
+   * - One synchroniser flop (N = 1 + PRECHARGE_CYCLES)
+     - sequencer
+     - failures = 9983
+   * - precharge not gated by awake_n
+     - sequencer
+     - failures = 94142
+   * - Clock gate latch transparent while clk is high
+     - sequencer
+     - failures = 4923
+   * - Flops with no asynchronous clear
+     - sequencer_reset
+     - unknown_outputs = 2886
+
+Two tool faults were met while writing the benches:
+
+- Icarus 13 gives ``$isunknown`` of a concatenation as 1 even when every bit is known, so the first
+  reset run counted every sample as unknown. The test compares the XOR reduction of the outputs with
+  x instead.
+- Verilator 5.046 evaluated ``$realtime * 1000.0`` as 8000 at 8.013 ns. The testbench copies
+  $realtime into a variable before any arithmetic.
+
+Sequencer flow
+--------------
+
+wake_seq is placed and routed by the stock ORFS flow of the ihp-sg13g2 platform.
+``flow/run_flow.sh OUT`` runs it from synthesis to the final stage in a folder of its own, with
+flow/config.mk and flow/constraint.sdc. ``make flow`` runs it into build/flow, and signoff runs it
+as the command bench flow. After the final stage the script times the routed design again in two
+openroad sessions, one for each corner, each with that corner's Liberty alone, the flow's RCX
+parasitics (6_final.spef) and the same SDC. The route violations are the detailed router's own
+count, read from its metrics. A report that is missing or can't be read stops the script with a
+non-zero exit.
+
+The settings are:
+
+- CORNERS = slow fast, with the slow_1p08V_125C and fast_1p32V_m40C Liberty, and a
+  HOLD_SLACK_MARGIN of 0.05 ns
+- a 100 by 100 um die with a 65 by 65 um core
+- Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y, and a global routing layer
+  adjustment of 0.3
+- CTS_CLUSTER_SIZE of 8 and CTS_BUF_DISTANCE of 100 um
+- sg13g2_fill_1 and sg13g2_fill_2 as the only fill cells, so that no decap is placed
+- NUM_CORES of 2
+
+The SDC sets the clock at 16.026 ns and derates every delay by 5 % (0.95 early, 1.05 late). enable
+and rst_n clear the flops and open the clock gate at any time, and the first two flops synchronise
+their release. Their paths therefore keep a one-period bound (``set_max_delay -ignore_clock_latency``)
+and have no hold check. The outputs have an output delay of 0, which gives the switch drivers a
+whole period from the clock edge.
+
+The run of ``signoff sim signoff/babuwb.toml flow`` on 2026-12-24 took 46 s and printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - Setup slack (ns)
+     - 15.025
+     - 15.604
+   * - Hold slack (ns)
+     - 0.289
+     - 0.122
+   * - Route violations
+     - 0
+     -
+
+The least hold slack is the shift from chain[2] to chain[3], whose flops sit on different leaves of
+the clock tree. The detailed router found 6 violations in its first pass and none after the second.
+It skips the LEF58_ENCLOSURE rules without a cut class on Cont and on the vias (DRT-0349), and
+this bench runs no DRC deck on the GDS, so the route count is the router's check alone.
+
+The flow's own synthesis and repair give 20 cells where scripts/synth_wake_seq.tcl gives 11:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Yosys netlist
+     - Routed
+     - Role in the routed netlist
+   * - sg13g2_dfrbpq_1
+     - 5
+     - 5
+     - the chain
+   * - sg13g2_lgcp_1
+     - 1
+     - 1
+     - clock gate
+   * - sg13g2_tiehi
+     - 1
+     - 1
+     - chain[0] input
+   * - sg13g2_and2_1
+     - 2
+     - 1
+     - ready
+   * - sg13g2_and2_2
+     - 0
+     - 1
+     - awake_n
+   * - sg13g2_nor2b_1, sg13g2_nor2b_2
+     - 1, 0
+     - 0, 1
+     - precharge
+   * - sg13g2_buf_1
+     - 1
+     - 6
+     - buffers on the five ports other than clk, and one on the clear net
+   * - sg13g2_buf_2
+     - 0
+     - 3
+     - clock tree on gclk
+   * - sg13g2_inv_1
+     - 0
+     - 1
+     - dummy load that the tree builder adds to balance its leaves
+
+The routed design also holds 968 fillers (6 sg13g2_fill_1, 962 sg13g2_fill_2), whose kit
+subcircuits hold no devices. There are no antenna diodes and no decaps.
+
+The sleep bench now simulates the whole routed netlist. ``make build`` writes every instance of
+6_final.odb to build/seq/wake_seq_routed.v, and scripts/cells_to_spice.py converts it to
+build/seq/wake_seq_routed.sp, leaving out the cells without devices. The conversion fails on a kit
+cell that has no [[cell]] entry in signoff/babuwb.toml, so every cell is simulated from its
+extracted layout. ``signoff sim signoff/babuwb.toml sleep`` on 2026-12-24 read 3.01 uA at ff_hot with
+the Yosys netlist and 3.26 uA with the routed one, against at most 5 uA. The wake bench still runs
+the RTL through d_cosim.
+
+One failure was met. With CORE_UTILIZATION of 20 the core was about 39 um wide, and the platform's
+power grid stopped with PDN-0185 (insufficient width for 40 um of TopMetal1 straps at an offset of
+13.6 um). The die and core areas are now set, with a core wide enough for the straps and the ring.
+
 Crossings
 ---------
 

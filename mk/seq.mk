@@ -28,7 +28,7 @@ define seq_run_deck
 	  || (echo "$(2): a figure was not measured, see $(SEQ_BUILD)/$(1)/log.txt"; false)
 endef
 
-.PHONY: seq-cosim seq-cells seq-demo seq-cosim-demo seq-cells-demo seq-cells-ff-hot seq-check seq-check-cells seq-clean
+.PHONY: seq-cosim seq-cells seq-demo seq-cosim-demo seq-cells-demo seq-cells-ff-hot seq-check seq-check-cells seq-bench seq-reset seq-clean
 
 seq-cosim: $(SEQ_COSIM)
 
@@ -76,6 +76,48 @@ seq-check-cells: $(SEQ_BUILD)/wake_seq_cells.v tests/cases/seq_rtl_check.sv
 	  2>&1 | { grep -v 'sorry: ifnone' || true; }
 	$(VVP) -n $(SEQ_BUILD)/seq_cells_check.vvp | tee $(SEQ_BUILD)/seq_cells_check.log | grep -v '^FAIL' | grep -E '^[a-z_]+ = '
 	@grep -q '^failures = 0$$' $(SEQ_BUILD)/seq_cells_check.log || (grep '^FAIL' $(SEQ_BUILD)/seq_cells_check.log | head; false)
+
+# SEQUENCER BENCH AND RESET TEST
+# Both are the command benches sequencer and sequencer_reset. Each builds its own copy in
+# SEQ_RUN_DIR and keeps stdout for its figures, so logs and FAIL lines go to files and stderr.
+SEQ_RUN_DIR  ?= $(SEQ_BUILD)/bench
+SEQ_TB       := benches/sequencer/wake_seq_tb.sv
+SEQ_RESET_TB := benches/sequencer/wake_seq_reset_tb.sv
+VERILATOR    ?= verilator
+
+seq-bench:
+	@mkdir -p $(SEQ_RUN_DIR)
+	@$(VERILATOR) --binary --timing --no-sched-zero-delay -j 2 --top-module wake_seq_tb \
+	  -Mdir $(SEQ_RUN_DIR)/obj_dir -o wake_seq_tb $(abspath $(SEQ_TB)) $(abspath $(SEQ_RTL)) \
+	  > $(SEQ_RUN_DIR)/verilator.log 2>&1 || { tail -20 $(SEQ_RUN_DIR)/verilator.log >&2; false; }
+	@$(SEQ_RUN_DIR)/obj_dir/wake_seq_tb > $(SEQ_RUN_DIR)/bench.log 2>&1 \
+	  || { tail -20 $(SEQ_RUN_DIR)/bench.log >&2; false; }
+	@grep '^FAIL' $(SEQ_RUN_DIR)/bench.log | head -20 >&2 || true
+	@grep -qE '^failures = [0-9]+$$' $(SEQ_RUN_DIR)/bench.log \
+	  || { echo "the bench printed no failures figure, see $(SEQ_RUN_DIR)/bench.log" >&2; false; }
+	@grep -E '^(checks|ready_rises|random_events|failures) = [0-9]+$$' $(SEQ_RUN_DIR)/bench.log
+
+# The netlist is synthesised afresh in SEQ_RUN_DIR, so the test reads the RTL it is given.
+seq-reset:
+	@mkdir -p $(SEQ_RUN_DIR)/synth
+	@SEQ_BUILD=$(SEQ_RUN_DIR)/synth $(YOSYS) -q -l $(SEQ_RUN_DIR)/synth/yosys.log -c scripts/synth_wake_seq.tcl \
+	  > /dev/null 2>&1 || { tail -20 $(SEQ_RUN_DIR)/synth/yosys.log >&2; false; }
+	@$(IVERILOG) -g2012 -o $(SEQ_RUN_DIR)/reset_rtl.vvp $(SEQ_RESET_TB) $(SEQ_RTL) \
+	  > $(SEQ_RUN_DIR)/iverilog_rtl.log 2>&1 || { cat $(SEQ_RUN_DIR)/iverilog_rtl.log >&2; false; }
+	@$(IVERILOG) -g2012 -gno-specify -DGATE_LEVEL -o $(SEQ_RUN_DIR)/reset_cells.vvp $(SEQ_RESET_TB) \
+	  $(SEQ_RUN_DIR)/synth/wake_seq_cells.v $(SEQ_KIT_VERILOG)/sg13g2_stdcell.v $(SEQ_KIT_VERILOG)/sg13g2_udp.v \
+	  > $(SEQ_RUN_DIR)/iverilog_cells.log 2>&1 || { cat $(SEQ_RUN_DIR)/iverilog_cells.log >&2; false; }
+	@for netlist in rtl cells; do \
+	  $(VVP) -n $(SEQ_RUN_DIR)/reset_$$netlist.vvp > $(SEQ_RUN_DIR)/reset_$$netlist.log 2>&1 \
+	    || { tail -20 $(SEQ_RUN_DIR)/reset_$$netlist.log >&2; exit 1; }; \
+	  grep '^FAIL' $(SEQ_RUN_DIR)/reset_$$netlist.log | head -20 >&2; \
+	  grep -qE '^unknown_outputs = [0-9]+$$' $(SEQ_RUN_DIR)/reset_$$netlist.log \
+	    && grep -qE '^samples = [1-9][0-9]*$$' $(SEQ_RUN_DIR)/reset_$$netlist.log \
+	    || { echo "the $$netlist reset test printed no figures, see $(SEQ_RUN_DIR)/reset_$$netlist.log" >&2; exit 1; }; \
+	done
+	@cat $(SEQ_RUN_DIR)/reset_rtl.log $(SEQ_RUN_DIR)/reset_cells.log \
+	  | awk -F' = ' '/^(samples|unknown_outputs) = / { sum[$$1] += $$2 } \
+	      END { print "samples = " sum["samples"]; print "unknown_outputs = " sum["unknown_outputs"] }'
 
 seq-clean:
 	rm -rf $(SEQ_BUILD)

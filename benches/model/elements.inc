@@ -1,0 +1,47 @@
+* Passives of the babuwb model, each at the corner's kit models
+* The model keeps its own values here, apart from the netlists of circuits/, so that
+* a value changed in a netlist shows up as a difference between model and circuit.
+
+* FEEDBACK
+.subckt element_rf a b
+X a b 0 rppd w=4u l=5.5u b=0
+.ends element_rf
+
+.subckt element_cf a b
+X a b cap_cmim w=36.5u l=36.5u
+.ends element_cf
+
+.subckt element_rp a b
+X a b 0 rppd w=4u l=0.5u b=0
+.ends element_rp
+
+* BIAS AND OUTPUT SHUNT
+.subckt element_rbias a b
+X a b 0 rppd w=0.5u l=3.6u b=0
+.ends element_rbias
+
+.subckt element_rsh a b
+X a b 0 rppd w=0.5u l=3.6u b=0
+.ends element_rsh
+
+* DC BLOCKS
+.subckt element_cin a b
+X a b cap_cmim w=57.7u l=57.7u
+.ends element_cin
+
+.subckt element_cout a b
+X a b cap_cmim w=57.7u l=57.7u
+.ends element_cout
+
+* INDUCTORS
+.subckt element_lin a b
+X a b inductor l=2.2n
+.ends element_lin
+
+.subckt element_ld a b
+X a b inductor l=3.6n
+.ends element_ld
+
+.subckt element_lf a b
+X a b inductor l=2.5n
+.ends element_lf
