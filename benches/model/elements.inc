@@ -45,3 +45,16 @@ X a b inductor l=3.6n
 .subckt element_lf a b
 X a b inductor l=2.5n
 .ends element_lf
+
+* CASCODE GATE
+.subckt element_rtop a b
+X a b 0 rppd w=1u l=6.7u b=0
+.ends element_rtop
+
+.subckt element_rbot a b
+X a b 0 rppd w=1u l=39.4u b=0
+.ends element_rbot
+
+.subckt element_cbyp a b
+X a b cap_cmim w=36.5u l=36.5u
+.ends element_cbyp

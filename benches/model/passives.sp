@@ -1,50 +1,87 @@
-* babuwb model block: two-port of each passive alone
+* babuwb model block: admittance of each passive alone
 .include @HEADER@
 .include @ROOT@/circuits/inductor.sp
 .include @ROOT@/benches/ports.inc
 .include @ROOT@/benches/model/elements.inc
 
-* Each element sits between its own pair of ports, so the S matrix is block diagonal
-V1 rf_a 0 dc 0 ac 1 portnum 1 z0 50
-V2 rf_b 0 dc 0 ac 1 portnum 2 z0 50
-Xrf rf_a rf_b element_rf
-V3 cf_a 0 dc 0 ac 1 portnum 3 z0 50
-V4 cf_b 0 dc 0 ac 1 portnum 4 z0 50
-Xcf cf_a cf_b element_cf
-V5 rp_a 0 dc 0 ac 1 portnum 5 z0 50
-V6 rp_b 0 dc 0 ac 1 portnum 6 z0 50
-Xrp rp_a rp_b element_rp
-V7 rbias_a 0 dc 0 ac 1 portnum 7 z0 50
-V8 rbias_b 0 dc 0 ac 1 portnum 8 z0 50
-Xrbias rbias_a rbias_b element_rbias
-V9 rsh_a 0 dc 0 ac 1 portnum 9 z0 50
-V10 rsh_b 0 dc 0 ac 1 portnum 10 z0 50
-Xrsh rsh_a rsh_b element_rsh
-V11 cin_a 0 dc 0 ac 1 portnum 11 z0 50
-V12 cin_b 0 dc 0 ac 1 portnum 12 z0 50
-Xcin cin_a cin_b element_cin
-V13 cout_a 0 dc 0 ac 1 portnum 13 z0 50
-V14 cout_b 0 dc 0 ac 1 portnum 14 z0 50
-Xcout cout_a cout_b element_cout
-V15 lin_a 0 dc 0 ac 1 portnum 15 z0 50
-V16 lin_b 0 dc 0 ac 1 portnum 16 z0 50
-Xlin lin_a lin_b element_lin
-V17 ld_a 0 dc 0 ac 1 portnum 17 z0 50
-V18 ld_b 0 dc 0 ac 1 portnum 18 z0 50
-Xld ld_a ld_b element_ld
-V19 lf_a 0 dc 0 ac 1 portnum 19 z0 50
-V20 lf_b 0 dc 0 ac 1 portnum 20 z0 50
-Xlf lf_a lf_b element_lf
-V21 pad 0 dc 0 ac 1 portnum 21 z0 50
+* Each element is built twice, driven at one end with the other end held at AC ground,
+* because ngspice's sp analysis stalls with ten or more ports in one deck
+Vrf_a1 rf1_a 0 dc 0 ac 1
+Vrf_b1 rf1_b 0 dc 0 ac 0
+Xrf1 rf1_a rf1_b element_rf
+Vrf_a2 rf2_a 0 dc 0 ac 0
+Vrf_b2 rf2_b 0 dc 0 ac 1
+Xrf2 rf2_a rf2_b element_rf
+
+Vcf_a1 cf1_a 0 dc 0 ac 1
+Vcf_b1 cf1_b 0 dc 0 ac 0
+Xcf1 cf1_a cf1_b element_cf
+Vcf_a2 cf2_a 0 dc 0 ac 0
+Vcf_b2 cf2_b 0 dc 0 ac 1
+Xcf2 cf2_a cf2_b element_cf
+
+Vrp_a1 rp1_a 0 dc 0 ac 1
+Vrp_b1 rp1_b 0 dc 0 ac 0
+Xrp1 rp1_a rp1_b element_rp
+Vrp_a2 rp2_a 0 dc 0 ac 0
+Vrp_b2 rp2_b 0 dc 0 ac 1
+Xrp2 rp2_a rp2_b element_rp
+
+Vrbias_a1 rbias1_a 0 dc 0 ac 1
+Vrbias_b1 rbias1_b 0 dc 0 ac 0
+Xrbias1 rbias1_a rbias1_b element_rbias
+Vrbias_a2 rbias2_a 0 dc 0 ac 0
+Vrbias_b2 rbias2_b 0 dc 0 ac 1
+Xrbias2 rbias2_a rbias2_b element_rbias
+
+Vrsh_a1 rsh1_a 0 dc 0 ac 1
+Vrsh_b1 rsh1_b 0 dc 0 ac 0
+Xrsh1 rsh1_a rsh1_b element_rsh
+Vrsh_a2 rsh2_a 0 dc 0 ac 0
+Vrsh_b2 rsh2_b 0 dc 0 ac 1
+Xrsh2 rsh2_a rsh2_b element_rsh
+
+Vcin_a1 cin1_a 0 dc 0 ac 1
+Vcin_b1 cin1_b 0 dc 0 ac 0
+Xcin1 cin1_a cin1_b element_cin
+Vcin_a2 cin2_a 0 dc 0 ac 0
+Vcin_b2 cin2_b 0 dc 0 ac 1
+Xcin2 cin2_a cin2_b element_cin
+
+Vcout_a1 cout1_a 0 dc 0 ac 1
+Vcout_b1 cout1_b 0 dc 0 ac 0
+Xcout1 cout1_a cout1_b element_cout
+Vcout_a2 cout2_a 0 dc 0 ac 0
+Vcout_b2 cout2_b 0 dc 0 ac 1
+Xcout2 cout2_a cout2_b element_cout
+
+Vlin_a1 lin1_a 0 dc 0 ac 1
+Vlin_b1 lin1_b 0 dc 0 ac 0
+Xlin1 lin1_a lin1_b element_lin
+Vlin_a2 lin2_a 0 dc 0 ac 0
+Vlin_b2 lin2_b 0 dc 0 ac 1
+Xlin2 lin2_a lin2_b element_lin
+
+Vld_a1 ld1_a 0 dc 0 ac 1
+Vld_b1 ld1_b 0 dc 0 ac 0
+Xld1 ld1_a ld1_b element_ld
+Vld_a2 ld2_a 0 dc 0 ac 0
+Vld_b2 ld2_b 0 dc 0 ac 1
+Xld2 ld2_a ld2_b element_ld
+
+Vlf_a1 lf1_a 0 dc 0 ac 1
+Vlf_b1 lf1_b 0 dc 0 ac 0
+Xlf1 lf1_a lf1_b element_lf
+Vlf_a2 lf2_a 0 dc 0 ac 0
+Vlf_b2 lf2_b 0 dc 0 ac 1
+Xlf2 lf2_a lf2_b element_lf
+
+Vpad pad 0 dc 0 ac 1
 Xpad pad pad_port
 
 .control
 set num_threads=1
-sp lin @POINTS@ @START@ @STOP@
-write passives.raw frequency
-+ S_1_1 S_1_2 S_2_1 S_2_2 S_3_3 S_3_4 S_4_3 S_4_4 S_5_5 S_5_6 S_6_5 S_6_6
-+ S_7_7 S_7_8 S_8_7 S_8_8 S_9_9 S_9_10 S_10_9 S_10_10 S_11_11 S_11_12 S_12_11 S_12_12
-+ S_13_13 S_13_14 S_14_13 S_14_14 S_15_15 S_15_16 S_16_15 S_16_16
-+ S_17_17 S_17_18 S_18_17 S_18_18 S_19_19 S_19_20 S_20_19 S_20_20 S_21_21
+ac lin @POINTS@ @START@ @STOP@
+write passives.raw frequency i(Vrf_a1) i(Vrf_b1) i(Vrf_a2) i(Vrf_b2) i(Vcf_a1) i(Vcf_b1) i(Vcf_a2) i(Vcf_b2) i(Vrp_a1) i(Vrp_b1) i(Vrp_a2) i(Vrp_b2) i(Vrbias_a1) i(Vrbias_b1) i(Vrbias_a2) i(Vrbias_b2) i(Vrsh_a1) i(Vrsh_b1) i(Vrsh_a2) i(Vrsh_b2) i(Vcin_a1) i(Vcin_b1) i(Vcin_a2) i(Vcin_b2) i(Vcout_a1) i(Vcout_b1) i(Vcout_a2) i(Vcout_b2) i(Vlin_a1) i(Vlin_b1) i(Vlin_a2) i(Vlin_b2) i(Vld_a1) i(Vld_b1) i(Vld_a2) i(Vld_b2) i(Vlf_a1) i(Vlf_b1) i(Vlf_a2) i(Vlf_b2) i(Vpad)
 .endc
 .end

@@ -1,0 +1,338 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from babuwb import MeasurementError
+from babuwb import model
+from babuwb.figures import report
+from babuwb.netlist import core_cards, radio_figures
+from babuwb.raw import read_plot, read_raw
+
+DECKS = Path("benches/model")
+CORE_SCHEMATIC = Path("circuits/babuwb_core.sp")
+AMPLIFIER = Path("circuits/babuwb_rf.sp")
+BAND = (3.1e9, 5.0e9, 20)                                     # 0.1 GHz steps, so 4 GHz is a point
+CURRENTS = (0.0, 0.05e-3, 0.1e-3, 0.2e-3, 0.3e-3, 0.45e-3, 0.6e-3, 0.75e-3, 0.9e-3, 1.0e-3)
+NOMINAL = 1.0e-3                                              # reference current, A
+FIXTURES = ((50.0, 50.0), (10.0, 250.0), (250.0, 10.0))      # gate and drain resistors of the noise runs
+CLOCK_PERIOD = 1 / 62.4e6
+ENABLE = 20e-9
+STOP = 420e-9
+SIGNAL_NETS = {"in": "in", "g": "g", "d": "d", "fb": "fb", "out": "out", "xamp_rf_mid": "mid"}
+
+
+def release_delay(precharge_cycles=3, phase=0.5e-9):
+    """Enable edge to the release: enable just after a rising clock edge, then the two synchroniser
+    flops and the counter take one gated edge each."""
+    first_edge = CLOCK_PERIOD - phase
+    return first_edge + (2 + precharge_cycles - 1) * CLOCK_PERIOD
+
+
+# NETLIST OF THE EXTRACTED CORE
+
+def cascode_subcircuit(netlist):
+    """M1, M2 and the capacitance on their shared node, taken from the extracted core.
+
+    M1's fingers have their gate on g and one side on vss, M2's their gate on vcas and one side
+    on d. Capacitance from the shared node or vcas to a net outside the cascode is returned to vss.
+    """
+    cards = core_cards(netlist)
+    mos = [card for card in cards if re.search(r"\bsg13_lv_nmos\b", card)]
+    first = [card.split() for card in mos if card.split()[2] == "g"]
+    shared = {net for words in first for net in (words[1], words[3])} - {"vss"}
+    if len(shared) != 1:
+        raise MeasurementError(f"{netlist}: M1's fingers share no single node ({sorted(shared)})")
+    shared = shared.pop()
+    second = [card.split() for card in mos
+              if card.split()[2] == "vcas" and {card.split()[1], card.split()[3]} == {shared, "d"}]
+    if not first or len(first) != len(second):
+        raise MeasurementError(f"{netlist}: {len(first)} fingers of M1 against {len(second)} of M2")
+
+    lines = [".subckt cascode g d vcas vss"]
+    for words in first + second:
+        lines.append(" ".join(words))
+    inside = {shared, "g", "d", "vcas", "vss"}
+    for card in cards:
+        words = card.split()
+        if card[0] in "Cc" and {shared, "vcas"} & set(words[1:3]):
+            nodes = [net if net in inside else "vss" for net in words[1:3]]
+            lines.append(f"{words[0]} {nodes[0]} {nodes[1]} {words[3]}")
+    lines.append(".ends cascode")
+    return "\n".join(lines) + "\n", shared, len(first)
+
+
+def wiring_capacitance(netlist, shared):
+    """Extracted capacitance between the amplifier's signal nets and to AC ground."""
+    wiring = {}
+    for card in core_cards(netlist):
+        words = card.split()
+        if card[0] not in "Cc" or {shared, "vcas"} & set(words[1:3]):
+            continue
+        nodes = [SIGNAL_NETS.get(net) for net in words[1:3]]
+        if nodes == [None, None]:
+            continue
+        if nodes[0] is None:
+            nodes.reverse()
+        key = tuple(nodes)
+        wiring[key] = wiring.get(key, 0.0) + float(words[3])
+    return wiring
+
+
+# RUNS
+
+class Run:
+    def __init__(self, folder, header, netlist, root):
+        self.folder = Path(folder)
+        self.tokens = {"@HEADER@": str(header), "@NETLIST@": str(netlist), "@ROOT@": str(root),
+                       "@POINTS@": str(BAND[2]), "@START@": f"{BAND[0]:g}", "@STOP@": f"{BAND[1]:g}"}
+
+    def deck(self, name, **tokens):
+        text = (DECKS / f"{name}.sp").read_text()
+        for token, value in (self.tokens | tokens).items():
+            text = text.replace(token, value)
+        left = sorted(set(re.findall(r"@[A-Z]+@", text)))
+        if left:
+            raise MeasurementError(f"{name}.sp: no value for {', '.join(left)}")
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        return path
+
+    def simulate(self, name, outputs, **tokens):
+        deck = self.deck(name, **tokens)
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                  stdout=stream, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        failed = re.search(r"^\s*(error|.*\bfatal\b|.*timestep too small)", text, re.I | re.M)
+        if done.returncode != 0 or failed:
+            raise MeasurementError(f"{log}: ngspice failed ({failed.group(0).strip() if failed else done.returncode})")
+        for output in outputs:
+            if not (self.folder / output).is_file():
+                raise MeasurementError(f"{name}.sp wrote no {output}")
+
+
+def check_band(frequency, source):
+    expected = np.linspace(*BAND)
+    if len(frequency) != len(expected) or not np.allclose(np.real(frequency), expected, rtol=1e-9):
+        raise MeasurementError(f"{source}: the sweep is not {BAND[2]} points from {BAND[0]:g} to {BAND[1]:g} Hz")
+    return expected
+
+
+def bias_points(run):
+    run.simulate("bias", ["bias.raw", "bias_gate.raw"],
+                 **{"@CURRENTS@": " ".join(f"{i:g}" for i in CURRENTS), "@NOMINAL@": f"{NOMINAL:g}"})
+    plots = read_raw(run.folder / "bias.raw")
+    if len(plots) != len(CURRENTS):
+        raise MeasurementError(f"bias.raw: {len(plots)} operating points for {len(CURRENTS)} currents")
+    points = []
+    for current, plot in zip(CURRENTS, plots):
+        value = {name: float(np.real(plot.vector(name))[0]) for name in
+                 ("iset_a", "v(g)", "v(d)", "v(xcore.vcas)", "i(vload)", "i(vdd)", "i(vref_out)")}
+        if not np.isclose(value["iset_a"], current):
+            raise MeasurementError(f"bias.raw: point for {value['iset_a']:g} A where {current:g} A was asked")
+        points.append({"reference": current, "gate": value["v(g)"], "drain": value["v(d)"],
+                       "cascode_gate": value["v(xcore.vcas)"], "core_current": -value["i(vload)"],
+                       "supply_current": -value["i(vload)"] - value["i(vdd)"] - value["i(vref_out)"]})
+    return points
+
+
+def precharge_admittance(run):
+    """What the precharge short adds at the gate: 1/Zg with Rbias shorted less 1/Zg without."""
+    plots = read_raw(run.folder / "bias_gate.raw")
+    if len(plots) != 2:
+        raise MeasurementError(f"bias_gate.raw: {len(plots)} sweeps for 2")
+    for plot in plots:
+        check_band(plot.vector("frequency"), "bias_gate.raw")
+    active, precharge = (1 / plot.vector("v(g)") for plot in plots)
+    return precharge - active
+
+
+def cascode_admittance(run, points):
+    control = []
+    for point in points:
+        control += [f"alterparam vg = {point['gate']:.6g}", f"alterparam vd = {point['drain']:.6g}",
+                    f"alterparam vcas = {point['cascode_gate']:.6g}", "reset"]
+        for gate, drain in ((1, 0), (0, 1)):
+            control += [f"alter @Vgate_ac[acmag] = {gate}", f"alter @Vdrain_ac[acmag] = {drain}",
+                        f"ac lin {BAND[2]} {BAND[0]:g} {BAND[1]:g}",
+                        "write cascode.raw v(g) v(d) i(Vgate_ac) i(Vdrain_ac)"]
+    run.simulate("cascode", ["cascode.raw"], **{"@CASCODE@": str(run.folder / "cascode.spice"),
+                                                "@CONTROL@": "\n".join(control)})
+    plots = read_raw(run.folder / "cascode.raw")
+    if len(plots) != 2 * len(points):
+        raise MeasurementError(f"cascode.raw: {len(plots)} sweeps for {2 * len(points)}")
+    tables = []
+    for first, second in zip(plots[0::2], plots[1::2]):
+        check_band(first.vector("frequency"), "cascode.raw")
+        # Current into the cascode is the current out of each drive's positive node
+        currents = np.stack([np.stack([-plot.vector("i(vgate_ac)"), -plot.vector("i(vdrain_ac)")], -1)
+                             for plot in (first, second)], -1)
+        voltages = np.stack([np.stack([plot.vector("v(g)"), plot.vector("v(d)")], -1)
+                             for plot in (first, second)], -1)
+        tables.append(model.two_port_admittance(currents, voltages))
+    return tables
+
+
+def cascode_correlation(run, point, admittance, temperature):
+    control = []
+    for gate, drain in FIXTURES:
+        control += [f"alterparam vg = {point['gate']:.6g}", f"alterparam vd = {point['drain']:.6g}",
+                    f"alterparam vcas = {point['cascode_gate']:.6g}",
+                    f"alterparam rgate = {gate:g}", f"alterparam rdrain = {drain:g}", "reset"]
+        for output in ("v(g)", "v(d)", "v(g,d)"):
+            control += [f"noise {output} Vgate_ac lin {BAND[2]} {BAND[0]:g} {BAND[1]:g}",
+                        "setplot previous", "write cascode_noise.raw frequency onoise_spectrum"]
+    run.simulate("cascode_noise", ["cascode_noise.raw"],
+                 **{"@CASCODE@": str(run.folder / "cascode.spice"), "@CONTROL@": "\n".join(control)})
+    plots = read_raw(run.folder / "cascode_noise.raw")
+    if len(plots) != 3 * len(FIXTURES):
+        raise MeasurementError(f"cascode_noise.raw: {len(plots)} spectra for {3 * len(FIXTURES)}")
+
+    rows, densities = [], []
+    for number, (gate, drain) in enumerate(FIXTURES):
+        loaded = admittance + np.diag([1 / gate, 1 / drain])
+        impedance = np.linalg.inv(loaded)
+        outputs = (impedance[:, 0, :], impedance[:, 1, :], impedance[:, 0, :] - impedance[:, 1, :])
+        for offset, row in enumerate(outputs):
+            plot = plots[3 * number + offset]
+            check_band(plot.vector("frequency"), "cascode_noise.raw")
+            rows.append(row)
+            densities.append(np.real(plot.vector("onoise_spectrum")) ** 2)
+    rows = np.stack(rows, 1)
+    densities = np.stack(densities, 1)
+    return np.stack([model.correlation_from_outputs(rows[k], densities[k]) for k in range(len(rows))])
+
+
+def passive_admittances(run):
+    run.simulate("passives", ["passives.raw"])
+    plot = read_plot(run.folder / "passives.raw", ["frequency", "i(vpad)"])
+    frequency = check_band(plot.vector("frequency"), "passives.raw")
+    admittances = {}
+    for name in model.PASSIVES:
+        y = np.empty((len(frequency), 2, 2), complex)
+        y[:, 0, 0] = -plot.vector(f"i(v{name}_a1)")
+        y[:, 1, 0] = -plot.vector(f"i(v{name}_b1)")
+        y[:, 0, 1] = -plot.vector(f"i(v{name}_a2)")
+        y[:, 1, 1] = -plot.vector(f"i(v{name}_b2)")
+        admittances[name] = y
+    return frequency, admittances, -plot.vector("i(vpad)")
+
+
+def wake_record(run, vdd):
+    release = ENABLE + release_delay()
+    run.simulate("wake", ["wake_envelope.raw"],
+                 **{"@ENABLE@": f"{ENABLE:g}", "@RELEASE@": f"{release:.6g}", "@STOP@": f"{STOP:g}"})
+    plot = read_plot(run.folder / "wake_envelope.raw", ["time", "i(vload)"])
+    time = np.real(plot.vector("time"))
+    if time[-1] < STOP * (1 - 1e-6):
+        raise MeasurementError(f"wake_envelope.raw: ends at {time[-1]:g} s before {STOP:g} s")
+    core = -np.real(plot.vector("i(vload)"))
+    supply = core - np.real(plot.vector("i(vdd)")) - np.real(plot.vector("i(vref_out)"))
+    return time - ENABLE, core, supply * vdd, release - ENABLE
+
+
+def whole_circuit(run, root):
+    # The core comes from the run's netlist, so the parent's include of the schematic core is dropped.
+    text = (root / AMPLIFIER).read_text()
+    text = re.sub(r"^\.include\s+babuwb_core\.sp\s*$", "", text, flags=re.M | re.I)
+    text = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {root / AMPLIFIER.parent / m.group(1)}",
+                  text, flags=re.M | re.I)
+    (run.folder / "babuwb_rf.spice").write_text(text)
+    run.simulate("amplifier", ["amplifier.raw"], **{"@AMPLIFIER@": str(run.folder / "babuwb_rf.spice")})
+    plot = read_plot(run.folder / "amplifier.raw", ["frequency", "s_2_1"])
+    frequency = check_band(plot.vector("frequency"), "amplifier.raw")
+    return frequency, plot.vector("s_2_1")
+
+
+# MODEL BENCH
+
+def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
+    root = Path(root).resolve()
+    run = Run(folder, header, netlist, root)
+    figures = radio_figures(netlist, root / CORE_SCHEMATIC)
+    kelvin = model.kelvin(temperature)
+
+    subcircuit, shared, fingers = cascode_subcircuit(netlist)
+    (run.folder / "cascode.spice").write_text(subcircuit)
+    wiring = wiring_capacitance(netlist, shared)
+
+    points = bias_points(run)
+    frequency, passives, pads = passive_admittances(run)
+    cascode = cascode_admittance(run, points)
+    nominal = CURRENTS.index(NOMINAL)
+    correlation = cascode_correlation(run, points[nominal], cascode[nominal], kelvin)
+
+    # Band gain and NF at the nominal bias
+    admittance, noise = model.compose(cascode[nominal], correlation, passives, pads, wiring, frequency, kelvin)
+    network = model.s_parameters(admittance, frequency)
+    nf = model.noise_figure_db(admittance, noise)
+    tone = int(np.argmin(abs(frequency - model.TONE)))
+
+    # Tone gain against core current, from every bias point, active and in precharge
+    short = precharge_admittance(run)
+    gains = {"active": [], "precharge": []}
+    for y in cascode:
+        for state, extra in (("active", None), ("precharge", short)):
+            composed, _ = model.compose(y, correlation, passives, pads, wiring, frequency, kelvin, extra)
+            gains[state].append(abs(model.s_parameters(composed, frequency).s[tone, 1, 0]))
+    currents = np.array([point["core_current"] for point in points])
+    time, core, power, release = wake_record(run, vdd)
+    time, envelope = model.gain_envelope(time, core, release, currents, gains["active"], gains["precharge"])
+
+    circuit_frequency, circuit_s21 = whole_circuit(run, root)
+    model_s21_db = 20 * np.log10(abs(network.s[tone, 1, 0]))
+    circuit_s21_db = 20 * np.log10(abs(circuit_s21[tone]))
+
+    sleep = time < 0
+    record = {
+        "corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": temperature, "vdd": vdd,
+        "frequency": frequency.tolist(), "s21_db": (20 * np.log10(abs(network.s[:, 1, 0]))).tolist(),
+        "s11_db": (20 * np.log10(abs(network.s[:, 0, 0]))).tolist(), "nf_db": nf.tolist(),
+        "circuit_s21_db": (20 * np.log10(abs(circuit_s21))).tolist(),
+        "tone_gain": float(abs(network.s[tone, 1, 0]) ** 2), "tone_nf_db": float(nf[tone]),
+        "time": time.tolist(), "envelope": envelope.tolist(), "supply_power": power.tolist(),
+        "release": release, "sleep_power": float(np.mean(power[sleep])) if sleep.any() else None,
+        "bias": points, "fingers": fingers, "tone_gain_active": gains["active"],
+        "tone_gain_precharge": gains["precharge"],
+    }
+    (run.folder / "model.json").write_text(json.dumps(record))
+
+    return figures | {
+        "s21_error_db": abs(model_s21_db - circuit_s21_db),
+        "model_s21_db": model_s21_db,
+        "circuit_s21_db": circuit_s21_db,
+        "model_s21_min_db": float(np.min(record["s21_db"])),
+        "model_nf_max_db": float(np.max(nf)),
+        "model_wake_ns": 1e9 * model.wake_time(time, envelope, 0.0),
+        "model_p_active_mw": 1e3 * float(power[-1]),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m babuwb.model_bench",
+                                     description="Block runs, the model and the whole circuit at one corner.")
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        results = bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                        float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as error:
+        print(f"model: error: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    except (MeasurementError, np.linalg.LinAlgError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    return report(results, "model")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,51 @@
+* babuwb model block: operating point of the core against the reference current
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/inductor.sp
+.include @ROOT@/benches/ports.inc
+.include @ROOT@/benches/model/elements.inc
+.param iset=1m precharge_on=0
+
+* Ld has a supply of its own, so the core current is read there
+Vdd vdd 0 {vdd}
+Vload load_supply 0 {vdd}
+Vref_diode ref_diode 0 {vdd}
+Vref_out ref_out 0 {vdd}
+Vsleep_n sleep_n 0 {vdd}
+Vprecharge precharge 0 {precharge_on*vdd}
+Xref iref ref_diode ref_out reference_mirror iset={iset}
+
+Rsource in 0 50
+Rload out 0 50
+Xpad_in in pad_port
+Xpad_out out pad_port
+Xcore in g d fb out vdd 0 iref sleep_n precharge babuwb_core
+Xlin in 0 element_lin
+Xld load_supply d element_ld
+Xlf fb g element_lf
+
+* AC probe of the gate, idle at DC
+Iprobe 0 g dc 0 ac 1
+
+.control
+set num_threads=1
+set appendwrite
+foreach current @CURRENTS@
+  alterparam iset = $current
+  reset
+  op
+  let iset_a = $current
+  write bias.raw iset_a v(g) v(d) v(xcore.vcas) v(xcore.xamp_x) i(Vload) i(Vdd) i(Vref_out)
+end
+
+* Gate impedance at the nominal current, active and then with Rbias shorted
+alterparam iset = @NOMINAL@
+reset
+ac lin @POINTS@ @START@ @STOP@
+write bias_gate.raw v(g)
+alterparam precharge_on = 1
+reset
+ac lin @POINTS@ @START@ @STOP@
+write bias_gate.raw v(g)
+.endc
+.end
