@@ -15,6 +15,7 @@ include mk/layout_rules.mk
 include mk/modes.mk
 include mk/crossings.mk
 include mk/datasheet.mk
+include mk/model.mk
 
 build: $(SEQ_OUTPUTS) $(SEQ_ROUTED) $(LAYOUT_GDS)
 

@@ -33,10 +33,6 @@ def kelvin(celsius):
     return 273.15 + celsius
 
 
-def index(node):
-    return NODES.index(node)
-
-
 # ADMITTANCE AND NOISE OF THE PARTS
 
 def two_port_admittance(port_currents, port_voltages):
@@ -63,93 +59,102 @@ def correlation_from_outputs(impedances, densities):
     system = np.column_stack([abs(z1) ** 2, abs(z2) ** 2, 2 * cross.real, -2 * cross.imag])
     solution, _, rank, _ = np.linalg.lstsq(system, np.asarray(densities), rcond=None)
     if rank < 4:
-        raise MeasurementError("the noise outputs do not determine the cascode's correlation matrix")
+        raise MeasurementError("the noise outputs do not determine the two-port's correlation matrix")
     c11, c22, c12_real, c12_imag = solution
     c12 = c12_real + 1j * c12_imag
     return np.array([[c11, c12], [np.conj(c12), c22]])
 
 
-# COMPOSITION
+def series_block(y):
+    """Two-port admittance of an element of admittance y between its two nodes."""
+    y = np.asarray(y)
+    return np.stack([np.stack([y, -y], -1), np.stack([-y, y], -1)], -2)
 
-def stamp(matrix, nodes, block):
-    """Add a block's matrix between the given nodes (None is AC ground)."""
-    for row, node_row in enumerate(nodes):
-        if node_row is None:
-            continue
-        for column, node_column in enumerate(nodes):
-            if node_column is None:
-                continue
-            matrix[..., index(node_row), index(node_column)] += block[..., row, column]
+
+# NODAL COMPOSITION
+
+class Nodal:
+    """Nodal admittance Y and noise current correlation C of a network, one stamp a block.
+
+    A block's nodes name the network's nodes it joins, None for AC ground.  The network's
+    noise is C = sum of the blocks' C, each block's C either given or, for a passive block,
+    2kT (Y + Y^H) at its temperature.
+    """
+
+    def __init__(self, nodes, frequency):
+        self.nodes = tuple(nodes)
+        self.frequency = np.asarray(frequency, float)
+        size = (len(self.frequency), len(self.nodes), len(self.nodes))
+        self.admittance = np.zeros(size, complex)
+        self.correlation = np.zeros(size, complex)
+
+    def _stamp(self, matrix, nodes, block):
+        block = np.broadcast_to(block, (len(self.frequency), len(nodes), len(nodes)))
+        for row, node_row in enumerate(nodes):
+            for column, node_column in enumerate(nodes):
+                if node_row is not None and node_column is not None:
+                    matrix[:, self.nodes.index(node_row), self.nodes.index(node_column)] += block[:, row, column]
+
+    def add(self, nodes, admittance, correlation=None):
+        self._stamp(self.admittance, nodes, admittance)
+        if correlation is not None:
+            self._stamp(self.correlation, nodes, correlation)
+
+    def add_passive(self, nodes, admittance, temperature):
+        self.add(nodes, admittance, thermal_correlation(np.asarray(admittance), temperature))
+
+    def add_capacitor(self, node_a, node_b, capacitance):
+        self.add((node_a, node_b), series_block(2j * np.pi * self.frequency * capacitance))
+
+    def reduced(self, ports):
+        """Kron reduction onto the ports: Y' = Ypp - Ypi Yii^-1 Yip, C' = T C T^H with T = [1, -Ypi Yii^-1]."""
+        keep = [self.nodes.index(node) for node in ports]
+        inner = [index for index in range(len(self.nodes)) if index not in keep]
+        order = keep + inner
+        y = self.admittance[:, order][:, :, order]
+        c = self.correlation[:, order][:, :, order]
+        count = len(keep)
+        ypp, ypi = y[:, :count, :count], y[:, :count, count:]
+        yip, yii = y[:, count:, :count], y[:, count:, count:]
+        transfer = -np.swapaxes(np.linalg.solve(np.swapaxes(yii, 1, 2), np.swapaxes(ypi, 1, 2)), 1, 2)
+        t = np.concatenate([np.broadcast_to(np.eye(count), ypp.shape), transfer], axis=2)
+        return ypp + transfer @ yip, t @ c @ np.conj(np.swapaxes(t, 1, 2))
+
+    def network(self, ports=("in", "out")):
+        y, _ = self.reduced(ports)
+        return skrf.Network(frequency=skrf.Frequency.from_f(self.frequency, unit="hz"),
+                            s=skrf.network.y2s(y, z0=Z0), z0=Z0)
+
+    def noise_figure_db(self, ports=("in", "out")):
+        """NF between 50 ohm terminations, the source's noise taken at 290 K.
+
+        With the terminations added, Z = Y^-1, the output density is z C z^H for the output's
+        row z of Z, and the source's share is |z_in|^2 4kT0/Z0.
+        """
+        y, c = self.reduced(ports)
+        row = np.linalg.inv(y + np.eye(2) / Z0)[:, 1, :]
+        amplifier = np.einsum("fi,fij,fj->f", row, c, np.conj(row)).real
+        source = abs(row[:, 0]) ** 2 * 4 * BOLTZMANN * T0 / Z0
+        return 10 * np.log10(1 + amplifier / source)
 
 
 def compose(cascode_y, cascode_c, passive_y, pad_y, wiring, frequency, temperature, gate_extra=None):
-    """Nodal admittance and noise correlation of the whole amplifier.
-
-    Y = Ycascode(g, d) + sum of the passives' stamps + pads + wiring capacitance, and
-    C = Ccascode(g, d) + 2kT (Y + Y^H) of each passive.  gate_extra is an admittance added at
-    the gate, such as the precharge short's, noiseless.
-    """
-    points = len(frequency)
-    admittance = np.zeros((points, len(NODES), len(NODES)), complex)
-    correlation = np.zeros_like(admittance)
-
-    stamp(admittance, ("g", "d"), cascode_y)
-    stamp(correlation, ("g", "d"), cascode_c)
-
+    """The whole amplifier: the cascode between g and d, each passive from its own run at the
+    corner's temperature, the pads, the extracted wiring capacitance, and gate_extra (an
+    admittance added at the gate, such as the precharge short's, noiseless)."""
+    amplifier = Nodal(NODES, frequency)
+    amplifier.add(("g", "d"), cascode_y, cascode_c)
     for name, nodes in SERIES.items():
-        stamp(admittance, nodes, passive_y[name])
-        stamp(correlation, nodes, thermal_correlation(passive_y[name], temperature))
+        amplifier.add_passive(nodes, passive_y[name], temperature)
     for name, node in SHUNT.items():
-        y11 = passive_y[name][:, :1, :1]
-        stamp(admittance, (node,), y11)
-        stamp(correlation, (node,), thermal_correlation(y11, temperature))
+        amplifier.add_passive((node,), passive_y[name][:, :1, :1], temperature)
     for node in PADS:
-        stamp(admittance, (node,), pad_y[:, None, None])
-
+        amplifier.add((node,), np.asarray(pad_y)[:, None, None])
     if gate_extra is not None:
-        stamp(admittance, ("g",), np.asarray(gate_extra)[:, None, None])
-
-    omega = 2 * np.pi * np.asarray(frequency)
+        amplifier.add(("g",), np.asarray(gate_extra)[:, None, None])
     for (node_a, node_b), capacitance in wiring.items():
-        y = 1j * omega * capacitance
-        block = np.stack([np.stack([y, -y], -1), np.stack([-y, y], -1)], -2)
-        if node_b is None:
-            stamp(admittance, (node_a,), block[:, :1, :1])
-        else:
-            stamp(admittance, (node_a, node_b), block)
-    return admittance, correlation
-
-
-def port_admittance(admittance, ports=("in", "out")):
-    """Kron reduction onto the ports: Ypp - Ypi Yii^-1 Yip."""
-    keep = [index(node) for node in ports]
-    inner = [index(node) for node in NODES if node not in ports]
-    ypp = admittance[:, keep][:, :, keep]
-    ypi = admittance[:, keep][:, :, inner]
-    yip = admittance[:, inner][:, :, keep]
-    yii = admittance[:, inner][:, :, inner]
-    return ypp - ypi @ np.linalg.solve(yii, yip)
-
-
-def s_parameters(admittance, frequency):
-    y = port_admittance(admittance)
-    s = skrf.network.y2s(y, z0=Z0)
-    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0)
-
-
-def noise_figure_db(admittance, correlation):
-    """NF with 50 ohm terminations, the source's noise taken at 290 K.
-
-    With the terminations stamped, Z = Y^-1, the output density is z C z^H for the row z of
-    the output node, and the source's share is |z_in|^2 4kT0/Z0.
-    """
-    loaded = admittance.copy()
-    loaded[:, index("in"), index("in")] += 1 / Z0
-    loaded[:, index("out"), index("out")] += 1 / Z0
-    row = np.linalg.inv(loaded)[:, index("out"), :]
-    amplifier = np.einsum("fi,fij,fj->f", row, correlation, np.conj(row)).real
-    source = abs(row[:, index("in")]) ** 2 * 4 * BOLTZMANN * T0 / Z0
-    return 10 * np.log10(1 + amplifier / source)
+        amplifier.add_capacitor(node_a, node_b, capacitance)
+    return amplifier
 
 
 # WAKE ENVELOPE

@@ -272,9 +272,9 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     correlation = cascode_correlation(run, points[nominal], cascode[nominal], kelvin)
 
     # Band gain and NF at the nominal bias
-    admittance, noise = model.compose(cascode[nominal], correlation, passives, pads, wiring, frequency, kelvin)
-    network = model.s_parameters(admittance, frequency)
-    nf = model.noise_figure_db(admittance, noise)
+    amplifier = model.compose(cascode[nominal], correlation, passives, pads, wiring, frequency, kelvin)
+    network = amplifier.network()
+    nf = amplifier.noise_figure_db()
     tone = int(np.argmin(abs(frequency - model.TONE)))
 
     # Tone gain against core current, from every bias point, active and in precharge
@@ -282,8 +282,8 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     gains = {"active": [], "precharge": []}
     for y in cascode:
         for state, extra in (("active", None), ("precharge", short)):
-            composed, _ = model.compose(y, correlation, passives, pads, wiring, frequency, kelvin, extra)
-            gains[state].append(abs(model.s_parameters(composed, frequency).s[tone, 1, 0]))
+            composed = model.compose(y, correlation, passives, pads, wiring, frequency, kelvin, extra)
+            gains[state].append(abs(composed.network().s[tone, 1, 0]))
     currents = np.array([point["core_current"] for point in points])
     time, core, power, release = wake_record(run, vdd)
     time, envelope = model.gain_envelope(time, core, release, currents, gains["active"], gains["precharge"])

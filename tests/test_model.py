@@ -1,0 +1,225 @@
+import json
+
+import numpy as np
+import pytest
+
+from babuwb import MeasurementError
+from babuwb import bursts, model
+from babuwb.model_bench import cascode_subcircuit, release_delay, wiring_capacitance
+
+FREQUENCY = np.array([1e9, 4e9, 10e9])
+
+
+def resistor(value):
+    return model.series_block(np.full(len(FREQUENCY), 1 / value, complex))
+
+
+# COMPOSITION
+
+def test_attenuator_of_6_db():
+    # Matched pi pad of 6 dB: shunt 150.48 ohm, series 37.35 ohm
+    pad = model.Nodal(("in", "out"), FREQUENCY)
+    pad.add_passive(("in", None), resistor(150.48)[:, :1, :1], 290)
+    pad.add_passive(("out", None), resistor(150.48)[:, :1, :1], 290)
+    pad.add_passive(("in", "out"), resistor(37.35), 290)
+    s = pad.network().s
+    assert 20 * np.log10(abs(s[:, 1, 0])) == pytest.approx(-6.0, abs=0.01)
+    assert np.all(abs(s[:, 0, 0]) < 1e-3)
+
+
+def line(length, frequency):
+    """Y of a lossless 50 ohm line, from its ABCD matrix."""
+    theta = 2 * np.pi * frequency * length / 3e8
+    cos, sin = np.cos(theta), np.sin(theta)
+    a, b, c, d = cos, 1j * 50 * sin, 1j * sin / 50, cos
+    return np.stack([np.stack([d / b, (b * c - a * d) / b], -1), np.stack([-1 / b, a / b], -1)], -2)
+
+
+def test_lossless_line_through_an_inner_node():
+    network = model.Nodal(("in", "middle", "out"), FREQUENCY)
+    network.add(("in", "middle"), line(0.013, FREQUENCY))
+    network.add(("middle", "out"), line(0.029, FREQUENCY))
+    s = network.network().s
+    assert 20 * np.log10(abs(s[:, 1, 0])) == pytest.approx(0.0, abs=1e-9)
+    assert np.all(abs(s[:, 0, 0]) < 1e-9)
+
+
+def test_gain_of_a_transconductance_into_50_ohm():
+    # An ideal transconductance between 50 ohm ports gives S21 = -2 gm Z0
+    network = model.Nodal(("in", "out"), FREQUENCY)
+    y = np.zeros((len(FREQUENCY), 2, 2), complex)
+    y[:, 1, 0] = 0.04
+    network.add(("in", "out"), y)
+    s = network.network().s
+    assert s[:, 1, 0] == pytest.approx(np.full(3, -4.0))
+
+
+# NOISE
+
+def pad_stage(nodes, loss_db, temperature, network):
+    gain = 10 ** (-loss_db / 20)
+    series = 50 * (1 - gain ** 2) / (2 * gain)
+    shunt = 50 * (1 + gain) / (1 - gain)
+    network.add_passive((nodes[0], None), resistor(shunt)[:, :1, :1], temperature)
+    network.add_passive((nodes[1], None), resistor(shunt)[:, :1, :1], temperature)
+    network.add_passive(nodes, resistor(series), temperature)
+
+
+def test_two_stages_by_friis():
+    # A 3 dB pad at 290 K, then a 6 dB pad at 580 K: F = F1 + (F2 - 1) / G1 with F = 1 + (T/T0)(L - 1)
+    network = model.Nodal(("in", "middle", "out"), FREQUENCY)
+    pad_stage(("in", "middle"), 3.0, 290.0, network)
+    pad_stage(("middle", "out"), 6.0, 580.0, network)
+    loss1, loss2 = 10 ** 0.3, 10 ** 0.6
+    f1 = 1 + (loss1 - 1)
+    f2 = 1 + 2 * (loss2 - 1)
+    expected = 10 * np.log10(f1 + (f2 - 1) * loss1)
+    assert network.noise_figure_db() == pytest.approx(np.full(3, expected), abs=0.05)
+
+
+def test_matched_3_db_pad_reads_3_db():
+    network = model.Nodal(("in", "out"), FREQUENCY)
+    pad_stage(("in", "out"), 3.0, 290.0, network)
+    assert network.noise_figure_db() == pytest.approx(np.full(3, 3.0), abs=0.05)
+
+
+def test_correlation_recovered_from_output_densities():
+    known = np.array([[2e-22, 0.6e-22 - 0.4e-22j], [0.6e-22 + 0.4e-22j, 5e-22]])
+    y = np.array([[0.002 + 0.01j, -0.0005j], [0.08 - 0.02j, 0.004 + 0.003j]])
+    rows, densities = [], []
+    for gate, drain in ((50, 50), (10, 250), (250, 10)):
+        z = np.linalg.inv(y + np.diag([1 / gate, 1 / drain]))
+        for row in (z[0], z[1], z[0] - z[1]):
+            rows.append(row)
+            densities.append(np.real(row @ known @ np.conj(row)))
+    assert model.correlation_from_outputs(rows, densities) == pytest.approx(known, rel=1e-6, abs=1e-30)
+
+
+def test_correlation_needs_four_independent_outputs():
+    rows = [np.array([1.0, 0.0])] * 4
+    with pytest.raises(MeasurementError):
+        model.correlation_from_outputs(rows, [1.0] * 4)
+
+
+# WAKE AND BURSTS
+
+TIME = np.linspace(0, 400e-9, 4001)
+
+
+def test_settled_envelope_loses_nothing():
+    loss = model.sensitivity_loss_db(TIME, np.ones_like(TIME), 0.0, 1e-6, 20.0, 3.0, 10.0)
+    assert loss == pytest.approx(0.0, abs=1e-9)
+
+
+def test_envelope_off_for_a_quarter_of_the_preamble():
+    envelope = np.where(TIME < 100e-9, 0.0, 1.0)
+    loss = model.sensitivity_loss_db(TIME, envelope, 0.0, 400e-9, 20.0, 3.0, 10.0)
+    assert loss == pytest.approx(-10 * np.log10(0.75), abs=0.01)
+
+
+def test_lead_past_the_wake_loses_nothing():
+    envelope = np.where(TIME < 100e-9, 0.0, 1.0)
+    loss = model.sensitivity_loss_db(TIME, envelope, 150e-9, 1e-6, 20.0, 3.0, 10.0)
+    assert loss == pytest.approx(0.0, abs=1e-9)
+
+
+def test_half_gain_costs_through_the_next_stage():
+    # Amplitude 0.5 over the whole preamble: F = F1 + (F2 - 1) / (G / 4)
+    f1, f2, gain = 2.0, 10.0, 20.0
+    loss = model.sensitivity_loss_db(TIME, np.full_like(TIME, 0.5), 0.0, 200e-9, gain,
+                                     10 * np.log10(f1), 10 * np.log10(f2))
+    expected = 10 * np.log10((f1 + (f2 - 1) / (gain / 4)) / (f1 + (f2 - 1) / gain))
+    assert loss == pytest.approx(expected, abs=1e-3)
+
+
+def test_wake_time_from_a_synthetic_envelope():
+    envelope = np.where(TIME < 50e-9, 0.5, 1.0)
+    assert model.wake_time(TIME, envelope, 0.0) == pytest.approx(50e-9, abs=0.2e-9)
+    # An envelope that starts 6 dB high is outside as well
+    swapped = np.where(TIME < 50e-9, 2.0, 1.0)
+    assert model.wake_time(TIME, swapped, 0.0) == pytest.approx(50e-9, abs=0.2e-9)
+    assert model.wake_time(TIME, np.ones_like(TIME), 0.0) == 0.0
+
+
+def test_envelope_uses_the_precharge_table_before_release():
+    current = np.array([0.0, 0.007, 0.014])
+    active, precharge = np.array([0.1, 3.0, 4.0]), np.array([0.1, 2.5, 3.6])
+    time = np.array([0, 50e-9, 100e-9])
+    _, envelope = model.gain_envelope(time, np.full(3, 0.014), 80e-9, current, active, precharge)
+    assert envelope == pytest.approx([0.9, 0.9, 1.0])
+
+
+def test_burst_energy_adds_sleep():
+    power = np.full_like(TIME, 0.02)
+    energy = model.burst_energy(TIME, power, 1e-6, 10e-6, 1e-6)
+    assert energy == pytest.approx(0.02 * 1e-6 + 1e-6 * 9e-6, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        model.burst_energy(TIME, power, 20e-6, 10e-6, 1e-6)
+
+
+def test_release_is_the_fifth_gated_edge():
+    assert release_delay() == pytest.approx(79.63e-9, abs=0.01e-9)
+
+
+# RECORDS AND NETLISTS
+
+def write_record(folder, **changes):
+    record = {"time": list(np.linspace(-20e-9, 400e-9, 50)), "envelope": [1.0] * 50,
+              "supply_power": [0.018] * 50, "tone_gain": 20.0, "tone_nf_db": 2.7, "sleep_power": 2e-6}
+    record.update(changes)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "model.json").write_text(json.dumps(record))
+
+
+def test_bursts_table_lists_a_failed_corner(tmp_path):
+    for corner in bursts.CORNERS[1:]:
+        write_record(tmp_path / corner)
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "model.json").write_text("{garbled")
+    lines, sweep, failures = bursts.tables(tmp_path)
+    assert failures == 1
+    assert any(line.startswith("tt") and "FAILED" in line for line in lines)
+    assert len(sweep) == 1 + 4 * len(bursts.LEADS)
+
+
+def test_bursts_on_a_missing_corner(tmp_path):
+    lines, _, failures = bursts.tables(tmp_path)
+    assert failures == len(bursts.CORNERS)
+
+
+def test_cascode_taken_from_the_extraction(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* extracted
+.subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge
+X1 x g vss vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
+X2 vss g x vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
+X3 d vcas x vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
+X4 x vcas d vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
+X5 bias vcas y vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
+C1 x d 1e-13
+C2 x bias 1e-15
+C3 d vcas 7e-15
+C4 g in 3e-15
+C5 d vss 1.5e-14
+C6 g bias 1.6e-14
+C7 bias vdd 1e-15
+.ends babuwb_core
+""")
+    text, shared, fingers = cascode_subcircuit(netlist)
+    assert shared == "x" and fingers == 2
+    assert "X5" not in text
+    assert "C2 x vss 1e-15" in text and "C3 d vcas 7e-15" in text
+    wiring = wiring_capacitance(netlist, shared)
+    assert wiring == {("g", "in"): 3e-15, ("d", None): 1.5e-14, ("g", None): 1.6e-14}
+
+
+def test_cascode_with_unequal_fingers_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(""".subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge
+X1 x g vss vss sg13_lv_nmos w=12u l=0.13u
+X3 d vcas x vss sg13_lv_nmos w=12u l=0.13u
+X4 x vcas d vss sg13_lv_nmos w=12u l=0.13u
+.ends babuwb_core
+""")
+    with pytest.raises(MeasurementError):
+        cascode_subcircuit(netlist)
