@@ -57,7 +57,7 @@ signoff: build deps
 iip3: build deps
 	mkdir -p runs
 	signoff sim $(CONFIG) iip3 --corner tt | tee build/iip3.log
-	echo "# Written by make iip3 on $$(date -u +%F): two tones of -25 dBm at 3.95 and 4.05 GHz, tt" > runs/iip3.txt
+	echo "# Written by make iip3 on $$(date -u +%F): two tones of -25 dBm at 3.95 and 4.05 GHz, extracted core, tt" > runs/iip3.txt
 	grep -E 'row iip3' build/iip3.log >> runs/iip3.txt
 
 clean:

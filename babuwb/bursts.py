@@ -81,12 +81,12 @@ def tables(run_folder):
             for schedule in SCHEDULES:
                 loss, energy, power = evaluate(schedule, corner)
                 lines.append(f"{name:8} {schedule.name:30} {schedule.period * 1e6:9.1f} {schedule.on_time * 1e6:7.1f} "
-                             f"{schedule.preamble * 1e6:11.2f} {schedule.lead * 1e9:7.0f} {loss:8.3f} "
+                             f"{schedule.preamble * 1e6:11.2f} {schedule.lead * 1e9:7.0f} {round(loss, 3) + 0.0:8.3f} "
                              f"{energy * 1e9:9.3f} {power * 1e6:9.2f}")
             time, envelope, _, gain, nf, _ = corner
             for lead in LEADS:
                 loss = model.sensitivity_loss_db(time, envelope, lead, SWEEP_PREAMBLE, gain, nf, NEXT_NOISE_FIGURE)
-                sweep.append(f"{name},{lead * 1e9:.0f},{loss:.4f}")
+                sweep.append(f"{name},{lead * 1e9:.0f},{round(loss, 4) + 0.0:.4f}")
         except MeasurementError as error:
             failures += 1
             lines.append(f"{name:8} FAILED: {error}")

@@ -1,5 +1,7 @@
 import numpy as np
 import skrf
+from scipy.integrate import trapezoid
+from scipy.interpolate import PchipInterpolator
 
 from babuwb import MeasurementError
 
@@ -162,16 +164,16 @@ def compose(cascode_y, cascode_c, passive_y, pad_y, wiring, frequency, temperatu
 def gain_envelope(time, core_current, release, table_current, active_gain, precharge_gain):
     """Tone amplitude against its settled value, quasi-static in the core current.
 
-    The gain at each instant is the model's |S21| at the tone, interpolated in the table of
-    bias points at the instant's core current, with the precharge table before the release,
-    over the gain at the last instant.
+    The gain at each instant is the model's |S21| at the tone, interpolated (monotone cubic) in
+    the table of bias points at the instant's core current, with the precharge table before the
+    release, over the gain at the last instant.
     """
     time = np.asarray(time)
     order = np.argsort(table_current)
     table = np.asarray(table_current)[order]
     current = np.clip(core_current, table[0], table[-1])
-    active = np.interp(current, table, np.asarray(active_gain)[order])
-    precharge = np.interp(current, table, np.asarray(precharge_gain)[order])
+    active = PchipInterpolator(table, np.asarray(active_gain)[order])(current)
+    precharge = PchipInterpolator(table, np.asarray(precharge_gain)[order])(current)
     gain = np.where(time < release, precharge, active)
     return time, gain / gain[-1]
 
@@ -215,6 +217,6 @@ def burst_energy(time, supply_power, on_time, period, sleep_power):
     if on_time > period:
         raise MeasurementError("the on time is longer than the burst period")
     inside = time <= on_time
-    recorded = np.trapezoid(supply_power[inside], time[inside])
+    recorded = trapezoid(supply_power[inside], time[inside])
     steady = supply_power[-1] * max(on_time - time[-1], 0.0)
     return recorded + steady + sleep_power * (period - on_time)

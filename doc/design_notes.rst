@@ -245,7 +245,8 @@ The planted fault tests/cases/fault_enable_drop_kept.patch clears the flops with
 failing case of finding R8 in the design review. We applied it with ``patch -p1`` to a copy of the
 project under build/seqfault/ and ran ``make -s seq-bench`` there. It read failures = 31105. The
 first is at the first drop after ready (1 ns, 0.5 ns after a clock edge), where ready came back with
-enable and no precharge. signoff's faults check was not run here.
+enable and no precharge. ``signoff run signoff/babuwb.toml --only faults`` of 2026-12-24 planted it
+in its own copy and read the same 31105 failures against a limit of 0.
 
 We also ran other slips on scratch copies of rtl/wake_seq.sv. They are not planted faults.
 
@@ -388,6 +389,180 @@ the RTL through d_cosim.
 One failure was met. With CORE_UTILIZATION of 20 the core was about 39 um wide, and the platform's
 power grid stopped with PDN-0185 (insufficient width for 40 um of TopMetal1 straps at an offset of
 13.6 um). The die and core areas are now set, with a core wide enough for the straps and the ring.
+
+Model
+-----
+
+The model composes the amplifier in numpy and scikit-rf from block runs that the model bench makes
+at each corner in its own run folder (babuwb/model_bench.py, with the decks in benches/model). The
+passives of the model keep their own values in benches/model/elements.inc, apart from the netlists
+of circuits/, so that a value changed in a netlist shows as a difference between model and circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - What is simulated
+     - What the model takes
+   * - bias
+     - the extracted core with the model's inductors and the bench's reference mirror, at ten
+       reference currents from 0 to 1 mA, then an AC probe of the gate at 1 mA with and without the
+       precharge short
+     - gate, drain and vcas voltages and the core current at each point, and the admittance that the
+       short adds at the gate
+   * - cascode
+     - M1's and M2's fingers taken from the extraction with the capacitance on their shared node and
+       on vcas, fed through bias tees at each bias point, with the model's Rtop, Rbot and Cbyp on vcas
+     - the two-port Y between g and d from two drives (I = Y V), 3.1 to 5.0 GHz
+   * - cascode_noise
+     - the same at 1 mA, terminated by noiseless resistors of 50 and 50, 10 and 250, 250 and
+       10 ohm, with outputs v(g), v(d) and v(g,d)
+     - the noise current correlation C of the two-port, by least squares from the nine densities
+   * - passives
+     - Rf, Cf, Rp, Rbias, Rsh, Cin, Cout, Lin, Ld and Lf each alone, and the bench's pad
+     - the two-port Y of each
+   * - wake
+     - the extracted core driven through the kit buffers by the sequencer's edges (sleep_n with
+       enable, precharge until the release 79.6 ns later), with no tone
+     - core current and supply power against time from the enable edge
+   * - amplifier
+     - the whole circuit of circuits/babuwb_rf.sp with the extracted core
+     - S21 at 4 GHz, which the model is compared with
+
+The composition reads like its equations (babuwb/model.py). The nodal admittance is
+Y = Ycascode(g, d) + the stamps of the passives + the pads + the extracted wiring capacitance between
+the signal nets, and the noise correlation is C = Ccascode + 2kT (Y + Y^H) of each passive at the
+corner's temperature. Both are reduced onto the ports (Kron reduction, with C carried through the
+same transfer), and S follows from Y. NF is 1 + z C z^H / (|z_in|^2 4kT0/Z0) for the output's row z
+of the loaded impedance matrix, with the source's noise at 290 K as in the noise bench. The wake
+envelope is quasi-static: the tone gain at each instant is the model's |S21| at 4 GHz interpolated
+at the instant's core current, from the precharge table before the release and the active table
+after it, over the settled gain. The tone's own settling through the DC blocks is not in it.
+
+The model bench run by ``make bursts`` on 2026-12-24 (``signoff sim signoff/babuwb.toml model -j 5``,
+the run behind runs/bursts.txt) took about 30 s of wall time and read the figures below. The bench
+columns are from the clean-clone CI run of the previous revision, whose circuits are the same.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 at 4 GHz, model / circuit (dB)
+     - s21_error_db
+     - Least S21 in band, model / sparams bench (dB)
+     - Greatest NF, model / noise bench (dB)
+     - Wake time, model / wake bench (ns)
+   * - tt
+     - 13.138 / 13.132
+     - 0.006
+     - 12.37 / 12.37
+     - 2.75 / 2.75
+     - 18.8 / 19.7
+   * - ss_cold
+     - 13.295 / 13.287
+     - 0.008
+     - 12.51 / 12.51
+     - 2.26 / 2.26
+     - 19.4 / 21.5
+   * - ss_hot
+     - 11.912 / 11.905
+     - 0.007
+     - 11.06 / 11.07
+     - 3.74 / 3.74
+     - 17.4 / 20.5
+   * - ff_cold
+     - 13.451 / 13.446
+     - 0.006
+     - 12.75 / 12.75
+     - 2.20 / 2.20
+     - 79.6 / 79.5
+   * - ff_hot
+     - 12.234 / 12.229
+     - 0.005
+     - 11.47 / 11.48
+     - 3.62 / 3.62
+     - 79.6 / 80.0
+
+The model's wake time is 1 to 3 ns short of the bench's at the slow and typical corners, where the
+tone reaches 0.5 dB on the rising current, because the bench's envelope is taken over whole tone
+periods and the model's is not. At the fast corners both read the release, since the precharge
+short holds the gain 0.6 to 0.8 dB low until then.
+
+Failures met while building the model:
+
+S21 of the model 0.24 dB high at 4 GHz and 0.38 dB at 5 GHz
+   The first cascode run held vcas at an ideal source. On the core, vcas sits on Cbyp, whose 2 pF is
+   about 20 ohm at 4 GHz, so M2's gate moves with the signal and degenerates it more toward 5 GHz.
+   The cascode run now puts the model's own Rtop, Rbot and Cbyp on vcas, and the capacitance of the
+   extracted vcas net goes with it. The error at tt fell from 0.24 to 0.006 dB.
+
+ngspice's sp analysis stalls with ten or more ports
+   A deck with every passive between its own pair of ports (21 ports) ran for ten minutes without a
+   result. Ten 100 ohm resistors, each from its own port to ground, gave no result in 10 s where
+   eight took 0.4 s. The passives deck now drives each element from an AC source at one end with
+   the other end held at AC ground, in two copies, and reads Y from the source currents.
+
+Wake envelope with no precharge loss
+   Without the precharge short the model put the wake time near 13 ns at tt, against 19.7 ns on the
+   bench, and missed the fast corners' 80 ns. The bias run now probes the gate with and without the
+   short, and the model adds the difference at the gate before the release.
+
+Slips of the off-core inductors against model_s21
+   The planted fault tests/cases/fault_lin_half.patch writes Lin as 1.1 nH in circuits/babuwb_rf.sp
+   while the model keeps 2.2 nH. ``signoff run signoff/babuwb.toml --only faults`` of 2026-12-24
+   read s21_error_db of 1.34 to 1.71 dB on it, outside 0.5 dB at all five corners. Other slips were run by hand at tt on a copy of the netlist and are
+   not planted. S21 at 4 GHz is insensitive to the feedback inductor and to Ld within about a third
+   of its value, so model_s21 does not catch those, and the band rows of the sparams bench are the
+   check for them.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Slip in circuits/babuwb_rf.sp
+        - Circuit S21 at 4 GHz (dB)
+        - s21_error_db at tt
+      * - none
+        - 13.13
+        - 0.006
+      * - Lin 1.1 nH in place of 2.2 nH (planted)
+        - 11.64
+        - 1.50
+      * - Ld 1.8 nH in place of 3.6 nH
+        - 12.25
+        - 0.89
+      * - Ld 2.4 nH
+        - 12.81
+        - 0.33
+      * - Ld 3.0 nH
+        - 13.04
+        - 0.10
+      * - Lf 1.5 nH in place of 2.5 nH
+        - 13.05
+        - 0.09
+      * - Lf 5 nH
+        - 13.20
+        - 0.06
+      * - Lin and Lf values swapped
+        - 13.15
+        - 0.01
+
+Burst schedules
+---------------
+
+``make bursts`` runs the model bench at every corner and evaluates a few schedules from its records
+(babuwb/bursts.py). A schedule has a burst period, an on time (enable high), the preamble to be
+received and the enable lead before it. The sensitivity loss against an amplifier that is always on
+follows Friis, F(t) = F_LNA + (F_next - 1) / (G e(t)^2), with the settled NF and gain of the model at
+4 GHz, a receiver after the LNA at 10 dB NF and the wake envelope e(t). The received signal-to-noise
+energy is the integral of 1/F(t) over the preamble. The supply energy is the wake run's supply power
+over the on time, its last value after the run's end, and the sleep power of the analog core for the
+rest of the period. The sequencer's clocked current in sleep is not in it, so at ff_hot the model's
+2.79 uA of sleep current reads 0.47 uA under the sleep bench's 3.26 uA.
+
+The run of 2026-12-24 (runs/bursts.txt) gives a loss of 0.03 dB at every corner for a 1 us preamble
+that starts with the enable edge, and none from a lead of 100 ns. The 64 us preamble loses less than
+0.001 dB with no lead. runs/sensitivity_lead.csv holds the loss against the lead from 0 to 300 ns
+for a 1 us preamble, which the datasheet plots.
 
 Crossings
 ---------

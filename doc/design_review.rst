@@ -58,13 +58,13 @@ rows, from the full sign-off run of 2026-12-23 (``make signoff``) unless another
      - binding row
      - kit clock gate ahead of the flops, flops cleared while enable is low; sleep bench on the synthesised cells at transistor level
      - sleep_current at ff_hot; design note with and without the clock gate
-     - 3.01 uA with the gate, on the kit cells' extracted layouts; 10.1 uA with the gate replaced by a buffer (hand run on the schematic)
+     - 3.26 uA with the gate, on the routed netlist of kit cells, each from its extracted layout (3.01 uA on the Yosys netlist before the flow added its buffers); 10.1 uA with the gate replaced by a buffer (hand run on the schematic)
    * - R8
      - a short drop of enable after ready brings ready back with no precharge
      - function
      - enable low clears the synchroniser and counter asynchronously
-     - sequencer self-check (``make seq-check``, Icarus, RTL and synthesised netlist); ready_ns of the wake bench; ``make rewake`` and ``make reset-case`` on the extracted core
-     - self-check 3251 checks, 0 failures, with drops of 0.1, 1, 5, 20 and 40 ns at six clock phases; ready_ns 80 ns at every corner; make rewake: ready back 74.5 ns (4.65 periods) after the re-enable, tone back within 0.5 dB at 74.6 ns; make reset-case: ready back 80.0 ns after the release (runs/rewake.txt, runs/reset_case.txt)
+     - the sequencer bench (Verilator, against a reference model) and the reset test (Icarus); the planted fault that clears the flops by rst_n alone; ``make seq-check``; ready_ns of the wake bench; ``make rewake`` and ``make reset-case`` on the extracted core
+     - sequencer bench 168774 checks, 0 failures, with drops of 1, 5, 20 and 40 ns at four clock phases in every step of the wake; the planted fault read 31105 failures (``signoff run --only faults``); reset test 0 unknown outputs in 590794 samples; self-check 3251 checks, 0 failures, with drops of 0.1, 1, 5, 20 and 40 ns at six clock phases; ready_ns 80 ns at every corner; make rewake: ready back 74.5 ns (4.65 periods) after the re-enable, tone back within 0.5 dB at 74.6 ns; make reset-case: ready back 80.0 ns after the release (runs/rewake.txt, runs/reset_case.txt)
    * - R9
      - wake budget left out the synchroniser
      - binding row

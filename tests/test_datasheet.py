@@ -49,6 +49,10 @@ def run(decks, tmp_path):
             shutil.copy(CASES / "radio_extracted.spice", folder / "cells.spice")
             if bench == "wake":
                 (folder / "post.log.cmd").write_text(WAKE_COMMAND)
+    rows = ["s21_band", "s11_band", "nf_band", "stability_k", "wake_time"]
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{row},{corner},1.5,dB,configured" for row in rows for corner in CORNERS]
+    (tmp_path / "run" / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     return tmp_path / "run"
 
 
@@ -161,3 +165,20 @@ def test_extraction_that_lost_rfmode_fails(tmp_path):
 def test_corners_from_different_netlists_fail(run, tmp_path):
     shutil.copy(CASES / "radio_schematic.spice", run / "spec" / "noise" / "tt" / "cells.spice")
     fails(run, tmp_path / "figures", match="noise: corners come from different netlists")
+
+
+def test_missing_values_fail(run, tmp_path):
+    (run / "spec" / "values.csv").unlink()
+    fails(run, tmp_path / "figures", match="values.csv: no such file")
+
+
+def test_values_without_a_corner_fail(run, tmp_path):
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if ",ff_hot," not in line))
+    fails(run, tmp_path / "figures", match="no s21_band at ff_hot")
+
+
+def test_garbled_values_fail(run, tmp_path):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text() + "s21_band,tt,twelve,dB,configured\n")
+    fails(run, tmp_path / "figures", match="unreadable line")

@@ -1,0 +1,349 @@
+babuwb datasheet
+================
+
+babuwb is a wideband low-noise amplifier for the 3.1 to 5.0 GHz band of a UWB ranging receiver, on
+IHP SG13G2. It is a cascode with shunt-series feedback (Rf, Cf and Lf from output to input) and an
+inductive load, and it is duty-cycled. In sleep it draws a few microamps. On the rise of enable the
+bias starts at once, a short precharge charges the input gate, and the amplifier reaches its full
+gain well within 200 ns. The macro holds the drawn core (amplifier, bias mirror, cascode gate bias
+and switches) and the wake sequencer. The inductors Lin, Ld and Lf are placed outside the core.
+
+.. image:: figures/layout.png
+   :alt: layout of babuwb_core
+
+The core measures about 165 by 135 um.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - rfin
+     - input
+     - RF input, 0 V DC, 50 ohm. Lin (2.2 nH) returns it to vss outside the core.
+   * - rfout
+     - output
+     - RF output, 0 V DC, into a grounded 50 ohm load
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V, shared by the amplifier and the sequencer
+   * - iref
+     - input
+     - reference current sink, 1 mA, from the chip's bias generator
+   * - clk
+     - input
+     - 62.4 MHz clock, free-running, also in sleep
+   * - rst_n
+     - input
+     - active-low reset, asynchronous assertion, synchronous release
+   * - enable
+     - input
+     - wake request, asynchronous to clk
+   * - ready
+     - output
+     - high once the precharge is released
+
+The core reaches the off-core inductors at its ports in (Lin), d (Ld to vdd) and fb and g (Lf).
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered
+     - State
+   * - Sleep
+     - enable or rst_n low, at once
+     - both gates grounded, reference and divider open, every flop of the sequencer cleared and its
+       clock gated off
+   * - Precharge
+     - rise of enable (with rst_n high), at once
+     - bias on, Rbias shorted so that the 1 mA reference charges the input gate, ready low
+   * - Active
+     - the fifth gated clock edge after enable, 4 to 6 clock periods (64 to 96 ns) after it
+     - Rbias in place, ready high
+
+Every fall of enable, however short, clears the sequencer, so each rise of enable runs a full
+precharge. The tone gain sits 0.3 to 0.8 dB under its settled value during the precharge, because
+the shorted Rbias puts the mirror on the gate, and it is settled within 0.5 dB from the release on.
+The wake time below is the last instant at which the output tone lies outside 0.5 dB of its settled
+amplitude, with enable raised just after a rising clock edge, the longest case.
+
+Characteristics
+---------------
+
+The figures are from the clean-clone CI run of this revision on 2026-12-24 (``.ci/run``, its tables
+build/signoff/babuwb/spec/values.csv and build/signoff/babuwb_core/spec/values.csv), at the corners
+below. Transistor figures are from the extracted core, simulated finger by finger with the kit's RF
+model, with the off-core inductors as lumped models of Q 10 at 4 GHz and 100 fF of pad capacitance at
+each port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.14 V
+     - -40 C
+     - wcs
+   * - ss_hot
+     - ss
+     - 1.14 V
+     - 125 C
+     - wcs
+   * - ff_cold
+     - ff
+     - 1.26 V
+     - -40 C
+     - bcs
+   * - ff_hot
+     - ff
+     - 1.26 V
+     - 125 C
+     - bcs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+     - Bench of the run
+   * - S21 over 3.1 to 5.0 GHz
+     - at least 9 dB
+     - 11.07 dB
+     - ss_hot
+     - extraction
+     - sparams
+   * - S11 over 3.1 to 5.0 GHz
+     - at most -7 dB
+     - -8.31 dB
+     - ss_hot
+     - extraction
+     - sparams
+   * - NF over 3.1 to 5.0 GHz, .noise
+     - at most 5 dB
+     - 3.74 dB
+     - ss_hot
+     - extraction
+     - noise
+   * - Rollet k, 0.1 to 20 GHz
+     - above 1
+     - 1.142
+     - ff_cold
+     - extraction
+     - sparams
+   * - \|Delta\|, 0.1 to 20 GHz
+     - below 1
+     - 0.907
+     - ss_cold
+     - extraction
+     - sparams
+   * - Tone gain at 4 GHz, whole circuit with the sequencer, tt
+     - at least 9 dB
+     - 13.11 dB
+     - tt
+     - extraction
+     - wake
+   * - Tone gain at 4 GHz, every corner
+     - at least 9 dB
+     - 11.87 dB
+     - ss_hot
+     - extraction
+     - wake
+   * - Wake time
+     - at most 200 ns
+     - 79.6 ns
+     - ff_hot
+     - extraction
+     - wake
+   * - Sleep current
+     - at most 5 uA
+     - 3.26 uA
+     - ff_hot
+     - extraction, routed sequencer, kit cells from their layouts
+     - sleep
+   * - Active power, supply and reference
+     - at most 24 mW
+     - 18.01 mW
+     - tt
+     - extraction
+     - wake
+   * - S21, 20 mismatch samples
+     - at least 9 dB
+     - 12.24 dB
+     - tt
+     - extraction
+     - sparams
+   * - Mirror current, sigma over mean, 20 samples
+     - at most 0.033
+     - 0.0197
+     - tt
+     - extraction
+     - sparams
+   * - Model S21 at 4 GHz against the whole circuit
+     - at most 0.5 dB
+     - 0.008 dB
+     - ss_cold
+     - model against the extraction
+     - model
+   * - Sequencer testbench failures
+     - 0
+     - 0
+     - RTL
+     - Verilator testbench of the RTL
+     - sequencer
+   * - Sequencer outputs unknown in and after reset
+     - 0
+     - 0
+     - RTL and netlist
+     - Icarus, RTL and kit-cell netlist
+     - sequencer_reset
+   * - Setup slack, slow / fast
+     - at least 0 ns
+     - 15.03 / 15.60 ns
+     - slow / fast Liberty
+     - routed sequencer, 5 % derate
+     - flow
+   * - Hold slack, slow / fast
+     - at least 0 ns
+     - 0.289 / 0.122 ns
+     - slow / fast Liberty
+     - routed sequencer, 5 % derate
+     - flow
+   * - Violations after detailed routing
+     - 0
+     - 0
+     - routed
+     - routed sequencer
+     - flow
+   * - S21 of babuwb_core's own configuration
+     - at least 9 dB
+     - 11.07 dB
+     - ss_hot
+     - extraction
+     - babuwb_core sparams
+   * - Flatness (stretch)
+     - at most 1 dB
+     - 0.86 dB
+     - tt
+     - extraction
+     - sparams
+   * - IIP3 (stretch)
+     - at least -10 dBm
+     - +3.38 dBm
+     - tt
+     - extraction
+     - iip3
+
+Curves
+------
+
+Each figure is drawn by babuwb/datasheet.py (``make datasheet-figures``) from the signoff run named
+in its footer. The sensitivity loss comes from the model's table runs/sensitivity_lead.csv, written by
+``make bursts``.
+
+.. image:: figures/s21.png
+   :alt: S21 against frequency at the five corners
+
+.. image:: figures/s11.png
+   :alt: S11 against frequency at the five corners
+
+.. image:: figures/noise_figure.png
+   :alt: NF against frequency at the five corners
+
+.. image:: figures/stability.png
+   :alt: Rollet k and |Delta| from 0.1 to 20 GHz
+
+.. image:: figures/wake.png
+   :alt: output tone envelope after the enable edge
+
+.. image:: figures/sensitivity_loss.png
+   :alt: sensitivity loss of a 1 us preamble against the enable lead
+
+Duty cycling
+------------
+
+The Python model (babuwb/model.py) composes the amplifier from block runs of the extracted core at
+each corner and agrees with the whole circuit's S21 at 4 GHz within 0.01 dB. For a burst
+schedule it gives the loss of sensitivity against an amplifier that is always on, with a receiver of
+10 dB NF after the LNA, and the supply energy. From runs/bursts.txt (``make bursts``, 2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schedule
+     - Period
+     - On time
+     - Preamble
+     - Lead
+     - Loss, worst corner
+     - Average power at tt, and worst
+   * - long preamble, no lead
+     - 1000 us
+     - 80 us
+     - 64 us
+     - 0 ns
+     - 0.000 dB
+     - 1.44 mW, 1.60 mW (ff_hot)
+   * - long preamble, 1 us lead
+     - 1000 us
+     - 80 us
+     - 64 us
+     - 1000 ns
+     - 0.000 dB
+     - 1.44 mW, 1.60 mW (ff_hot)
+   * - short preamble, no lead
+     - 100 us
+     - 10 us
+     - 1 us
+     - 0 ns
+     - 0.035 dB (ss_cold)
+     - 1.80 mW, 2.00 mW (ff_hot)
+   * - short preamble, 100 ns lead
+     - 100 us
+     - 10 us
+     - 1 us
+     - 100 ns
+     - 0.000 dB
+     - 1.80 mW, 2.00 mW (ff_hot)
+   * - short preamble, 250 ns lead
+     - 100 us
+     - 10 us
+     - 1 us
+     - 250 ns
+     - 0.000 dB
+     - 1.80 mW, 2.00 mW (ff_hot)
+
+A 1 us preamble that starts with the enable edge loses about 0.03 dB, and an enable lead of 80 ns
+or more removes the loss at every corner. The energy counts the analog core alone in sleep; the
+sequencer adds its clocked current (the sleep current above is the whole macro's).
+
+Notes
+-----
+
+- NF is from .noise of the extracted core with noiseless port resistors and the source's noise at
+  290 K. ngspice's devices are silent in a transient, so no noise figure is given for the waking
+  amplifier.
+- The inductors are lumped models of the project (Q of 10 at 4 GHz and 15 fF/nH of substrate
+  capacitance), not drawn spirals. Their layout and their coupling to the core are not covered.
+- The sleep current is the macro's with the clock running, the routed sequencer as kit cells at the
+  transistor level, each cell simulated from its extracted layout.

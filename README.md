@@ -33,11 +33,14 @@ input gate in a few nanoseconds. The sequencer releases the precharge after 4 to
 | circuits/babuwb_rf.sp | the core with Lin, Ld and Lf |
 | rtl/wake_seq.sv | wake sequencer |
 | layout/babuwb_core.py | the core's layout, drawn from the kit's PCells (`make build`) |
-| babuwb/ | measurement code called by the benches |
+| flow/ | the sequencer's stock OpenROAD flow (ORFS, platform ihp-sg13g2) and its timing at each corner |
+| benches/ | ngspice decks of the benches; benches/model holds the model's block decks, benches/sequencer the sequencer's testbench and reset test |
+| babuwb/ | measurement code called by the benches, the model (babuwb/model.py), its bench, the burst schedules and the datasheet's figures |
 
-Sizes come from the gm/ID and fT table in tables/sg13_lv_nmos.csv (`make tables`). The design
-notes in doc/design_notes.rst record each failure met and each change to the starting sizes, and
-doc/design_review.rst the faults found in the plan with the runs that cover them.
+Sizes come from the gm/ID and fT table in tables/sg13_lv_nmos.csv (`make tables`). The datasheet
+is doc/datasheet.rst. The design notes in doc/design_notes.rst record each failure met and each
+change to the starting sizes, and doc/design_review.rst the faults found in the plan with the runs
+that cover them.
 
 ## Layout
 
@@ -54,7 +57,7 @@ more.
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-24 on a fresh clone of this revision, with an empty HOME and a
+come from the `.ci/run` of @CIDATE@ on a fresh clone of this revision, with an empty HOME and a
 system-only PATH (its tables are build/signoff/babuwb/spec/table.md and
 build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limits.toml.
 
@@ -68,57 +71,81 @@ build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limit
 | Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 13.11 dB | tt | extraction |
 | Tone gain at 4 GHz, every corner | at least 9 dB | 11.87 dB | ss_hot | extraction |
 | Wake time | at most 200 ns | 79.6 ns | ff_hot | extraction |
-| Sleep current | at most 5 uA | 3.01 uA | ff_hot | extraction, kit cells from their layouts |
+| Sleep current | at most 5 uA | 3.26 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
 | Active power, supply and reference | at most 24 mW | 18.01 mW | tt | extraction |
 | S21, 20 mismatch samples | at least 9 dB | 12.24 dB | tt | extraction |
 | Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0197 | tt | extraction |
+| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.008 dB | ss_cold | model against the extraction |
+| Sequencer testbench failures | 0 | 0 | RTL | Verilator testbench of the RTL |
+| Sequencer outputs unknown in and after reset | 0 | 0 | RTL and netlist | Icarus, RTL and kit-cell netlist |
+| Setup slack, slow / fast | at least 0 ns | 15.03 / 15.60 ns | slow / fast Liberty | routed sequencer, 5 % derate |
+| Hold slack, slow / fast | at least 0 ns | 0.289 / 0.122 ns | slow / fast Liberty | routed sequencer, 5 % derate |
+| Violations after detailed routing | 0 | 0 | routed | routed sequencer |
 | S21 of babuwb_core's own configuration | at least 9 dB | 11.07 dB | ss_hot | extraction |
 | Flatness (stretch) | at most 1 dB | 0.86 dB | tt | extraction |
 | IIP3 (stretch) | at least -10 dBm | +3.38 dBm | tt | extraction |
 
 The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (80 devices, ten
-ports). Both planted faults of signoff/babuwb_core.toml are caught: the drain bars of M2 tapped onto
-the source strips fail LVS, and Ld written as 36 nH fails s21_band.
+ports). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain bars of
+M2 tapped onto the source strips fail LVS, and Ld written as 36 nH fails s21_band. In
+signoff/babuwb.toml Lin written as 1.1 nH while the model keeps 2.2 nH fails model_s21, and flops
+cleared by rst_n alone fail the sequencer bench.
+
+The model (babuwb/model.py) composes the amplifier from block runs of the extracted core: the
+cascode's two-port and noise at its bias, each passive alone, the bias against the reference
+current and the bias envelope after enable. Its band gain, NF and wake time agree with the benches,
+and doc/design_notes.rst compares them corner by corner. `make bursts` gives the loss of sensitivity
+over burst schedules (runs/bursts.txt): a 1 us preamble that starts at the enable edge loses 0.03 dB,
+and none with 80 ns of lead.
 
 The crossings of the ranges that the locked corners leave out were run once on the extracted core
 (`make crossings`, runs/crossings.txt). Every binding row is met there. The least S21 is 10.36 dB,
 with ss transistors and bcs passives at 125 C and 1.14 V, and the least k is 1.126, with ff
-transistors and wcs passives at -40 C. The mode cases with the sequencer, a 5 ns drop of enable after ready
-(`make rewake`) and a pulse of rst_n (`make reset-case`), are recorded in runs/rewake.txt and
+transistors and wcs passives at -40 C. The mode cases with the sequencer, a 5 ns drop of enable after
+ready (`make rewake`) and a pulse of rst_n (`make reset-case`), are recorded in runs/rewake.txt and
 runs/reset_case.txt. In both, ready returns only after a full precharge.
 
-The model, the sequencer's own bench, reset test and flow, two of the four planted faults and the
-datasheet are not built yet. They stand in signoff/pending, which CI prints, so the sign-off verdict
-of signoff/babuwb.toml is SIGNOFF OPEN. signoff/babuwb_core.toml reads SIGNOFF PASS.
+signoff/pending holds no row, and both configurations read SIGNOFF PASS in that run.
 
-That CI run took 440 s of wall time on 8 cores and 24 CPU minutes, with `make test` (125 pytest
-cases, the sequencer self-check and the own layout rules) and both configurations. Its longest single
-run was the wake bench at ss_hot, 382 s.
+@CITIME@
 
 ## Running
 
 Two commands do all the set-up on a fresh machine (Python packages from requirements.txt, the
-d_cosim library of the sequencer, its kit-cell netlist, the core's GDS):
+d_cosim library of the sequencer, the sequencer's stock flow and its routed netlist of kit cells, the
+core's GDS):
 
 ```
 make typical   # the whole circuit at tt: sparams, noise and wake, with their figures
-make test      # the sequencer self-check, the own layout rules and the measurement tests
+make test      # the sequencer self-check, the own layout rules and the Python tests
 ```
 
-`make signoff` runs every bench at every corner of the specification, and `make iip3` runs the
-two-tone bench and records its result in runs/iip3.txt. Three more targets run outside CI and record
-their results in runs/: `make crossings`, `make rewake` and `make reset-case`.
+`make signoff` runs every bench at every corner of the specification. These targets run outside CI
+and record their results in runs/, failures too:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make bursts` | the model bench at every corner, then the burst schedules | runs/bursts.txt, runs/sensitivity_lead.csv |
+| `make iip3` | the two-tone bench on the extracted core at tt | runs/iip3.txt |
+| `make flatness` | the sparams bench at tt | runs/flatness.txt |
+| `make crossings` | the shortest benches at six crossings of the ranges | runs/crossings.txt |
+| `make rewake`, `make reset-case` | a drop of enable and a pulse of rst_n with the sequencer | runs/rewake.txt, runs/reset_case.txt |
+
+`make datasheet-figures RUN=build/signoff/babuwb SENSITIVITY=runs/sensitivity_lead.csv` draws the
+datasheet's PNGs into doc/figures/ from a signoff run folder, and `make flow` runs the sequencer's
+flow into build/flow.
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the design machines. It judges the
 benches against the locked rows in signoff/babuwb.limits.toml (signoff/babuwb.toml, kind models, every
-row of the specification) and signoff/babuwb_core.limits.toml (signoff/babuwb_core.toml, kind analog:
-DRC, LVS and S21 of the drawn core, with its two planted faults). Only SIGNOFF PASS on its last line
-is signed off. CI (`.ci/run`) runs `make test`, then `signoff run` on each configuration in
-signoff/, and fails on a FAIL or ERROR verdict.
+row of the specification, with the planted faults in circuits and logic) and
+signoff/babuwb_core.limits.toml (signoff/babuwb_core.toml, kind analog: DRC, LVS and S21 of the drawn
+core, with the planted faults in the layout and in Ld). Only SIGNOFF PASS on its last line is signed
+off. CI (`.ci/run`) runs `make test`, prints signoff/pending, then runs `signoff run` on each
+configuration in signoff/, and fails on a FAIL or ERROR verdict.
 
 Other tools used as installed: ngspice 45 with XSPICE d_cosim, Verilator, Yosys, Icarus Verilog,
-KLayout (with the kit's PCell library) and the IHP SG13G2 PDK under PDK_ROOT. The Python packages
-(numpy, scipy, scikit-rf, klayout, pytest) are installed by make into a virtual environment under
-build/venv.
+OpenROAD with OpenROAD-flow-scripts (FLOW_HOME), KLayout (with the kit's PCell library) and the IHP
+SG13G2 PDK under PDK_ROOT. The Python packages (numpy, scipy, scikit-rf, matplotlib, klayout, pytest,
+pillow) are installed by make into a virtual environment under build/venv.
