@@ -66,7 +66,7 @@ Modes
      - rise of enable (with rst_n high), at once
      - bias on, Rbias shorted so that the 1 mA reference charges the input gate, ready low
    * - Active
-     - the fifth gated clock edge after enable, 4 to 6 clock periods (64 to 96 ns) after it
+     - the fifth gated clock edge after enable, between 4 and 5 clock periods (64 to 80 ns) after it
      - Rbias in place, ready high
 
 Every fall of enable, however short, clears the sequencer, so each rise of enable runs a full
@@ -334,8 +334,8 @@ schedule it gives the loss of sensitivity against an amplifier that is always on
      - 1.80 mW, 2.00 mW (ff_hot)
 
 A 1 us preamble that starts with the enable edge loses about 0.03 dB, and an enable lead of 80 ns
-or more removes the loss at every corner. The energy counts the analog core alone in sleep; the
-sequencer adds its clocked current (the sleep current above is the whole macro's).
+or more removes the loss at every corner. In sleep the energy counts the analog core alone. The
+sequencer adds its clocked current, which the sleep current above includes.
 
 Notes
 -----
