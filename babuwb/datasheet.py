@@ -21,9 +21,7 @@ from babuwb.netlist import core_cards, radio_figures
 from babuwb.noise import noise_figure_db, noise_figures
 from babuwb.raw import read_plot
 from babuwb.sparams import BAND_START, BAND_STOP, db, read_touchstone, rollet, sparam_figures
-from babuwb.transient import resample
-from babuwb.wake import (ENVELOPE_PERIODS, SAMPLES_PER_PERIOD, SETTLE_BAND_DB, SETTLED_WINDOW,
-                         VECTORS, envelope, logic_edge, wake_figures)
+from babuwb.wake import SETTLE_BAND_DB, VECTORS, logic_edge, tone_envelope, wake_figures
 
 SCRIPT = "babuwb/datasheet.py"
 SCHEMATIC = "circuits/babuwb_core.sp"
@@ -164,15 +162,9 @@ def read_wake(folder):
     figures = wake_figures(time, rfout, enable, ready, stop=options.stop, emf=options.emf,
                            tone=options.tone, label=str(path))
 
-    # Same grid and envelope as the wake figures, so the curve crosses the band where wake_ns says.
+    # The wake figures' own envelope, so the curve crosses the band where wake_ns says
     edge = logic_edge(time, enable, "v(enable)")
-    rate = SAMPLES_PER_PERIOD * options.tone
-    start = max(time[0], edge - ENVELOPE_PERIODS / options.tone)
-    grid = start + np.arange(int(np.floor((options.stop - start) * rate + 1e-6))) / rate
-    centre, amplitude = envelope(grid, resample(time, rfout, grid), options.tone)
-    settled = np.mean(amplitude[centre >= options.stop - SETTLED_WINDOW])
-    with np.errstate(divide="ignore"):
-        level = 20 * np.log10(amplitude / settled)
+    _, _, centre, _, level = tone_envelope(time, rfout, edge, options.stop, options.tone, str(path))
     after = centre >= edge
     return (centre[after] - edge) * 1e9, level[after], figures["wake_ns"]
 

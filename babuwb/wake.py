@@ -51,6 +51,26 @@ def spur_dbc(values, rate, tone):
     return 10 * np.log10(spectrum[away].sum() / spectrum[in_tone].sum())
 
 
+def tone_envelope(time, rfout, enable_edge, stop, tone, label="wake run"):
+    """The output on a uniform grid from a few tone periods before the enable edge, and its
+    envelope in dB against the mean over the settled window."""
+    # UNIFORM GRID
+    rate = SAMPLES_PER_PERIOD * tone
+    start = max(time[0], enable_edge - ENVELOPE_PERIODS / tone)
+    count = int(np.floor((stop - start) * rate + 1e-6))
+    grid = start + np.arange(count) / rate
+    output = resample(time, rfout, grid)
+
+    # ENVELOPE
+    centre, amplitude = envelope(grid, output, tone)
+    settled = np.mean(amplitude[centre >= stop - SETTLED_WINDOW])
+    if not settled > 0:
+        raise MeasurementError(f"{label}: no tone at v(rfout) in the settled window")
+    with np.errstate(divide="ignore"):
+        level_db = 20 * np.log10(amplitude / settled)
+    return grid, output, centre, settled, level_db
+
+
 def wake_figures(time, rfout, enable, ready, stop, emf, tone, label="wake run"):
     time = np.asarray(time)
     check_run(time, stop, label)
@@ -67,27 +87,15 @@ def wake_figures(time, rfout, enable, ready, stop, emf, tone, label="wake run"):
         raise MeasurementError(f"{label}: settled window starts at {settled_start * 1e9:.6g} ns, "
                                f"before the enable edge at {enable_edge * 1e9:.6g} ns")
 
-    # UNIFORM GRID
     # Steps are checked from the enable edge on only, because the simulator
     # may take long steps while the macro sleeps and no tone is applied.
     check_steps(time, enable_edge, stop, tone, label)
-    rate = SAMPLES_PER_PERIOD * tone
-    start = max(time[0], enable_edge - ENVELOPE_PERIODS / tone)
-    count = int(np.floor((stop - start) * rate + 1e-6))
-    grid = start + np.arange(count) / rate
-    output = resample(time, rfout, grid)
-
-    # ENVELOPE
-    centre, amplitude = envelope(grid, output, tone)
-    settled = np.mean(amplitude[centre >= settled_start])
-    if not settled > 0:
-        raise MeasurementError(f"{label}: no tone at v(rfout) in the settled window")
-    with np.errstate(divide="ignore"):
-        level_db = 20 * np.log10(amplitude / settled)
+    grid, output, centre, settled, level_db = tone_envelope(time, rfout, enable_edge, stop, tone, label)
     outside = np.nonzero((centre >= enable_edge) & (abs(level_db) > SETTLE_BAND_DB))[0]
     wake = centre[outside[-1]] - enable_edge if outside.size else 0.0
 
     # SPECTRUM
+    rate = SAMPLES_PER_PERIOD * tone
     tail = output[grid >= settled_start]
 
     return {
