@@ -237,7 +237,7 @@ def wake_record(run, vdd):
         raise MeasurementError(f"wake_envelope.raw: ends at {time[-1]:g} s before {STOP:g} s")
     core = -np.real(plot.vector("i(vload)"))
     supply = core - np.real(plot.vector("i(vdd)")) - np.real(plot.vector("i(vref_out)"))
-    return time - ENABLE, core, supply * vdd, release - ENABLE
+    return time - ENABLE, np.real(plot.vector("v(g)")), core, supply * vdd, release - ENABLE
 
 
 def whole_circuit(run, root):
@@ -285,7 +285,7 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
             composed = model.compose(y, correlation, passives, pads, wiring, frequency, kelvin, extra)
             gains[state].append(abs(composed.network().s[tone, 1, 0]))
     currents = np.array([point["core_current"] for point in points])
-    time, core, power, release = wake_record(run, vdd)
+    time, gate, core, power, release = wake_record(run, vdd)
     time, envelope = model.gain_envelope(time, core, release, currents, gains["active"], gains["precharge"])
 
     circuit_frequency, circuit_s21 = whole_circuit(run, root)
@@ -300,6 +300,7 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
         "circuit_s21_db": (20 * np.log10(abs(circuit_s21))).tolist(),
         "tone_gain": float(abs(network.s[tone, 1, 0]) ** 2), "tone_nf_db": float(nf[tone]),
         "time": time.tolist(), "envelope": envelope.tolist(), "supply_power": power.tolist(),
+        "gate_voltage": gate.tolist(), "core_current": core.tolist(),
         "release": release, "sleep_power": float(np.mean(power[sleep])) if sleep.any() else None,
         "bias": points, "fingers": fingers, "tone_gain_active": gains["active"],
         "tone_gain_precharge": gains["precharge"],

@@ -424,7 +424,7 @@ of circuits/, so that a value changed in a netlist shows as a difference between
    * - wake
      - the extracted core driven through the kit buffers by the sequencer's edges (sleep_n with
        enable, precharge until the release 79.6 ns later), with no tone
-     - core current and supply power against time from the enable edge
+     - gate voltage, core current and supply power against time from the enable edge
    * - amplifier
      - the whole circuit of circuits/babuwb_rf.sp with the extracted core
      - S21 at 4 GHz, which the model is compared with
