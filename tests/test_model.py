@@ -223,3 +223,35 @@ X4 x vcas d vss sg13_lv_nmos w=12u l=0.13u
 """)
     with pytest.raises(MeasurementError):
         cascode_subcircuit(netlist)
+
+
+# RUNS THAT FAIL
+
+def test_deck_with_a_token_left_fails(tmp_path, monkeypatch):
+    from babuwb import model_bench
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "probe.sp").write_text("* probe\n.include @HEADER@\n.include @UNKNOWN@\n.end\n")
+    monkeypatch.setattr(model_bench, "DECKS", decks)
+    run = model_bench.Run(tmp_path, "header.spice", "cells.spice", tmp_path)
+    with pytest.raises(MeasurementError, match="no value for @UNKNOWN@"):
+        run.deck("probe")
+
+
+def test_failed_simulation_fails(tmp_path, monkeypatch):
+    from babuwb import model_bench
+    decks = tmp_path / "decks"
+    decks.mkdir()
+    (decks / "broken.sp").write_text("* broken\nR1 a 0 1k\nV1 a 0 dc 1\n.control\nop\n"
+                                     "write broken.raw v(nowhere)\n.endc\n.end\n")
+    monkeypatch.setattr(model_bench, "DECKS", decks)
+    run = model_bench.Run(tmp_path, "header.spice", "cells.spice", tmp_path)
+    with pytest.raises(MeasurementError):
+        run.simulate("broken", ["broken.raw"])
+
+
+def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):
+    from babuwb import model_bench
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert model_bench.main([]) == 1
+    assert capsys.readouterr().out == ""
