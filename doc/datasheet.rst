@@ -78,7 +78,7 @@ amplitude, with enable raised just after a rising clock edge, the longest case.
 Characteristics
 ---------------
 
-The figures are from the clean-clone CI run of revision 3fc879f on 2026-12-24 (``.ci/run``, its tables
+The figures are from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``, its tables
 build/signoff/babuwb/spec/values.csv and build/signoff/babuwb_core/spec/values.csv), at the corners
 below. Transistor figures are from the extracted core, simulated finger by finger with the kit's RF
 model, with the off-core inductors as lumped models of Q 10 at 4 GHz and 100 fF of pad capacitance at

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 locked rows, the seed paper and the kit's files, with hand calculations and small nodal models.
 The table keeps each fault found, the fix taken into the design, and the test or run that covers
 it, with what that run showed. Runs are of the extracted core, at the corners of the locked rows,
-from the clean-clone CI run of revision 3fc879f on 2026-12-24 (``.ci/run``) unless another run is
+from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) unless another run is
 named.
 
 .. list-table::
@@ -77,19 +77,19 @@ named.
      - CI time
      - 400 ns wake transient, fingers of 28, one instance a finger already in the schematic; bench minutes from the extracted runs
      - CI wall time and longest run in the README
-     - CI on a fresh clone 572 s wall, 32 CPU minutes, with the model, the sequencer's benches and flow, and all four faults; longest run the wake bench at ss_hot on the extraction, about 416 s (267 s and 248 s on the schematic)
+     - CI on a fresh clone 576 s wall, 33 CPU minutes, with the model, the sequencer's benches and flow, and all four faults; longest run the wake bench at ss_hot on the extraction, about 417 s (267 s and 248 s on the schematic)
    * - R11
      - tone gain against the voltage at rfin is off by 20 log of 1 + S11
      - measurement
      - gain taken against the source's EMF of 20 mV
      - pytest: wake measurement on a resistive attenuator
-     - tone gain equals the attenuator's S21 within the test's 0.05 dB (165 passed in the CI run)
+     - tone gain equals the attenuator's S21 within the test's 0.05 dB (168 passed in the CI run)
    * - R12
      - a transient stopped by "timestep too small" reads as a good run
      - measurement
      - every reader checks the stop time and the sweep grid
      - pytest: truncated, garbled and missing raw files
-     - each one fails, as the tests require (165 passed in the CI run)
+     - each one fails, as the tests require (168 passed in the CI run)
    * - B1
      - the models configuration would keep reading the schematic core once it is drawn
      - binding rows

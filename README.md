@@ -57,7 +57,7 @@ more.
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 3fc879f, whose circuits, benches
+come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 4687c16, whose circuits, benches
 and code this revision keeps, with an empty HOME and a system-only PATH (its tables are
 build/signoff/babuwb/spec/table.md and build/signoff/babuwb_core/spec/table.md), at the corners of
 signoff/babuwb.limits.toml.
@@ -109,10 +109,10 @@ runs/reset_case.txt. In both, ready returns only after a full precharge.
 
 signoff/pending holds no row, and both configurations read SIGNOFF PASS in that run.
 
-That CI run took 572 s of wall time on 8 cores and 32 CPU minutes, with `make test` (the
-sequencer's flow and routed netlist, 165 pytest cases, the sequencer self-check and the own layout
+That CI run took 576 s of wall time on 8 cores and 33 CPU minutes, with `make test` (the
+sequencer's flow and routed netlist, 168 pytest cases, the sequencer self-check and the own layout
 rules) and both configurations, faults included. Its longest single run was the wake bench at
-ss_hot, about 416 s.
+ss_hot, about 417 s.
 
 ## Running
 
