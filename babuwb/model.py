@@ -4,6 +4,7 @@ from scipy.integrate import trapezoid
 from scipy.interpolate import PchipInterpolator
 
 from babuwb import MeasurementError
+from babuwb.wake import last_outside
 
 BOLTZMANN = 1.380649e-23  # J/K
 T0 = 290.0
@@ -178,13 +179,10 @@ def gain_envelope(time, core_current, release, table_current, active_gain, prech
     return time, gain / gain[-1]
 
 
-def wake_time(time, envelope, enable, tolerance_db=0.5):
-    """Last instant after the enable edge at which the envelope lies outside the tolerance."""
+def wake_time(time, envelope, enable):
+    """Last instant after the enable edge at which the envelope lies outside the wake bench's band."""
     level = 20 * np.log10(np.maximum(envelope, 1e-12))
-    outside = np.flatnonzero((abs(level) > tolerance_db) & (time >= enable))
-    if len(outside) == 0:
-        return 0.0
-    return time[outside[-1]] - enable
+    return last_outside(np.asarray(time), level, enable)
 
 
 # BURST SCHEDULES

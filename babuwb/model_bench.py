@@ -288,7 +288,7 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     time, gate, core, power, release = wake_record(run, vdd)
     time, envelope = model.gain_envelope(time, core, release, currents, gains["active"], gains["precharge"])
 
-    circuit_frequency, circuit_s21 = whole_circuit(run, root)
+    _, circuit_s21 = whole_circuit(run, root)
     model_s21_db = 20 * np.log10(abs(network.s[tone, 1, 0]))
     circuit_s21_db = 20 * np.log10(abs(circuit_s21[tone]))
 

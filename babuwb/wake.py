@@ -71,6 +71,12 @@ def tone_envelope(time, rfout, enable_edge, stop, tone, label="wake run"):
     return grid, output, centre, settled, level_db
 
 
+def last_outside(instants, level_db, edge, band_db=SETTLE_BAND_DB):
+    """Time from the edge to the last instant after it at which the level lies outside the band."""
+    outside = np.nonzero((instants >= edge) & (abs(level_db) > band_db))[0]
+    return instants[outside[-1]] - edge if outside.size else 0.0
+
+
 def wake_figures(time, rfout, enable, ready, stop, emf, tone, label="wake run"):
     time = np.asarray(time)
     check_run(time, stop, label)
@@ -91,8 +97,7 @@ def wake_figures(time, rfout, enable, ready, stop, emf, tone, label="wake run"):
     # may take long steps while the macro sleeps and no tone is applied.
     check_steps(time, enable_edge, stop, tone, label)
     grid, output, centre, settled, level_db = tone_envelope(time, rfout, enable_edge, stop, tone, label)
-    outside = np.nonzero((centre >= enable_edge) & (abs(level_db) > SETTLE_BAND_DB))[0]
-    wake = centre[outside[-1]] - enable_edge if outside.size else 0.0
+    wake = last_outside(centre, level_db, enable_edge)
 
     # SPECTRUM
     rate = SAMPLES_PER_PERIOD * tone
