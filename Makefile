@@ -14,6 +14,7 @@ include mk/tables.mk
 include mk/layout_rules.mk
 include mk/modes.mk
 include mk/crossings.mk
+include mk/schematic.mk
 include mk/datasheet.mk
 include mk/model.mk
 

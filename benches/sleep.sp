@@ -39,6 +39,8 @@ meas tran idd_avg avg i(Vdd) from=66.103n to=450.718n
 meas tran iref_avg avg i(Vref_out) from=66.103n to=450.718n
 let idd_sleep_ua = -1e6*idd_avg
 let iref_leak_ua = -1e6*iref_avg
-print idd_sleep_ua iref_leak_ua
+* The reference pin's leakage is drawn from the chip's supply too
+let i_sleep_total_ua = idd_sleep_ua + iref_leak_ua
+print idd_sleep_ua iref_leak_ua i_sleep_total_ua
 .endc
 .end

@@ -12,11 +12,14 @@ XMcg g sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; discharges 8 pF in a few 
 XMcv vcas sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * REFERENCE SWITCH
-XMrn iref sleep_n bias vss sg13_lv_nmos w=40u l=0.13u ng=8  ; 1 mA at a few tens of mV
-XMrp iref sleep bias vdd sg13_lv_pmos w=80u l=0.13u ng=16
+* Stacked NMOS and a 0.26 um PMOS cut the leakage into iref in sleep from 1.3 to 0.4 uA at ff_hot.
+* A longer NMOS leaks more here, and a stacked PMOS at 0.13 um more than one at 0.26 um.
+XMrn1 iref sleep_n ref_mid vss sg13_lv_nmos w=60u l=0.13u ng=12  ; 1 mA at under 100 mV with Mrp
+XMrn2 ref_mid sleep_n bias vss sg13_lv_nmos w=60u l=0.13u ng=12
+XMrp iref sleep bias vdd sg13_lv_pmos w=120u l=0.26u ng=24
 
-* DIVIDER SWITCH
-XMdp top sleep vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4  ; 100 uA at under 10 mV
+* REPLICA SUPPLY SWITCH
+XMdp top sleep vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ; 150 uA at under 10 mV; stacked with the replica's PMOS in sleep
 
 * RBIAS SHORT
 XMbn bias precharge g vss sg13_lv_nmos w=10u l=0.13u ng=2  ; precharge path for the 1 mA reference

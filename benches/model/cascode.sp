@@ -19,8 +19,7 @@ Rdrain drain_drive drain_port 50
 Cdrain drain_port d 1
 Vcas cascode_bias 0 {vcas}
 Lcas cascode_bias vcas 1
-Xrtop vcas 0 element_rtop
-Xrbot vcas 0 element_rbot
+Xreplica vcas 0 element_replica
 Xcbyp vcas 0 element_cbyp
 Xcascode g d vcas 0 cascode
 

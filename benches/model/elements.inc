@@ -47,13 +47,11 @@ X a b inductor l=2.5n
 .ends element_lf
 
 * CASCODE GATE
-.subckt element_rtop a b
-X a b 0 rppd w=1u l=6.7u b=0
-.ends element_rtop
-
-.subckt element_rbot a b
-X a b 0 rppd w=1u l=39.4u b=0
-.ends element_rbot
+* The replica's diode and resistor load vcas; its PMOS source is left out as an open.
+.subckt element_replica a b
+Xdiode a a rep b sg13_lv_nmos w=4.8u l=0.13u ng=1
+Xresistor rep b b rhigh w=1u l=3.4u b=0
+.ends element_replica
 
 .subckt element_cbyp a b
 X a b cap_cmim w=36.5u l=36.5u
