@@ -21,8 +21,8 @@ Noise figure of 5.6 to 6.4 dB at tt
 
 Tone gain short of the budget with the starting sizes
    With M1 as 28 fingers of 8.5 um at 14 mA the sizing table gives gm/ID 7.3 at tt and 6.1 at
-   ss_hot, so gm is 102 and 85 mS, well short of the 130 mS that equation (5) of the seed paper asks
-   for. S21 read 9.1 dB at 3.1 GHz at tt. We widened the fingers to 12 um (336 um in all,
+   ss_hot, so gm is 102 and 85 mS, well short of the 130 mS that equation (5) of "An Ultra-Wideband Low-Noise Amplifier for 3–5-GHz Wireless Systems" (section II)
+   asks for. S21 read 9.1 dB at 3.1 GHz at tt. We widened the fingers to 12 um (336 um in all,
    41.7 uA/um), which gives gm/ID 8.2 at tt and 7.0 at ss_hot, and chose Rf from a sweep of S21
    against S11 at tt, ss_hot and ff_cold.
 
@@ -85,7 +85,7 @@ k below 1 at the fast, cold crossing
    The first crossings run on the extracted core (``make crossings``, sparams) read k_min 0.986 at
    20 GHz at ff transistors with wcs passives, -40 C and 1.26 V, a case the locked corners leave out.
    k fell toward 20 GHz at every cold corner (1.10 at ss_cold). A smaller Rp did not help there
-   (33 ohm gave 1.011). A shunt resistor at the output port, as in section III.A of the seed paper,
+   (33 ohm gave 1.011). A shunt resistor at the output port, as in section III.A of "An Ultra-Wideband Low-Noise Amplifier for 3–5-GHz Wireless Systems",
    did: 2 kohm from out to vss (Rsh, rppd w 0.5 um, l 3.6 um, in the core beside Cout) raised k_min
    to 1.13 or more at all eleven corners and crossings, for 0.1 to 0.2 dB of S21. These figures come
    from copies of the crossings and sign-off runs' netlists with the shunt added, run by hand.

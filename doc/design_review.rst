@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the specification, the plan, the
-locked rows, the seed paper and the kit's files, with hand calculations and small nodal models.
+locked rows, Saghafi and Nabavi's "An Ultra-Wideband Low-Noise Amplifier for 3–5-GHz Wireless Systems" and the kit's files, with hand calculations and small nodal models.
 The table keeps each fault found, the fix taken into the design, and the test or run that covers
 it, with what that run showed. Runs are of the extracted core, at the corners of the locked rows,
 from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) unless another run is
