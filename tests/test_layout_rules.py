@@ -10,13 +10,16 @@ import pytest
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "layout_rules.py"
 ACTIV, PSD, NWELL, IND = (1, 0), (14, 0), (31, 0), (27, 0)
 M1, M2, M3, TM2 = (8, 0), (10, 0), (30, 0), (134, 0)
+POLY, CONT, VIA1 = (5, 0), (6, 0), (19, 0)
+M1_SHEET = 0.135  # the tech LEF's RPERSQ of Metal1, which the script reads
 # A lone substrate tie and a lone Metal1 square, far from the shapes under test, so that every
 # layout has Activ and metal.
 BASE = {ACTIV: [(-40, -40, -39, -39)], PSD: [(-40.2, -40.2, -38.8, -38.8)], M1: [(-40, -30, -39, -29)]}
 
 
-def gds(tmp_path, shapes, base=True, name="t.gds", cells=("top",)):
-    """Write boxes in um, {layer: [(left, bottom, right, top)]}, into every cell named."""
+def gds(tmp_path, shapes, base=True, name="t.gds", cells=("top",), labels=()):
+    """Write boxes in um, {layer: [(left, bottom, right, top)]}, and labels, [(text, metal, x, y)], into
+    every cell named."""
     layout = db.Layout()
     layout.dbu = 0.001
     merged = {layer: list(boxes) for layer, boxes in (BASE.items() if base else [])}
@@ -27,6 +30,8 @@ def gds(tmp_path, shapes, base=True, name="t.gds", cells=("top",)):
         for layer, boxes in merged.items():
             for box in boxes:
                 top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+        for text, (number, _), x, y in labels:
+            top.shapes(layout.layer(number, 25)).insert(db.DText(text, db.DTrans(x, y)))
     path = tmp_path / name
     layout.write(str(path))
     return path
@@ -38,7 +43,10 @@ def run(*args):
     figures = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
-        figures[name] = float(value)
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            figures[name] = value
     return done.returncode, figures, done.stderr
 
 
@@ -185,3 +193,190 @@ def test_top_cell_is_named_or_single(tmp_path):
     assert run(path, "three")[0] == 2
     rc, figures, _ = run(path, "two")
     assert rc == 0 and figures["metal1_shapes"] == 1
+
+
+# CURRENT PATH
+# One Activ holds M1 (gate g) and M2 (gate vcas) side by side, each one finger `width` wide along y:
+# the vss strip, g, the shared x strip, vcas, the d strip. Each strip has one Cont across the finger.
+# M1's source returns on a Metal1 bar of `squares` squares to the vss label; the bar runs on past the
+# label by its own width, so that the port's chord is the one across the bar.
+
+def cascode(width=1.0, squares=1.0, vss_on=M1, g_cont=True, labels=("vss", "g", "vcas", "d"), extra=None):
+    feed = 0.25                                  # centre of the vss strip's Cont column
+    port = feed - squares * width
+    shapes = join(tie(-3, -3), {
+        ACTIV: [(0, 0, 2.26, width)],
+        POLY: [(0.6, -0.5, 0.73, width + 0.8), (0.5, width + 0.3, 0.83, width + 0.8),    # g
+               (1.53, -0.8, 1.66, width + 0.5), (1.43, -0.8, 1.76, -0.3)],              # vcas
+        CONT: [(0.25, 0, 0.35, width), (1.1, 0, 1.2, width), (1.95, 0, 2.05, width),
+               (1.51, -0.63, 1.67, -0.47)] + ([(0.58, width + 0.47, 0.74, width + 0.63)] if g_cont else []),
+        M1: [(port - width, 0, 0.5, width) if vss_on == M1 else (-0.6, 0, 0.5, width),
+             (1.0, 0, 1.3, width), (1.8, 0, 2.3 + width, width),
+             (0.5, width + 0.3, 0.83, width + 0.8), (1.43, -0.8, 1.76, -0.3)],
+    }, extra or {})
+    where = {"vss": (vss_on, port, width / 2), "g": (M1, 0.66, width + 0.55),
+             "vcas": (M1, 1.6, -0.55), "d": (M1, 2.15, width / 2)}
+    return shapes, [(name, *where[name]) for name in labels]
+
+
+def run_current(tmp_path, shapes, labels, current, *options):
+    return run(gds(tmp_path, shapes, labels=labels), "--current", current, *options)
+
+
+@pytest.mark.parametrize("squares", [5.0, 10.0])
+def test_source_path_resistance_of_a_bar(tmp_path, squares):
+    rc, figures, err = run_current(tmp_path, *cascode(width=1.0, squares=squares), 1.0)
+    assert figures["m1_fingers"] == 1 and figures["m2_fingers"] == 1
+    assert figures["m1_source_metal_ohm"] == pytest.approx(squares * M1_SHEET, rel=0.01)
+    assert figures["m1_source_with_cuts_ohm"] == pytest.approx(squares * M1_SHEET, rel=0.01)
+    assert figures["m2_drain_metal_ohm"] < 0.05
+    assert rc == 1 and "m1_source_metal_ohm" in err
+
+
+@pytest.mark.parametrize("squares, fails", [(0.7, False), (1.4, True)])
+def test_source_path_resistance_gate(tmp_path, squares, fails):
+    # 0.7 squares of Metal1 read 0.095 ohm; twice as many read twice that and fail.
+    rc, figures, _ = run_current(tmp_path, *cascode(width=4.0, squares=squares), 1.0)
+    assert figures["m1_source_metal_ohm"] == pytest.approx(squares * M1_SHEET, rel=0.01)
+    assert figures["path_limit_ohm"] == 0.1
+    assert rc == (1 if fails else 0)
+
+
+def test_density_of_a_bar_is_current_over_width(tmp_path):
+    rc, figures, _ = run_current(tmp_path, *cascode(width=4.0, squares=0.5), 3.0)
+    assert figures["density_metal1_ma_per_um"] == pytest.approx(3.0 / 4.0, rel=0.01)
+    assert figures["density_metal1_limit_ma_per_um"] == pytest.approx(0.8)
+    assert figures["density_metal1_at"].split()[0] in ("vss", "d")  # both bars carry 3 mA over 4 um
+    assert rc == 0
+
+
+def test_density_in_a_neck_fails(tmp_path):
+    # A 1 um bar with a 0.3 um neck: 0.5 mA reads 0.5 mA/um in the bar and 1.67 mA/um in the neck.
+    shapes, labels = cascode(width=1.0, squares=0.6)
+    shapes[M1][0] = (-3.0, 0, -1.5, 1.0)
+    shapes[M1] += [(-1.5, 0.35, -1.0, 0.65), (-1.0, 0, 0.5, 1.0)]
+    labels[0] = ("vss", M1, -2.0, 0.5)
+    rc, figures, err = run_current(tmp_path, shapes, labels, 0.5)
+    assert figures["density_metal1_ma_per_um"] == pytest.approx(0.5 / 0.3, rel=0.02)
+    assert rc == 1 and "density_metal1_ma_per_um" in err
+
+
+@pytest.mark.parametrize("count, fails", [(4, False), (2, True)])
+def test_cuts_share_the_current(tmp_path, count, fails):
+    # The vss bar rises through one column of Via1 across its 2 um width to a Metal2 bar with the label.
+    pitch = 0.48
+    first = 1.0 - (count - 1) * pitch / 2 - 0.095
+    cuts = [(-0.5, first + n * pitch, -0.31, first + n * pitch + 0.19) for n in range(count)]
+    extra = {VIA1: cuts, M2: [(-3.0, 0, -0.2, 2.0)]}
+    shapes, labels = cascode(width=2.0, vss_on=M2, extra=extra)
+    labels[0] = ("vss", M2, -0.9, 1.0)
+    rc, figures, err = run_current(tmp_path, shapes, labels, 1.0)
+    assert figures["via1_ma_per_cut"] == pytest.approx(1.0 / count, rel=0.03)
+    assert figures["via1_limit_ma_per_cut"] == pytest.approx(0.32)
+    assert rc == (1 if fails else 0)
+    assert ("via1_ma_per_cut" in err) == fails
+
+
+def test_current_path_cannot_run(tmp_path):
+    shapes, labels = cascode(width=4.0, squares=0.5)
+    rc, _, err = run_current(tmp_path, shapes, [label for label in labels if label[0] != "vss"], 1.0)
+    assert rc == 2 and "no port label vss" in err
+    rc, _, err = run(gds(tmp_path, cascode(width=4.0, squares=0.5, g_cont=False)[0], labels=labels, name="floating_gate.gds"),
+                     "--current", 1.0)
+    assert rc == 2 and "no finger has its gate on g" in err
+    path = gds(tmp_path, shapes, labels=labels, name="good.gds")
+    rc, _, err = run(path, "--current", 1.0, "--lef", tmp_path / "none.lef")
+    assert rc == 2 and "cannot read the tech LEF" in err
+    empty = tmp_path / "empty.lef"
+    empty.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    assert run(path, "--current", 1.0, "--lef", empty)[0] == 2
+    assert run(path, "--current", 1.0)[0] == 0
+
+
+# SUBSTRATE TIE RING
+# A tie ring 40 um across and 1 um wide around an N+ square, Metal1 over it with Cont, and a Metal2 ring
+# over that with the vss label. Via1 joins them at `spacing` along the ring's middle line.
+
+def ring_layout(spacing=6.0, corner_gap=False, via=True):
+    bottom_left = -18.0 if corner_gap else -20.0
+    sides = [(bottom_left, -20, 20, -19), (-20, 19, 20, 20), (-20, -19, -19, 19), (19, -19, 20, 19)]
+    grow = lambda box, by: (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
+    shapes = {ACTIV: sides + [(-1, -1, 1, 1)], PSD: [grow(box, 0.2) for box in sides],
+              CONT: [grow(box, -0.3) for box in sides], M1: list(sides), M2: list(sides)}
+    if via:
+        cuts = []
+        for step in range(int(156 / spacing)):
+            s = step * spacing  # along the 39 um square through the ring's middle, from (-19.5, -19.5)
+            side, t = divmod(s, 39.0)
+            x, y = [(-19.5 + t, -19.5), (19.5, -19.5 + t), (19.5 - t, 19.5), (-19.5, 19.5 - t)][int(side)]
+            if corner_gap and x < -17.5 and y < -18.5:
+                continue
+            cuts.append((x - 0.095, y - 0.095, x + 0.095, y + 0.095))
+        shapes[VIA1] = cuts
+    return shapes, [("vss", M2, 0.0, -19.5)]
+
+
+def run_ring(tmp_path, shapes, labels):
+    return run(gds(tmp_path, shapes, base=False, labels=labels), "--ring")
+
+
+def test_closed_tied_ring_passes(tmp_path):
+    rc, figures, _ = run_ring(tmp_path, *ring_layout(spacing=6.0))
+    assert figures["ring_pieces"] == 1 and figures["ring_closed"] == 1
+    assert figures["ring_floating_ties"] == 0 and figures["ring_joins"] == 26
+    assert figures["ring_stack_gap_max_um"] == pytest.approx(6.0, abs=0.05)
+    assert rc == 0
+
+
+def test_ring_with_a_gap_at_a_corner_fails(tmp_path):
+    rc, figures, err = run_ring(tmp_path, *ring_layout(corner_gap=True))
+    assert figures["ring_closed"] == 0 and figures["ring_pieces"] == 1
+    assert rc == 1 and "ring_closed" in err
+
+
+def test_ring_without_metal_to_vss_fails(tmp_path):
+    rc, figures, err = run_ring(tmp_path, *ring_layout(via=False))
+    assert figures["ring_closed"] == 1
+    assert figures["ring_floating_ties"] == 1 and figures["ring_joins"] == 0
+    assert figures["ring_stack_gap_max_um"] == math.inf
+    assert rc == 1 and "bottom side" in err
+
+
+def test_ring_side_without_metal1_floats(tmp_path):
+    shapes, labels = ring_layout()
+    shapes[M1].remove((19, -19, 20, 19))
+    rc, figures, err = run_ring(tmp_path, shapes, labels)
+    assert figures["ring_closed"] == 1 and figures["ring_floating_ties"] == 1
+    assert rc == 1 and "right side" in err
+
+
+def test_ring_stacks_too_far_apart_fail(tmp_path):
+    rc, figures, err = run_ring(tmp_path, *ring_layout(spacing=12.0))
+    assert figures["ring_floating_ties"] == 0
+    assert figures["ring_stack_gap_max_um"] == pytest.approx(12.0, abs=0.05)
+    assert rc == 1 and "ring_stack_gap_max_um" in err
+
+
+def test_ring_device_outside_fails(tmp_path):
+    shapes, labels = ring_layout()
+    shapes[ACTIV].append((5, -25, 6, -24))  # N+ below the ring, within LU.b's reach
+    shapes[PSD].append((-20.2, -26, -19, -23))
+    shapes[ACTIV].append((-20, -25.5, -19.5, -25))
+    rc, figures, _ = run_ring(tmp_path, shapes, labels)
+    assert figures["ring_closed"] == 0 and rc == 1
+
+
+def test_ring_needs_the_vss_label(tmp_path):
+    shapes, _ = ring_layout()
+    rc, _, err = run_ring(tmp_path, shapes, [])
+    assert rc == 2 and "no port label vss" in err
+
+
+def test_metal_the_grid_cannot_join_fails(tmp_path):
+    # A 0.04 um neck joins the bar in the layout but not on the 0.1 um grid, so the solve cannot run.
+    shapes, labels = cascode(width=1.0, squares=0.6)
+    shapes[M1][0] = (-3.0, 0, -1.5, 1.0)
+    shapes[M1] += [(-1.5, 0.48, -1.0, 0.52), (-1.0, 0, 0.5, 1.0)]
+    labels[0] = ("vss", M1, -2.0, 0.5)
+    rc, _, err = run_current(tmp_path, shapes, labels, 0.5)
+    assert rc == 2 and "no path to the port" in err
