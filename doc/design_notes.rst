@@ -59,13 +59,89 @@ Clock gate toggling above its sleep budget
 Drawing the core
 ----------------
 
-layout/babuwb_core.py draws babuwb_core from the kit's PCells. M1 and M3 stand in one column and M2
-and M4 in the next, each column a stack of rfnmos devices (a dummy finger, 14 fingers of M1 or M2,
-the two mirror fingers, 14 more fingers and a dummy) that share their guard ring rows. Strips run
-along x, and Metal3 bars in four fixed slots across each column collect the sources and drains. The
+layout/babuwb_core.py draws babuwb_core from the kit's PCells. The input column is one rfnmos run of
+30 fingers between two dummy fingers: 14 fingers of M1, the two fingers of M3 and 14 more of M1. The
+run is flattened and its gate ring cut on both sides above the 14th and the 16th finger, so that
+M3's gate is tapped to bias and M1's two parts to g. M3's outer strips are shared vss strips and its
+middle strip is y, which leaves through Metal3 islands in the x slots and a Metal4 row (where the x
+bars keep only Metal5 and TopMetal1) and runs down the gap on Metal2 to M4. The cascode column holds M2's 28 fingers between dummies, with M4 below them on
+a guard ring of its own. Strips run along x, and four bar slots cross each device: vss and x
+alternate in the input column, x and d in the cascode column. The vss and d bars are Metal3 to
+Metal5 and end in stacked plates under the column (vss) and above it (d), which carry the vss and d
+ports. The x bars are stacked to TopMetal1. A stacked plate in the gap joins the x bars that face
+each other, and TopMetal1 links join the others across the vss and d bars. The replica of the
+cascode bias stands right of the cascode column, with its NMOS in a row under the PMOS pair. The
 switches stand in a row below the columns, and each of their terminals rises on Metal3 to a Metal4
-track of its net. The four MIMs surround the columns, Rbias and Rp sit beside the gate buses, and a
-ring of substrate ties encloses everything. Each resistor has a shorted dummy on both sides.
+track of its net. The four MIMs surround the columns, Rbias and Rp sit beside the gate buses, and
+each resistor has a shorted dummy on both sides. A closed ring of substrate taps encloses
+everything. It carries Metal1 to Metal5 all round, with a via stack from Metal1 to Metal5 at most
+8 um apart, and meets vss in metal twice: the vss bus on Metal4 at its right side and a Metal5 strap
+from the vss plate at its bottom side.
+
+The ports of the 14 mA path are labelled as below (Metal5, coordinates in um from the core's
+origin at M1's column).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Label at
+     - On
+   * - vss
+     - Metal5
+     - (5.89, -0.20)
+     - the plate under the input column that joins M1's source bars
+   * - d
+     - Metal5
+     - (25.09, 27.54)
+     - the plate above the cascode column that joins M2's drain bars
+
+The DC density and resistance of the 14 mA path were estimated from the drawn widths at 15 mA, the
+core current at ff_cold with margin, against 0.8 of the tech LEF's densities (0.8 mA/um on Metal1,
+1.6 mA/um on Metal2 to Metal5, 0.32 mA a cut on Via1 to Via4, 1.12 mA a cut on TopVia1). Strip
+currents are split by the nearest bar, which puts about 63 % of a column's current on its wider
+inner bar. The own rule script does not measure these yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Estimate
+     - Limit
+   * - vss bar in slot 2, at the plate (10.2 mA with M3, Metal3 to Metal5, 2.9 um)
+     - 1.17 mA/um
+     - 1.6 mA/um
+   * - vss bar in slot 2, at the y row (Metal3 and Metal5 only, 5.1 mA)
+     - 0.88 mA/um
+     - 1.6 mA/um
+   * - d bar in slot 1, at the plate (9.9 mA, Metal3 to Metal5, 2.9 um)
+     - 1.14 mA/um
+     - 1.6 mA/um
+   * - x bars in the cascode column, slot 2 (9.5 mA, Metal3 to Metal5, 2.1 um, with TopMetal1)
+     - 1.5 mA/um without TopMetal1
+     - 1.6 mA/um
+   * - Longest strip run into one bar (2.95 um, two fingers, Metal1 0.28 um and Metal2 0.2 um)
+     - 0.27 mA
+     - 0.54 mA
+   * - Via2 from one strip to one bar (0.71 mA on 6 cuts in slot 1; 0.68 mA on 4 in slot 2 of M2)
+     - 0.17 mA a cut at most
+     - 0.32 mA
+   * - TopVia1 from the x bar in slot 1 (9.9 mA on about 38 cuts)
+     - 0.26 mA a cut
+     - 1.12 mA
+   * - Resistance from M1's source strips to the vss port, metal only
+     - 0.045 ohm (0.065 ohm to the far end of a bar)
+     - 0.1 ohm
+   * - Resistance from the d port to M2's drain strips, metal only
+     - 0.05 ohm
+     - 0.1 ohm
+   * - Via2 between the strips and the bars (176 cuts on vss, 140 on d, 9 ohm a cut)
+     - 0.05 and 0.065 ohm
+     - none set
+
+With the cuts counted, each path is near 0.12 ohm, most of it in the single row of Via2 cuts that
+each 0.2 um strip can carry.
 
 k below 1 on the first extraction
    The first sparams run on the extracted core (``signoff sim signoff/babuwb_core.toml sparams
@@ -108,7 +184,7 @@ Gate and bias shorted by a switch stub
    The first LVS of the full core joined bias to g. The Rbias short switch Mbn had landed under the
    bias bus, and its source stub rose through the bus to the g track. The switch row now steps each
    device right until none of its stubs lies within 0.7 um of the g, bias and vcas buses or of
-   Rtop's stub.
+   the stubs that M4 and the replica bias send down to the tracks.
 
 Overlapping via arrays
    KLayout's deck reported V3.a and V2.b where a vss stub met the vss bars, and where Rbias's jog met
@@ -126,6 +202,64 @@ Wake and sleep rows reported on the schematic
    now listed with ``parasitics = "c"`` and simulated from the kit's layouts, extracted. The sleep
    current at ff_hot moved from 2.86 to 3.01 uA (``signoff sim signoff/babuwb.toml sleep --corner
    ff_hot``).
+
+Contact bars where M4 shared a guard ring row
+   With M4's fingers widened to 15 um, M4 first stood in the cascode column sharing guard ring rows
+   with the 12 um dummy and M2, as before. KLayout's deck reported CntB.a1 (80), CntB.b (78) and
+   CntB.b2 (6) in the shared rows, because the two PCells place their ring contacts at different x
+   there and the overlapping contacts merged into contact bars. M4 now stands 0.4 um below the
+   column on a ring of its own, tied to vss by Metal1 across the gap like the dummies.
+
+Substrate ring off grid and without implant
+   The first closed ring drew its pSD 1 um wide but shifted outward by 0.03 um, so the inner row of
+   contacts lacked pSD (Cnt.g2, 1800), and it spaced the via stacks evenly without rounding, so 1440
+   cuts of each via layer fell off the 5 nm grid. The pSD ring now encloses the taps by 0.03 um on
+   both edges, and the stack positions are rounded to 0.1 um.
+
+Via2 without a Metal3 end cap in the replica
+   KLayout's deck reported M3.c1 (2) at Mr's upper guard ring row, where the vss stub stopped at the
+   strips and left the ring row's Via2 uncovered. The stub now reaches the ring row.
+
+Rsh's lower head left open
+   The replica bias is wider than the divider it replaced, so Cbyp moved right, and Rsh's lower head
+   no longer reached Cbyp's lower plate. LVS reported an unmatched net with one rppd end. The Rsh
+   group now stands over Cbyp.
+
+Rf's stack drawn upside down
+   With the columns shorter, the d bus fell below the foot of Rf's pad, and the stack from the pad to
+   the bus was given its corners in the wrong order, so the cut filler stopped on a box of negative
+   height. The stack now runs from the bus up to the pad.
+
+Coupling from d to x after the stacked bars
+   Interleaving stacked x and d bars in the cascode column raised the extracted d-to-x capacitance
+   from 108.7 to 122.3 fF (``signoff extract signoff/babuwb_core.toml babuwb_core``, the wiring
+   capacitors summed). Narrowing the x bars there to keep them 1 um from the d bars, starting the d
+   plate 1 um above the x bars and replacing the TopMetal1 plates by two links a column brought it to
+   115.9 fF, and x to vss from 130.9 to 128.3 fF. The sparams figures of the finished core, each from
+   ``signoff sim signoff/babuwb_core.toml sparams --corner CORNER``, are below, against the core
+   before these layout changes. The replica bias drawn with them changes the core current, so the
+   middle row shows the layout alone: the first draw of the ring, the stacked bars and the
+   30-finger run (d to x 122.3 fF), with the divider bias still in place.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Layout and circuits
+        - s21_min_db tt, ss_hot, ff_cold
+        - s11_max_db tt, ss_hot, ff_cold
+        - k_min tt, ss_hot, ff_cold
+      * - Before (divider bias)
+        - 12.37, 11.07, 12.75
+        - -10.59, -8.31, -12.26
+        - 1.155, 1.206, 1.142
+      * - First draw, divider bias
+        - 12.38, 11.08, 12.76
+        - -10.54, -8.26, -12.22
+        - 1.153, 1.204, 1.140
+      * - Finished, replica bias
+        - 12.25, 11.17, 12.48
+        - -10.35, -8.39, -11.61
+        - 1.153, 1.189, 1.147
 
 Changes to the starting sizes
 -----------------------------

@@ -1,4 +1,6 @@
 # Run as: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/babuwb_core.py -rd out=GDS
+import math
+
 import pya
 
 LAYERS = {
@@ -11,7 +13,8 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
         ("Metal4", "Metal5"): "Via4", ("Metal5", "TopMetal1"): "TopVia1"}
 CUT_RULES = {"Via1": (0.19, 0.29, 0.05), "Via2": (0.19, 0.29, 0.05), "Via3": (0.19, 0.29, 0.05),
-             "Via4": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.42)}  # size, space, enclosure
+             "Via4": (0.19, 0.29, 0.05), "TopVia1": (0.42, 0.42, 0.42),
+             "Cont": (0.16, 0.18, 0.07)}  # size, space, enclosure
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -79,33 +82,75 @@ def pcell(name, x, y, **params):
     return cell
 
 
-def outline(kind, ws, ng):
+STRIP_PITCH = {0.13: 0.52, 0.26: 0.64}  # strip pitch of the RF MOS PCells at each gate length
+
+
+def outline(kind, ws, ng, l=0.13):
     """The PCell's NWell margin, width, height, and the x range of its strips, from its origin."""
     edge = 0.0 if kind == "rfnmos" else 0.28
-    return edge, ws + 2.28 + 2 * edge, 3.32 + 0.52 * (ng - 1) + 2 * edge, (1.19 + edge, 1.09 + edge + ws)
+    height = 2.80 + STRIP_PITCH[l] * ng + 2 * edge
+    return edge, ws + 2.28 + 2 * edge, height, (1.19 + edge, 1.09 + edge + ws)
 
 
 class Transistor:
     """An RF MOS PCell with gate ring and guard ring; strips run along x and alternate source and drain."""
 
-    def __init__(self, kind, ws, ng, x, y):
-        self.x, self.y, self.ws, self.ng = x, y, ws, ng
-        pcell(kind, x, y, w=f"{ws * ng:g}u", ws=f"{ws:g}u", l="0.13u", ng=ng,
-              cnt_rows=1, Met2Cont="Yes", gat_ring="Yes", guard_ring="Yes")
-        self.edge, self.width, self.height, (left, right) = outline(kind, ws, ng)
+    def __init__(self, kind, ws, ng, x, y, gaps=(), l=0.13):
+        self.x, self.y, self.ws, self.ng, self.pitch = x, y, ws, ng, STRIP_PITCH[l]
+        params = dict(w=f"{ws * ng:g}u", ws=f"{ws:g}u", l=f"{l:g}u", ng=ng,
+                      cnt_rows=1, Met2Cont="Yes", gat_ring="Yes", guard_ring="Yes")
+        self.edge, self.width, self.height, (left, right) = outline(kind, ws, ng, l)
         self.left, self.right = x + left, x + right
+        cell = self.split(kind, params, gaps) if gaps else pcell(kind, x, y, **params)
+        box = cell.dbbox()
+        if abs(box.width() - self.width) > 1e-6 or abs(box.height() - self.height) > 1e-6:
+            raise ValueError(f"{kind} {ws}/{ng}/{l}: PCell is {box.width()} x {box.height()}, "
+                             f"outline gives {self.width} x {self.height}")
+
+    def split(self, kind, params, gaps):
+        """The PCell flattened into a cell of its own, with its gate ring cut above each finger in gaps."""
+        device = layout.create_cell(kind, "SG13_dev", {key: str(value) for key, value in params.items()})
+        cell = layout.create_cell(f"{kind}_split")
+        cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+        cell.flatten(True)
+        # The PCell's pin and text shapes span the whole gate ring, so they go.
+        for layer in ((8, 2), (63, 0)):
+            cell.shapes(layout.layer(*layer)).clear()
+        sides = [(0.70 + self.edge, 1.02 + self.edge),
+                 (self.width - 1.02 - self.edge, self.width - 0.70 - self.edge)]
+        poly, metal, contacts = pya.Region(), pya.Region(), pya.Region()
+        for finger in gaps:
+            middle = self.edge + 1.725 + 0.52 * (finger - 1) + 0.195
+            for x1, x2 in sides:
+                poly.insert(pya.Box(um(x1), um(middle - 0.105), um(x2), um(middle + 0.105)))
+                metal.insert(pya.Box(um(x1), um(middle - 0.12), um(x2), um(middle + 0.12)))
+                contacts.insert(pya.Box(um(x1), um(middle - 0.18), um(x2), um(middle + 0.18)))
+        for layer, cut in (((5, 0), poly), ((8, 0), metal)):
+            shapes = cell.shapes(layout.layer(*layer))
+            kept = pya.Region(shapes) - cut
+            shapes.clear()
+            shapes.insert(kept)
+        shapes = cell.shapes(layout.layer(6, 0))
+        for shape in list(shapes.each()):
+            if not contacts.interacting(pya.Region(shape.bbox())).is_empty():
+                shapes.erase(shape)
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(self.x), um(self.y))))
+        return cell
 
     def strip(self, index):
-        bottom = self.y + 1.30 + self.edge + 0.52 * index
+        bottom = self.y + 1.30 + self.edge + self.pitch * index
         return self.left, bottom, self.right, bottom + 0.2
 
-    def strips(self, parity):
-        return [self.strip(index) for index in range(self.ng + 1) if index % 2 == parity]
+    def tap_strip(self, index, x1, x2):
+        """Via2 from one strip to a Metal3 bar over x1..x2."""
+        _, bottom, _, top_edge = self.strip(index)
+        cuts("Via2", max(x1, self.left), bottom, min(x2, self.right), top_edge, inset_x=0.05, inset_y=0.005)
 
-    def tap_strips(self, parity, x1, x2):
+    def tap_strips(self, parity, x1, x2, skip=()):
         """Via2 from the source (parity 0) or drain (1) strips to a Metal3 bar over x1..x2."""
-        for _, bottom, _, top_edge in self.strips(parity):
-            cuts("Via2", max(x1, self.left), bottom, min(x2, self.right), top_edge, inset_x=0.05, inset_y=0.005)
+        for index in range(parity, self.ng + 1, 2):
+            if index not in skip:
+                self.tap_strip(index, x1, x2)
 
     def gate_side(self, side):
         """x range of the gate ring's left or right side, and the y range along it."""
@@ -113,17 +158,18 @@ class Transistor:
         x1 = self.x + inner if side == "left" else self.x + self.width - inner - 0.3
         return x1, x1 + 0.3, self.y + inner + 0.3, self.y + self.height - inner - 0.3
 
-    def gate_tap(self, side, to_x, width=0.3):
-        """Via1 on the gate ring and a Metal2 jog out to x, returning the jog's y range."""
-        x1, x2, y1, y2 = self.gate_side(side)
-        middle = (y1 + y2) / 2
-        jog = (middle - width / 2, middle + width / 2)
-        rect("Via1", x1 + 0.055, middle - 0.095, x2 - 0.055, middle + 0.095)
+    def gate_tap(self, side, to_x, span=None):
+        """Via1 along the gate ring's side over span (from the device's origin, default the whole side)
+        and a Metal2 plate from the side out to x, returning the plate's y range."""
+        x1, x2, _, _ = self.gate_side(side)
+        low, high = span or (1.34 + self.edge, self.height - 1.34 - self.edge)
+        y1, y2 = self.y + low, self.y + high
+        cuts("Via1", x1, y1, x2, y2, inset_x=0.055, inset_y=0.05)
         if side == "left":
-            rect("Metal2", to_x, jog[0], x2 - 0.05, jog[1])
+            rect("Metal2", to_x, y1, x2 - 0.05, y2)
         else:
-            rect("Metal2", x1 + 0.05, jog[0], to_x, jog[1])
-        return jog
+            rect("Metal2", x1 + 0.05, y1, to_x, y2)
+        return y1, y2
 
     def short_all(self):
         """Metal1 across guard ring, gate ring and strips on the left: a dummy."""
@@ -137,11 +183,11 @@ class Transistor:
 
 
 class Resistor:
-    """An rppd PCell, straight; heads are Metal1 across the width below and above the body."""
+    """An rppd or rhigh PCell, straight; heads are Metal1 across the width below and above the body."""
 
-    def __init__(self, w, l, x, y):
+    def __init__(self, w, l, x, y, kind="rppd"):
         self.w, self.l, self.x, self.y = w, l, x, y
-        pcell("rppd", x, y, w=f"{w:g}u", l=f"{l:g}u", b=0)
+        pcell(kind, x, y, w=f"{w:g}u", l=f"{l:g}u", b=0)
 
     def head(self, end):
         bottom = self.y - 0.43 if end == "bottom" else self.y + self.l + 0.13
@@ -164,18 +210,18 @@ class Resistor:
         return y1, y2
 
 
-def dummy_resistor(w, l, x, y):
-    """An rppd with both heads shorted and tied to a substrate tap below it."""
-    Resistor(w, l, x, y)
+def dummy_resistor(w, l, x, y, kind="rppd"):
+    """A resistor with both heads shorted and tied to a substrate tap below it."""
+    Resistor(w, l, x, y, kind)
     pcell("ptap1", x + w / 2 - 0.5, y - 2.3, w="1u", l="1u")
     rect("Metal1", x + 0.02, y - 2.2, x + w - 0.02, y + l + 0.43)
 
 
-def resistor_group(w, l, x, y, count, pitch):
+def resistor_group(w, l, x, y, count, pitch, kind="rppd"):
     """count resistors at pitch with a dummy at each end."""
-    dummy_resistor(w, l, x, y)
-    dummy_resistor(w, l, x + (count + 1) * pitch, y)
-    return [Resistor(w, l, x + (n + 1) * pitch, y) for n in range(count)]
+    dummy_resistor(w, l, x, y, kind)
+    dummy_resistor(w, l, x + (count + 1) * pitch, y, kind)
+    return [Resistor(w, l, x + (n + 1) * pitch, y, kind) for n in range(count)]
 
 
 class Mim:
@@ -190,43 +236,64 @@ class Mim:
 FINGER = 12.0      # M1, M2 finger width (um)
 HALF = 14          # fingers on each side of the mirror devices
 MIRROR = 2         # M3, M4 fingers
+MIRROR_CASCODE = 15.0  # M4 finger width (um)
 CIN = COUT = 57.7  # MIM sides (um)
 CF = CBYP = 36.5
 
 # TRANSISTOR COLUMNS
-# Each column holds a dummy, half the main device, the mirror device, the other half and a dummy,
-# stacked so that neighbours share a guard ring row.
+# The input column holds a dummy, one run of M1's 14 fingers, M3's two and M1's other 14, and a dummy.
+# The cascode column holds a dummy, M2's 28 fingers and a dummy, above M4. Neighbours share a guard
+# ring row, but M4 has a ring of its own, since its wider fingers put the ring's contacts elsewhere.
 column_gap = 2.22
-bars = [(1.24, 3.84), (4.44, 7.04), (7.64, 10.24), (10.84, 13.04)]
+# Metal3 bar slots across a device's strips. In the cascode column the x bars are narrower, to keep
+# them 1 um from the d bars.
+BARS = {"input": [(1.24, 3.54), (4.14, 7.04), (7.64, 10.54), (11.14, 13.04)],
+        "cascode": [(1.24, 3.14), (4.14, 7.04), (8.04, 10.14), (11.14, 13.04)],
+        "mirror": [(1.24, 3.84), (5.04, 7.64), (8.84, 11.44), (13.24, 16.04)]}
+Y_STRIP = HALF + MIRROR // 2  # M3's drain strip in the input run
 
 
-def column(x):
-    devices, y = [], 0.0
-    for ng in (1, HALF, MIRROR, HALF, 1):
-        device = Transistor("rfnmos", FINGER, ng, x, y)
+def column(x, y, parts):
+    devices = []
+    for ws, ng, gaps in parts:
+        device = Transistor("rfnmos", ws, ng, x, y, gaps)
         devices.append(device)
         y += device.height - 0.38
     return devices
 
 
-left_column = column(0.0)
-right_column = column(left_column[0].width + column_gap)
-column_top = left_column[-1].y + left_column[-1].height
-right_edge = right_column[0].x + right_column[0].width
+left_column = column(0.0, 0.0, [(FINGER, 1, ()), (FINGER, 2 * HALF + MIRROR, (HALF, HALF + MIRROR)),
+                                 (FINGER, 1, ())])
+mirror_right = Transistor("rfnmos", MIRROR_CASCODE, MIRROR, left_column[0].width + column_gap, 0.0)
+right_column = column(mirror_right.x, mirror_right.height + 0.4,
+                      [(FINGER, 1, ()), (FINGER, 2 * HALF, ()), (FINGER, 1, ())])
+run, cascode = left_column[1], right_column[1]
+run.bars, cascode.bars, mirror_right.bars = BARS["input"], BARS["cascode"], BARS["mirror"]
+column_top = max(devices[-1].y + devices[-1].height for devices in (left_column, right_column))
+right_edge = max(device.x + device.width for device in right_column + [mirror_right])
 
 
 def slot(device, index):
-    return device.x + bars[index][0], device.x + bars[index][1]
+    return device.x + device.bars[index][0], device.x + device.bars[index][1]
 
 
 def local_span(device):
     return device.y + 0.95, device.y + device.height - 0.95
 
 
-def bar_cuts(cut, device, indices, y1, y2):
-    for index in indices:
-        x1, x2 = slot(device, index)
-        cuts(cut, x1, y1, x2, y2)
+def bar(x1, x2, levels):
+    """Metal on each level over its own y spans, with cuts wherever neighbouring levels overlap."""
+    names = list(levels)
+    for metal in names:
+        for y1, y2 in levels[metal]:
+            rect(metal, x1, y1, x2, y2)
+    for below, above in zip(names, names[1:]):
+        cut = CUTS[below, above]
+        size, _, enclosure = CUT_RULES[cut]
+        for a1, a2 in levels[below]:
+            for b1, b2 in levels[above]:
+                if min(a2, b2) - max(a1, b1) >= size + 2 * enclosure:
+                    cuts(cut, x1, max(a1, b1), x2, min(a2, b2))
 
 
 for column_devices in (left_column, right_column):
@@ -237,100 +304,134 @@ for column_devices in (left_column, right_column):
 vss_bus = (-4.0, -1.5)
 d_bus = (column_top + 1.0, column_top + 3.0)
 
-# M1, M3: sources on full-height vss bars in slots 0 and 2, drains on local bars in slots 1 and 3
+# y ROW
+# M3's drain strip is tapped by Metal3 islands in the x slots, joined on Metal4 and led into the gap,
+# so the x bars of the input column lose Metal3 and Metal4 there and keep Metal5 and TopMetal1.
+strip_y = run.strip(Y_STRIP)
+island = (strip_y[1], strip_y[3])
+y_row = (island[0] - 0.5, island[1] + 0.5)
+y_clear = (y_row[0] - 0.25, y_row[1] + 0.25)
+y_pad = (left_column[0].width + 0.2, left_column[0].width + 1.2)
+x_span = local_span(run)
+
+# INPUT COLUMN: vss in slots 0 and 2, x in slots 1 and 3
 for index in (0, 2):
-    x1, x2 = slot(left_column[0], index)
-    rect("Metal3", x1, vss_bus[0], x2, column_top + 0.1)
-    for device in left_column[1:4]:
-        device.tap_strips(0, x1, x2)
+    x1, x2 = slot(run, index)
+    full = [(vss_bus[0], column_top)]
+    metal4 = [(vss_bus[0], y_clear[0]), (y_clear[1], column_top)] if index == 2 else full
+    bar(x1, x2, {"Metal3": full, "Metal4": metal4, "Metal5": full})
+    run.tap_strips(0, x1, x2)
     for device in left_column:
         for y1, y2 in device.ring_rows():
             cuts("Via1", x1, y1, x2, y2, inset_x=0.05, inset_y=0.01)
             rect("Metal2", x1, y1, x2, y2)
             cuts("Via2", x1, y1, x2, y2, inset_x=0.05, inset_y=0.005)
-for device in left_column[1:4]:
-    for index in (1, 3):
-        x1, x2 = slot(device, index)
-        rect("Metal3", x1, local_span(device)[0], x2, local_span(device)[1])
-        device.tap_strips(1, x1, x2)
+vss_plate = (slot(run, 0)[0], vss_bus[0], slot(run, 2)[1], x_span[0] - 0.29)
+stack("Metal3", "Metal5", *vss_plate)
 
-# M2, M4: drains on full-height d bars in slots 2 and 3, sources and M4's drain on local bars in 0 and 1.
-# Keeping d to one side of the column keeps the x wiring from coupling to it.
-for index in (2, 3):
-    x1, x2 = slot(right_column[0], index)
-    rect("Metal3", x1, right_column[1].y + 0.95, x2, d_bus[1])
-    for device in (right_column[1], right_column[3]):
-        device.tap_strips(1, x1, x2)
-for device in right_column[1:4]:
-    for index in (0, 1):
-        x1, x2 = slot(device, index)
-        rect("Metal3", x1, local_span(device)[0], x2, local_span(device)[1])
-        parity = 1 if device is right_column[2] and index == 1 else 0
-        device.tap_strips(parity, x1, x2)
+for index in (1, 3):
+    x1, x2 = slot(run, index)
+    bar(x1, x2, {"Metal3": [(x_span[0], island[0] - 0.25), (island[1] + 0.25, x_span[1])],
+                 "Metal4": [(x_span[0], y_clear[0]), (y_clear[1], x_span[1])],
+                 "Metal5": [x_span], "TopMetal1": [x_span]})
+    run.tap_strips(1, x1, x2, skip=(Y_STRIP,))
+    rect("Metal3", x1, island[0], x2, island[1])
+    run.tap_strip(Y_STRIP, x1, x2)
+    cuts("Via3", x1, island[0], x2, island[1], inset_y=0.005)
+rect("Metal4", slot(run, 1)[0], y_row[0], y_pad[1], y_row[1])
 
-rect("Metal4", right_column[0].x, d_bus[0], right_edge, d_bus[1])
-bar_cuts("Via3", right_column[0], (2, 3), *d_bus)
-bar_cuts("Via3", left_column[0], (0, 2), *vss_bus)
+# CASCODE COLUMN: x in slots 0 and 2, d in slots 1 and 3 over M2; y and bias in the same slots over M4
+x_span_right = local_span(cascode)
+for index in (0, 2):
+    x1, x2 = slot(cascode, index)
+    bar(x1, x2, {"Metal3": [x_span_right], "Metal4": [x_span_right], "Metal5": [x_span_right],
+                 "TopMetal1": [x_span_right]})
+    cascode.tap_strips(0, x1, x2)
+d_plate = (slot(cascode, 1)[0], x_span_right[1] + 1.0, slot(cascode, 3)[1], d_bus[1])
+for index in (1, 3):
+    x1, x2 = slot(cascode, index)
+    bar(x1, x2, {"Metal3": [(x_span_right[0], d_bus[1])], "Metal4": [(x_span_right[0], d_bus[1])],
+                 "Metal5": [(x_span_right[0], d_bus[1])]})
+    cascode.tap_strips(1, x1, x2)
+stack("Metal3", "Metal5", *d_plate)
 
 # CASCODE NODE x
-# Metal4 over each half joins M1's drain bars to M2's source bars; a Metal3 link in the gap joins the halves.
-link = (left_column[0].width + 0.5, right_column[0].x - 0.5)
-for half in (1, 3):
-    y1, y2 = local_span(left_column[half])
-    rect("Metal4", slot(left_column[half], 1)[0], y1, slot(right_column[half], 1)[1], y2)
-    bar_cuts("Via3", left_column[half], (1, 3), y1, y2)
-    bar_cuts("Via3", right_column[half], (0, 1), y1, y2)
-    cuts("Via3", link[0], y1, link[1], y2)
-rect("Metal3", link[0], local_span(left_column[1])[0], link[1], local_span(left_column[3])[1])
+# A stacked plate in the gap joins slot 3 of the input column to slot 0 of the cascode column. Two
+# TopMetal1 links join the input column's x bars across vss. In the cascode column a TopMetal1 plate
+# the column's height joins them across M2's drain bar, since two links left slot 2 a few millivolts
+# above slot 0 and the strips between them carried the difference.
+gap_span = (max(x_span[0], x_span_right[0]), min(x_span[1], x_span_right[1]))
+gap = (slot(run, 3)[1], slot(cascode, 0)[0])
+rect("TopMetal1", gap[0], gap_span[0], gap[1], gap_span[1])
+for y1 in (x_span[0], x_span[1] - 2.0):
+    rect("TopMetal1", slot(run, 1)[0], y1, slot(run, 3)[1], y1 + 2.0)
+rect("TopMetal1", slot(cascode, 0)[0], x_span_right[0], slot(cascode, 2)[1], x_span_right[1])
 
 # MIRROR NODES y AND bias
-mirror_left, mirror_right = left_column[2], right_column[2]
-y1, y2 = local_span(mirror_left)
-y_line = (y1, y1 + 0.6)
-bias_line = (y2 - 0.6, y2)
+# y drops from its Metal4 row to Metal2 in the gap and runs down to M4's source bars. M4's drain
+# bars run down on Metal3 to the bias track.
+y_line = (y_pad[0] + 0.1, y_pad[1] - 0.1)
+mirror_span = local_span(mirror_right)
+rect("Metal3", y_pad[0], y_row[0], y_pad[1], y_row[1])
+cuts("Via3", y_pad[0], y_row[0], y_pad[1], y_row[1])
+cuts("Via2", y_line[0], y_row[0], y_line[1], y_row[1])
+rect("Metal2", y_line[0], mirror_span[0], y_line[1], y_row[1])
+rect("Metal3", y_line[0], mirror_span[0], slot(mirror_right, 0)[1], mirror_span[1])
+cuts("Via2", y_line[0], mirror_span[0], y_line[1], mirror_span[1])
+for index in (0, 2):
+    x1, x2 = slot(mirror_right, index)
+    rect("Metal3", x1, mirror_span[0], x2, mirror_span[1])
+    mirror_right.tap_strips(0, x1, x2)
+    cuts("Via3", x1, mirror_span[0], x2, mirror_span[1])
+rect("Metal4", slot(mirror_right, 0)[0], mirror_span[0], slot(mirror_right, 2)[1], mirror_span[1])
+bias_stubs = [slot(mirror_right, index) for index in (1, 3)]
+for x1, x2 in bias_stubs:
+    mirror_right.tap_strips(1, x1, x2)
+
+# GATES
+# Each gate ring side carries a column of Via1 under a Metal2 plate out to its bus. The input run's
+# ring is cut into M1's lower part, M3 and M1's upper part.
 bias_bus = (-3.4, -2.4)
 g_bus = (-1.8, -0.8)
 vcas_bus = (right_edge + 0.6, right_edge + 1.6)
-rect("Metal4", slot(mirror_left, 1)[0], y_line[0], slot(mirror_right, 0)[1], y_line[1])
-bar_cuts("Via3", mirror_left, (1, 3), *y_line)
-bar_cuts("Via3", mirror_right, (0,), *y_line)
-rect("Metal4", bias_bus[0], bias_line[0], slot(mirror_right, 1)[1], bias_line[1])
-cuts("Via3", bias_bus[0], bias_line[0], bias_bus[1], bias_line[1])
-bar_cuts("Via3", mirror_right, (1,), *bias_line)
-
-# GATES
-# M1 and M3 are tapped on the left onto the g and bias buses, M2 and M4 on the right onto vcas.
-for device, bus in ((left_column[1], g_bus), (left_column[2], bias_bus), (left_column[3], g_bus)):
-    jog = device.gate_tap("left", bus[0])
-    cuts("Via2", bus[0], jog[0], bus[1], jog[1], inset_y=0.005)
-for device in right_column[1:4]:
+gap_low = run.edge + 1.725 + 0.52 * (HALF - 1) + 0.195
+gap_high = gap_low + 0.52 * MIRROR
+spans = (((1.34, gap_low - 0.14), g_bus), ((gap_low + 0.12, gap_high - 0.12), bias_bus),
+         ((gap_high + 0.14, run.height - 1.34), g_bus))
+for span, bus in spans:
+    jog = run.gate_tap("left", bus[0], span)
+    cuts("Via2", bus[0], jog[0], bus[1], jog[1])
+for device in (mirror_right, cascode):
     jog = device.gate_tap("right", vcas_bus[1])
-    cuts("Via2", vcas_bus[0], jog[0], vcas_bus[1], jog[1], inset_y=0.005)
+    cuts("Via2", vcas_bus[0], jog[0], vcas_bus[1], jog[1])
 
 # BULK
-# The right column's guard rings reach vss through Metal1 across the gap beside each dummy.
-for dummy in (right_column[0], right_column[-1]):
-    rect("Metal1", left_column[0].width - 0.35, dummy.y + 0.5, dummy.x + 0.35, dummy.y + dummy.height - 0.5)
+# The right column's guard rings reach vss through Metal1 across the gap beside each dummy and M4.
+for device in (mirror_right, right_column[0], right_column[-1]):
+    rect("Metal1", left_column[0].width - 0.35, device.y + 0.5,
+         device.x + 0.35, device.y + device.height - 0.5)
 
 # SWITCH ROW AND CHANNEL
 # Every net of the switches runs on its own Metal4 track; each terminal rises to it on Metal3.
-TRACKS = ["g", "bias", "vcas", "top", "iref", "sleep", "sleep_n", "precharge", "precharge_n", "vdd"]
+TRACKS = ["g", "bias", "vcas", "top", "iref", "ref_mid", "sleep", "sleep_n", "precharge", "precharge_n",
+          "vdd"]
 track = {net: (-4.6 - 1.4 * n - 0.8, -4.6 - 1.4 * n) for n, net in enumerate(TRACKS)}
 track["vss"] = vss_bus
 row_top = track[TRACKS[-1]][0] - 1.0
 
-SWITCHES = [  # kind, finger width, fingers, source strips, drain strips, gate, bulk
-    ("rfnmos", 2, 1, "vss", "g", "sleep", "vss"),                  # Mcg, g clamp
-    ("rfnmos", 5, 2, "g", "bias", "precharge", "vss"),             # Mbn, Rbias short
-    ("rfpmos", 5, 4, "g", "bias", "precharge_n", "vdd"),           # Mbp
-    ("rfnmos", 5, 8, "bias", "iref", "sleep_n", "vss"),            # Mrn, reference switch
-    ("rfpmos", 5, 16, "bias", "iref", "sleep", "vdd"),             # Mrp
-    ("rfnmos", 1, 1, "vss", "sleep", "sleep_n", "vss"),            # Msn, sleep inverter
-    ("rfpmos", 2, 1, "vdd", "sleep", "sleep_n", "vdd"),            # Msp
-    ("rfnmos", 1, 1, "vss", "precharge_n", "precharge", "vss"),    # Mpn, precharge inverter
-    ("rfpmos", 2, 1, "vdd", "precharge_n", "precharge", "vdd"),    # Mpp
-    ("rfnmos", 2, 1, "vss", "vcas", "sleep", "vss"),               # Mcv, vcas clamp
-    ("rfpmos", 5, 4, "vdd", "top", "sleep", "vdd"),                # Mdp, divider switch
+SWITCHES = [  # kind, finger width, fingers, gate length, source strips, drain strips, gate, bulk
+    ("rfnmos", 2, 1, 0.13, "vss", "g", "sleep", "vss"),                  # Mcg, g clamp
+    ("rfnmos", 5, 2, 0.13, "g", "bias", "precharge", "vss"),             # Mbn, Rbias short
+    ("rfpmos", 5, 4, 0.13, "g", "bias", "precharge_n", "vdd"),           # Mbp
+    ("rfnmos", 5, 12, 0.13, "ref_mid", "iref", "sleep_n", "vss"),        # Mrn1, reference switch
+    ("rfnmos", 5, 12, 0.13, "bias", "ref_mid", "sleep_n", "vss"),        # Mrn2
+    ("rfpmos", 5, 24, 0.26, "bias", "iref", "sleep", "vdd"),             # Mrp
+    ("rfnmos", 1, 1, 0.13, "vss", "sleep", "sleep_n", "vss"),            # Msn, sleep inverter
+    ("rfpmos", 2, 1, 0.13, "vdd", "sleep", "sleep_n", "vdd"),            # Msp
+    ("rfnmos", 1, 1, 0.13, "vss", "precharge_n", "precharge", "vss"),    # Mpn, precharge inverter
+    ("rfpmos", 2, 1, 0.13, "vdd", "precharge_n", "precharge", "vdd"),    # Mpp
+    ("rfnmos", 2, 1, 0.13, "vss", "vcas", "sleep", "vss"),               # Mcv, vcas clamp
+    ("rfpmos", 5, 8, 0.13, "vdd", "top", "sleep", "vdd"),                # Mdp, replica supply switch
 ]
 stubs = []
 
@@ -343,8 +444,10 @@ def rise(net, x1, y1, x2):
     stubs.append((net, x1, x2))
 
 
-divider_x = vcas_bus[1] + 1.0
-reserved = [bias_bus, g_bus, vcas_bus, (divider_x + 2.0, divider_x + 3.0)]
+replica_x = vcas_bus[1] + 3.3
+replica_bias = (replica_x - 2.9, replica_x - 1.9)
+replica_top = (replica_x - 1.5, replica_x - 0.5)
+reserved = [bias_bus, g_bus, vcas_bus, replica_bias, replica_top] + bias_stubs
 
 
 def clear(ranges):
@@ -352,14 +455,15 @@ def clear(ranges):
 
 
 x = -12.0
-for kind, ws, ng, source, drain, gate, bulk in SWITCHES:
-    _, _, height, (left, right) = outline(kind, ws, ng)
-    bar = min(2.0, (ws - 0.1 - 0.3) / 2)
-    while not clear([(x + a, x + b) for a, b in ((-0.9, -0.4), (left, left + bar), (right - bar, right + 0.75))]):
+for kind, ws, ng, length, source, drain, gate, bulk in SWITCHES:
+    _, _, height, (left, right) = outline(kind, ws, ng, length)
+    reach = min(2.0, (ws - 0.1 - 0.3) / 2)
+    while not clear([(x + a, x + b) for a, b in ((-0.9, -0.4), (left, left + reach),
+                                                  (right - reach, right + 0.75))]):
         x += 0.5
-    device = Transistor(kind, ws, ng, x, row_top - height)
-    for parity, net, (x1, x2) in ((0, source, (device.left, device.left + bar)),
-                                  (1, drain, (device.right - bar, device.right))):
+    device = Transistor(kind, ws, ng, x, row_top - height, l=length)
+    for parity, net, (x1, x2) in ((0, source, (device.left, device.left + reach)),
+                                  (1, drain, (device.right - reach, device.right))):
         device.tap_strips(parity, x1, x2)
         rise(net, x1, device.strip(0)[1] - 0.05, x2)
     jog = device.gate_tap("left", x - 0.9)
@@ -372,6 +476,8 @@ for kind, ws, ng, source, drain, gate, bulk in SWITCHES:
     cuts("Via2", tap[0], ring[0], tap[1], ring[1], inset_x=0.155, inset_y=0.065)
     rise(bulk, tap[0], ring[0], tap[1])
     x += device.width + 2.0
+for x1, x2 in bias_stubs:
+    rise("bias", x1, mirror_span[1], x2)
 
 # BIAS RESISTOR
 # Rbias sits left of the buses, jogging on Metal2 to each.
@@ -381,25 +487,100 @@ cuts("Via2", bias_bus[0], jog[0], bias_bus[1], jog[1], inset_y=0.055)
 jog = rbias.jog("top", g_bus[1])
 cuts("Via2", g_bus[0], jog[0], g_bus[1], jog[1], inset_y=0.055)
 
-# CASCODE DIVIDER AND BYPASS
-# Rtop's lower head goes down to the top track and Rbot's to the vss bus; both upper heads jog onto vcas.
-x = divider_x
-dummy_resistor(1.0, 6.7, x, 0.0)
-rtop = Resistor(1.0, 6.7, x + 2.0, 0.0)
-rbot = Resistor(1.0, 39.4, x + 4.0, 0.0)
-dummy_resistor(1.0, 39.4, x + 6.0, 0.0)
-x1, _, x2, y2 = rtop.head("bottom")
-cuts("Via1", x1, y2 - 0.3, x2, y2, inset_x=0.05, inset_y=0.055)
-rect("Metal2", x1, y2 - 0.3, x2, y2)
-cuts("Via2", x1, y2 - 0.3, x2, y2, inset_x=0.05, inset_y=0.055)
-rise("top", x1, y2, x2)
-stack("Metal1", "Metal4", *rbot.pad("bottom", 3.6)[:1], vss_bus[0], rbot.pad("bottom", 3.6)[2], vss_bus[1])
-for resistor in (rtop, rbot):
-    jog = resistor.jog("top", vcas_bus[0])
-    cuts("Via2", vcas_bus[0], jog[0], vcas_bus[1], jog[1], inset_y=0.055)
-vcas_top = rbot.head("top")[3] + 0.1
+# CASCODE BIAS
+# The replica's NMOS stand in a row (Mr, the Mrc pair, Mc) under the PMOS pair Mpd and Mpo. bias and
+# top come down on stubs left of the row, Mrc's drain bar rises into the pg plate between the PMOS,
+# and Mpo's drain bar comes down onto Mc's drain.
+mr = Transistor("rfnmos", 3.0, 1, replica_x, 0.0)
+mrc = Transistor("rfnmos", FINGER, 2, mr.x + mr.width + 0.5, 0.0)
+mc = Transistor("rfnmos", 4.8, 1, mrc.x + mrc.width + 0.5, 0.0)
+mpd = Transistor("rfpmos", 10.0, 32, replica_x, mrc.height + 0.66, l=0.26)
+mpo = Transistor("rfpmos", 10.0, 32, mpd.x + mpd.width, mpd.y, l=0.26)
+rc, = resistor_group(1.0, 3.4, mc.x + mc.width + 0.66, 0.5, 1, 2.0, kind="rhigh")
+rect("Metal1", mr.x + 0.03, mr.ring_rows()[0][0], mc.x + mc.width - 0.03, mr.ring_rows()[0][1])
 
-cbyp = Mim(CBYP, x + 8.6, 0.0)
+# vss and r1
+vss_tap = (mr.x + 1.24, mr.x + 2.44)
+r1_taps = [(mr.x + 2.89, mr.x + 4.04), (mrc.x + 1.24, mrc.x + 3.84)]
+mr.tap_strips(0, *vss_tap)
+for y1, y2 in mr.ring_rows():
+    cuts("Via1", vss_tap[0], y1, vss_tap[1], y2, inset_x=0.05, inset_y=0.01)
+    rect("Metal2", vss_tap[0], y1, vss_tap[1], y2)
+    cuts("Via2", vss_tap[0], y1, vss_tap[1], y2, inset_x=0.05, inset_y=0.005)
+rise("vss", vss_tap[0], mr.ring_rows()[1][1] + 0.05, vss_tap[1])
+r1_row = (1.0, 2.3)
+for device, (x1, x2) in zip((mr, mrc), r1_taps):
+    rect("Metal3", x1, local_span(device)[0], x2, local_span(device)[1])
+    device.tap_strips(1 if device is mr else 0, x1, x2)
+    cuts("Via3", x1, r1_row[0], x2, r1_row[1])
+rect("Metal4", r1_taps[0][0], r1_row[0], r1_taps[1][1], r1_row[1])
+
+# bias
+gate_row = (0.71, 0.96)
+rect("Metal2", replica_bias[0], gate_row[0], mrc.x + mrc.width - 1.01, gate_row[1])
+for device in (mr, mrc):
+    cuts("Via1", device.x + 1.01, gate_row[0], device.x + device.width - 1.01, gate_row[1] + 0.05,
+         inset_y=0.055)
+rect("Metal2", replica_bias[0], -0.5, replica_bias[1], gate_row[1])
+cuts("Via2", replica_bias[0], -0.5, replica_bias[1], gate_row[1])
+rise("bias", replica_bias[0], gate_row[1], replica_bias[1])
+
+# pg
+pg_plate = (mpd.x + 8.6, mpo.gate_side("left")[1])
+pmos_span = local_span(mpd)
+rect("Metal3", pg_plate[0], pmos_span[0], pg_plate[1], pmos_span[1])
+mpd.tap_strips(1, *pg_plate)
+pg_bar = (mrc.x + 4.44, mrc.x + 7.04)
+rect("Metal3", pg_bar[0], local_span(mrc)[0], pg_bar[1], pmos_span[0] + 0.5)
+mrc.tap_strips(1, *pg_bar)
+for device, side in ((mpd, "right"), (mpo, "left")):
+    x1, x2, _, _ = device.gate_side(side)
+    x1, x2 = (x1 + 0.05, x2) if side == "right" else (x1, x2 - 0.05)
+    jog = device.gate_tap(side, x2 if side == "right" else x1)
+    cuts("Via2", x1, jog[0], x2, jog[1], inset_x=0.03)
+
+# top
+top_row = (pmos_span[0], pmos_span[0] + 1.5)
+top_taps = [(mpd.x + 1.5, mpd.x + 4.0), (mpo.x + 3.0, mpo.x + 5.5)]
+for device, (x1, x2) in zip((mpd, mpo), top_taps):
+    rect("Metal3", x1, device.y + 0.3, x2, device.y + device.height - 0.3)
+    device.tap_strips(0, x1, x2)
+    for y1, y2 in device.ring_rows():
+        cuts("Via1", x1, y1, x2, y2, inset_x=0.05, inset_y=0.01)
+        rect("Metal2", x1, y1, x2, y2)
+        cuts("Via2", x1, y1, x2, y2, inset_x=0.05, inset_y=0.005)
+    cuts("Via3", x1, top_row[0], x2, top_row[1])
+rect("Metal4", replica_top[0], top_row[0], top_taps[1][1], top_row[1])
+cuts("Via3", replica_top[0], top_row[0], replica_top[1], top_row[1])
+rise("top", replica_top[0], top_row[1], replica_top[1])
+
+# vcas
+vcas_tap = (mpo.x + 8.5, mpo.x + 11.0)
+vcas_row = (pmos_span[1] - 1.5, pmos_span[1])
+rect("Metal3", vcas_tap[0], gate_row[0] - 0.05, vcas_tap[1], pmos_span[1])
+mpo.tap_strips(1, *vcas_tap)
+mc.tap_strips(1, *vcas_tap)
+rect("Metal2", mc.x + 1.01, gate_row[0], mc.x + mc.width - 1.01, gate_row[1])
+cuts("Via1", mc.x + 1.01, gate_row[0], mc.x + mc.width - 1.01, gate_row[1] + 0.05, inset_y=0.055)
+cuts("Via2", max(vcas_tap[0], mc.x + 1.01), gate_row[0], vcas_tap[1], gate_row[1], inset_y=0.005)
+rect("Metal4", vcas_bus[0], vcas_row[0], vcas_tap[1], vcas_row[1])
+cuts("Via3", vcas_bus[0], vcas_row[0], vcas_bus[1], vcas_row[1])
+cuts("Via3", vcas_tap[0], vcas_row[0], vcas_tap[1], vcas_row[1])
+vcas_top = vcas_row[1]
+
+# rep and Rc
+rep_tap = (mc.x + 3.74, mc.x + 5.94)
+x1, y1, x2, y2 = rc.pad("top", 0.4)
+rep_row = (y1 - 0.3, y2)
+rect("Metal3", rep_tap[0], local_span(mc)[0], rep_tap[1], rep_row[1])
+mc.tap_strips(0, *rep_tap)
+cuts("Via3", rep_tap[0], rep_row[0], rep_tap[1], rep_row[1])
+stack("Metal1", "Metal4", x1, rep_row[0], x2, rep_row[1])
+rect("Metal4", rep_tap[0], rep_row[0], x2, rep_row[1])
+x1, y1, x2, _ = rc.pad("bottom", 4.1)
+stack("Metal1", "Metal4", x1, vss_bus[0], x2, vss_bus[1])
+
+cbyp = Mim(CBYP, rc.x + 4.7, 0.0)
 rect("Metal5", cbyp.x1 - 0.6, vss_bus[0], cbyp.x1 + 4.0, cbyp.y1)
 cuts("Via4", cbyp.x1 - 0.6, vss_bus[0], cbyp.x1 + 4.0, vss_bus[1])
 stack("Metal3", "TopMetal1", vcas_bus[0], 18.0, vcas_bus[0] + 1.72, 20.0)
@@ -415,8 +596,9 @@ stack("Metal3", "Metal5", g_bus[0], 8.0, g_bus[1], 10.5)
 # Rf rises from the d bus; its upper head meets Cf's upper plate on TopMetal1. Rp joins Cf's
 # lower plate (fb) to the g bus.
 rf, = resistor_group(4.0, 5.5, -5.2, 34.0, 1, 5.2)
-stack("Metal1", "Metal4", *rf.pad("bottom", 3.07)[:2], rf.head("bottom")[2], d_bus[1])
-rect("Metal4", rf.x, d_bus[0], right_column[0].x, d_bus[1])
+x1, y1 = rf.pad("bottom", 3.07)[:2]
+stack("Metal1", "Metal4", x1, d_bus[0], rf.head("bottom")[2], y1)
+rect("Metal4", rf.x, d_bus[0], d_plate[0], d_bus[1])
 cf = Mim(CF, -6.0 - CF, 36.0)
 x1, y1, x2, y2 = rf.pad("top", 1.8)
 stack("Metal1", "TopMetal1", x1, y1, x2, y2)
@@ -439,7 +621,7 @@ rect("TopMetal1", 18.0, 33.0, 28.0, cout.y1 + 0.5)
 
 # OUTPUT SHUNT
 # Rsh stands right of Cout; its lower head reaches Cbyp's lower plate (vss), its upper head Cout's (out).
-rsh, = resistor_group(0.5, 3.6, cout.x2 + 3.3, cout.y1 + 0.5, 1, 1.5)
+rsh, = resistor_group(0.5, 3.6, max(cout.x2 + 3.3, cbyp.x1 + 0.6), cout.y1 + 0.5, 1, 1.5)
 x1, y1, x2, y2 = rsh.pad("bottom", 2.07)
 stack("Metal1", "Metal5", x1, y1, x2, y1 + 1.0)
 rect("Metal5", x1, cbyp.y2 + 0.3, x2, y1 + 1.0)
@@ -459,20 +641,53 @@ for net in track:
     rect("Metal4", x1, track[net][0], x2, track[net][1])
 
 # SUBSTRATE TIE RING
+# One closed ring of taps under Metal1 to Metal5, with a via stack at least every RING_PITCH. The vss
+# bus reaches its right side on Metal4 and the vss plate its bottom side on Metal5.
+RING_PITCH = 8.0
 box = top.dbbox()
-for x1, y1, x2, y2 in ((box.left - 3.0, box.bottom - 3.0, box.right + 3.0, box.bottom - 2.0),
-                       (box.left - 3.0, box.top + 2.0, box.right + 3.0, box.top + 3.0),
-                       (box.left - 3.0, box.bottom - 1.4, box.left - 2.0, box.top + 1.4),
-                       (box.right + 2.0, box.bottom - 1.4, box.right + 3.0, box.top + 1.4)):
-    pcell("ptap1", x1, y1, w=f"{x2 - x1:.3f}u", l=f"{y2 - y1:.3f}u")
+outer = pya.DBox(box.left - 3.0, box.bottom - 3.0, box.right + 3.0, box.top + 3.0)
+
+
+def ring(layer, grow):
+    shape = (pya.Region(outer.enlarged(grow, grow).to_itype(layout.dbu))
+             - pya.Region(outer.enlarged(-1.0 - grow, -1.0 - grow).to_itype(layout.dbu)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(shape)
+
+
+ring("Activ", 0.0)
+ring("pSD", 0.03)
+for metal in METALS[:5]:
+    ring(metal, 0.0)
+sides = [(outer.left, outer.bottom, outer.right, outer.bottom + 1.0),
+         (outer.left, outer.top - 1.0, outer.right, outer.top),
+         (outer.left, outer.bottom + 1.25, outer.left + 1.0, outer.top - 1.25),
+         (outer.right - 1.0, outer.bottom + 1.25, outer.right, outer.top - 1.25)]
+for side in sides:
+    cuts("Cont", *side)
+for x1, y1, x2, y2 in sides[:2] + [(outer.left, outer.bottom, outer.left + 1.0, outer.top),
+                                   (outer.right - 1.0, outer.bottom, outer.right, outer.top)]:
+    along = max(x2 - x1, y2 - y1) - 1.5
+    count = int(math.ceil(along / RING_PITCH)) + 1
+    for n in range(count):
+        step = round(along * n / (count - 1), 1)
+        if x2 - x1 > y2 - y1:
+            block = (x1 + step, y1, x1 + step + 1.5, y2)
+        else:
+            block = (x1, y1 + step, x2, y1 + step + 1.5)
+        for below, above in zip(METALS[:4], METALS[1:5]):
+            cuts(CUTS[below, above], *block)
+rect("Metal4", cbyp.x1 + 4.0, vss_bus[0], outer.right - 0.5, vss_bus[1])
+middle = (vss_plate[0] + vss_plate[2]) / 2
+rect("Metal5", middle - 1.5, outer.bottom + 0.5, middle + 1.5, vss_plate[1] + 0.5)
 
 # PORTS
 label("in", "TopMetal1", cin.x1 + 1.0, cin.y1 + 1.0)
 label("g", "Metal3", sum(g_bus) / 2, 1.0)
-label("d", "Metal4", right_column[0].x + 7.0, sum(d_bus) / 2)
+label("d", "Metal5", (d_plate[0] + d_plate[2]) / 2, (d_plate[1] + d_plate[3]) / 2)
+label("vss", "Metal5", (vss_plate[0] + vss_plate[2]) / 2, (vss_plate[1] + vss_plate[3]) / 2)
 label("fb", "Metal5", cf.x1 + 1.0, cf.y2)
 label("out", "Metal5", cout.x1 + 1.0, cout.y2 + 0.3)
-for net in ("vdd", "vss", "iref", "sleep_n", "precharge"):
+for net in ("vdd", "iref", "sleep_n", "precharge"):
     x1 = min(a for name, a, _ in stubs if name == net)
     label(net, "Metal4", x1 + 0.2, sum(track[net]) / 2)
 
