@@ -1,7 +1,7 @@
 # OWN CHECK OF LU.b, WIDE-LINE SPACE, THE TIE RING AND THE CORE CURRENT PATH
 LAYOUT_GDS ?= build/gds/babuwb_core.gds
 LAYOUT_TOP ?= babuwb_core
-# Above the ff_cold core current of about 14.4 mA on the extracted core.
+# Above the ff_cold core current, 13.96 mA in the sparams bench on the extracted core.
 LAYOUT_CORE_CURRENT_MA ?= 15
 
 .PHONY: layout-rules
