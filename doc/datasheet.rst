@@ -60,8 +60,8 @@ Modes
      - State
    * - Sleep
      - enable or rst_n low, at once
-     - both gates grounded, reference and divider open, every flop of the sequencer cleared and its
-       clock gated off
+     - both gates grounded, the reference switch and the cascode replica's supply open, every flop of
+       the sequencer cleared and its clock gated off
    * - Precharge
      - rise of enable (with rst_n high), at once
      - bias on, Rbias shorted so that the 1 mA reference charges the input gate, ready low
@@ -71,7 +71,9 @@ Modes
 
 Every fall of enable, however short, clears the sequencer, so each rise of enable runs a full
 precharge. The tone gain sits 0.3 to 0.8 dB under its settled value during the precharge, because
-the shorted Rbias puts the mirror on the gate, and it is settled within 0.5 dB from the release on.
+the shorted Rbias puts the mirror on the gate. The release leaves a step under 1 ns long whose depth
+follows the tone's phase, up to about 0.7 dB at the fast corners, so the wake time there can read the
+release itself.
 The wake time below is the last instant at which the output tone lies outside 0.5 dB of its settled
 amplitude, with enable raised just after a rising clock edge, the longest case.
 

@@ -68,8 +68,9 @@ bars keep only Metal5 and TopMetal1) and runs down the gap on Metal2 to M4. The 
 a guard ring of its own. Strips run along x, and four bar slots cross each device: vss and x
 alternate in the input column, x and d in the cascode column. The vss and d bars are Metal3 to
 Metal5 and end in stacked plates under the column (vss) and above it (d), which carry the vss and d
-ports. The x bars are stacked to TopMetal1. A stacked plate in the gap joins the x bars that face
-each other, and TopMetal1 links join the others across the vss and d bars. The replica of the
+ports. The x bars are stacked to TopMetal1, and TopMetal1 alone joins them: a plate over the gap,
+two links across the input column's vss bar, and a plate over the cascode column across M2's drain
+bar. The replica of the
 cascode bias stands right of the cascode column, with its NMOS in a row under the PMOS pair. The
 switches stand in a row below the columns, and each of their terminals rises on Metal3 to a Metal4
 track of its net. The four MIMs surround the columns, Rbias and Rp sit beside the gate buses, and
@@ -97,51 +98,42 @@ origin at M1's column).
      - (25.09, 27.54)
      - the plate above the cascode column that joins M2's drain bars
 
-The DC density and resistance of the 14 mA path were estimated from the drawn widths at 15 mA, the
-core current at ff_cold with margin, against 0.8 of the tech LEF's densities (0.8 mA/um on Metal1,
-1.6 mA/um on Metal2 to Metal5, 0.32 mA a cut on Via1 to Via4, 1.12 mA a cut on TopVia1). Strip
-currents are split by the nearest bar, which puts about 63 % of a column's current on its wider
-inner bar. The own rule script does not measure these yet.
+``make layout-rules`` (scripts/layout_rules.py, run by ``make test``) measures the 14 mA path from
+the GDS at 15 mA, above the ff_cold core current of 14.0 mA, against the tech LEF's DC densities
+with 25 % margin. It solves each net's metal on a 0.1 um grid, with each finger's current injected at
+its strip's contacts, and takes the density as the current across each cut line of a wire over the
+line's length. The run of the committed layout reads:
 
 .. list-table::
    :header-rows: 1
 
-   * - Section
-     - Estimate
+   * - Figure
+     - Measured
      - Limit
-   * - vss bar in slot 2, at the plate (10.2 mA with M3, Metal3 to Metal5, 2.9 um)
-     - 1.17 mA/um
-     - 1.6 mA/um
-   * - vss bar in slot 2, at the y row (Metal3 and Metal5 only, 5.1 mA)
-     - 0.88 mA/um
-     - 1.6 mA/um
-   * - d bar in slot 1, at the plate (9.9 mA, Metal3 to Metal5, 2.9 um)
-     - 1.14 mA/um
-     - 1.6 mA/um
-   * - x bars in the cascode column, slot 2 (9.5 mA, Metal3 to Metal5, 2.1 um, with TopMetal1)
-     - 1.5 mA/um without TopMetal1
-     - 1.6 mA/um
-   * - Longest strip run into one bar (2.95 um, two fingers, Metal1 0.28 um and Metal2 0.2 um)
-     - 0.27 mA
-     - 0.54 mA
-   * - Via2 from one strip to one bar (0.71 mA on 6 cuts in slot 1; 0.68 mA on 4 in slot 2 of M2)
-     - 0.17 mA a cut at most
-     - 0.32 mA
-   * - TopVia1 from the x bar in slot 1 (9.9 mA on about 38 cuts)
-     - 0.26 mA a cut
-     - 1.12 mA
-   * - Resistance from M1's source strips to the vss port, metal only
-     - 0.045 ohm (0.065 ohm to the far end of a bar)
-     - 0.1 ohm
-   * - Resistance from the d port to M2's drain strips, metal only
-     - 0.05 ohm
-     - 0.1 ohm
-   * - Via2 between the strips and the bars (176 cuts on vss, 140 on d, 9 ohm a cut)
-     - 0.05 and 0.065 ohm
-     - none set
+   * - Density, Metal1 / Metal2 / Metal3 (mA/um)
+     - 0.25 / 1.32 / 1.19
+     - 0.8 / 1.6 / 1.6
+   * - Density, Metal4 / Metal5 / TopMetal1 (mA/um)
+     - 0.89 / 1.39 / 2.67
+     - 1.6 / 1.6 / 12
+   * - Current a cut, Via1 / Via2 / Via3 / Via4 / TopVia1 (mA)
+     - 0.06 / 0.15 / 0.07 / 0.07 / 0.41
+     - 0.32 (TopVia1 1.12)
+   * - M1's source path, metal alone / with the cuts (ohm)
+     - 0.059 / 0.175
+     - 0.1 for metal alone
+   * - M2's drain path, metal alone / with the cuts (ohm)
+     - 0.067 / 0.204
+     - 0.1 for metal alone
+   * - Substrate ring: pieces, floating ties, largest spacing of its via stacks
+     - 1, 0, 6.94 um
+     - 1, 0, 10 um
 
-With the cuts counted, each path is near 0.12 ohm, most of it in the single row of Via2 cuts that
-each 0.2 um strip can carry.
+The path resistances hold the kit's sheet resistances to 0.1 ohm. With the cuts at the kit's
+typical 9 ohm a cut, each path is near 0.2 ohm, most of it in the single row of Via2 that each 0.2 um
+strip can carry (176 cuts on vss, 140 on d). Extraction is capacitance only, so this is not in any
+simulated figure. From the source resistance table below, 0.175 ohm in M1's source would cost about
+0.2 dB of S21, which the margin of s21_band at ss_hot covers.
 
 k below 1 on the first extraction
    The first sparams run on the extracted core (``signoff sim signoff/babuwb_core.toml sparams
@@ -230,6 +222,15 @@ Rf's stack drawn upside down
    the bus was given its corners in the wrong order, so the cut filler stopped on a box of negative
    height. The stack now runs from the bus up to the pad.
 
+Metal2 strips of M2's sources over their density
+   The first run of the own rule script on the new layout read 2.02 mA/um in the Metal2 strip of an
+   x strip of M2, against 1.6. The stacked plate in the gap joined the cascode column's x bar in slot
+   0 on Metal3 to TopMetal1, while the bar in slot 2 was reached only through TopVia1 from two
+   TopMetal1 links. Slot 2 sat about a millivolt below slot 0, and with four 9 ohm Via2 cuts
+   between each strip and each bar, the strips between the two bars carried the difference. The gap
+   is now joined on TopMetal1 alone, and a TopMetal1 plate the height of the cascode column joins
+   both x bars, so each bar is reached through the same cuts. The strip reads 1.32 mA/um.
+
 Coupling from d to x after the stacked bars
    Interleaving stacked x and d bars in the cascode column raised the extracted d-to-x capacitance
    from 108.7 to 122.3 fF (``signoff extract signoff/babuwb_core.toml babuwb_core``, the wiring
@@ -301,8 +302,17 @@ Changes to the starting sizes
      - k above 1 on the extraction
    * - Reference switch
      -
-     - 40 um NMOS, 80 um PMOS
-     - 1 mA at a few tens of mV
+     - two 60 um NMOS stacked, 120 um PMOS at 0.26 um
+     - 1 mA at under 110 mV, 0.38 uA of leakage at ff_hot (40 um and 80 um at 0.13 um until the
+       second release)
+   * - vcas
+     - rppd divider at 0.85 of vdd, 12 kohm
+     - replica of M2 on 4.9 kohm of rhigh, fed with about 80 uA
+     - M1's headroom at ss_cold and M4's at ff_hot (finding D3)
+   * - M4
+     - two of M2's fingers
+     - two 15 um fingers
+     - offsets the DIBL of M4's low VDS
 
 S11 without Lin
 ---------------
@@ -546,7 +556,8 @@ of circuits/, so that a value changed in a netlist shows as a difference between
        short adds at the gate
    * - cascode
      - M1's and M2's fingers taken from the extraction with the capacitance on their shared node and
-       on vcas, fed through bias tees at each bias point, with the model's Rtop, Rbot and Cbyp on vcas
+       on vcas, fed through bias tees at each bias point, with the model's replica diode, its resistor
+       and Cbyp on vcas
      - the two-port Y between g and d from two drives (I = Y V), 3.1 to 5.0 GHz
    * - cascode_noise
      - the same at 1 mA, terminated by noiseless resistors of 50 and 50, 10 and 250, 250 and
@@ -627,8 +638,9 @@ Failures met while building the model:
 S21 of the model 0.24 dB high at 4 GHz and 0.38 dB at 5 GHz
    The first cascode run held vcas at an ideal source. On the core, vcas sits on Cbyp, whose 2 pF is
    about 20 ohm at 4 GHz, so M2's gate moves with the signal and degenerates it more toward 5 GHz.
-   The cascode run now puts the model's own Rtop, Rbot and Cbyp on vcas, and the capacitance of the
-   extracted vcas net goes with it. The error at tt fell from 0.24 to 0.006 dB.
+   The cascode run now puts the model's own copy of what loads vcas on it (Rtop, Rbot and Cbyp in
+   the first release, the replica's diode and resistor with Cbyp since the second), and the
+   capacitance of the extracted vcas net goes with it. The error at tt fell from 0.24 to 0.006 dB.
 
 ngspice's sp analysis stalls with ten or more ports
    A deck with every passive between its own pair of ports (21 ports) ran for ten minutes without a
@@ -887,6 +899,204 @@ or the whole precharge, depending on where the tone's phase falls at the release
 well inside 200 ns. Only these three phases were run, and only at tt on the schematic. Other corners
 and drops at other clock phases or during the precharge were not run at the transistor level. The
 sequencer self-check covers those drops in Icarus.
+
+Cascode gate bias
+-----------------
+
+The first release took vcas from an rppd divider at 0.85 of vdd, which tracks neither the threshold
+nor the temperature. At ff, 125 C and 1.26 V, M4 ran in triode and the core drew 3.9 % above 14 times
+the reference on the extraction, and at ss_cold M1 kept 27 mV above its saturation voltage on the
+schematic (finding D3 of the design review). vcas now comes from a replica of M2 on a resistor, in
+circuits/cascode_bias.sp:
+
+- Mr sinks about 80 uA off the mirror's gate, held near M3's drain voltage by a wide cascode whose
+  gate is also on bias.
+- A PMOS mirror (Mpd, Mpo, 320 um at 0.26 um) feeds that current into vcas from the node top, which
+  the divider switch Mdp opens in sleep as before.
+- Mc is diode-connected at about M2's current density with its source raised on Rc, as M2's is on M1,
+  so vcas follows M2's threshold and body effect, and M1's drain sits near the voltage across Rc.
+- Rc is rhigh (1 um by 3.4 um, 4.9 kohm), whose -2300 ppm/K lowers M1's drain voltage hot and raises
+  it cold.
+
+The requirements pull in opposite directions. At ss_cold M1 needs its drain voltage at least 0.1 V
+above the model's vdss, about 0.31 V. At ff_hot M4, whose drain is M3's gate, has VGS3 minus M1's
+drain voltage to work with and needs the model's vdss, about 0.25 V, so M1's drain may sit at most
+near 0.30 V there. A resistor of flat temperature coefficient cannot do both. The rhigh resistor
+does, with 0.33 V at ss_cold and 0.27 V at ff_hot.
+
+``make headroom`` (runs/headroom.txt, the schematic, since the extracted devices cannot be probed
+for vdss) reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1 drain (mV)
+     - M1 above vdss (mV)
+     - M4 above vdss (mV)
+     - vcas (mV)
+     - Core current error (%)
+   * - tt
+     - 327
+     - 99
+     - 97
+     - 982
+     - -0.32
+   * - ss_cold
+     - 333
+     - 127
+     - 177
+     - 1066
+     - -0.73
+   * - ss_hot
+     - 316
+     - 66
+     - 103
+     - 984
+     - -0.62
+   * - ff_cold
+     - 314
+     - 94
+     - 97
+     - 943
+     - -0.21
+   * - ff_hot
+     - 273
+     - 7
+     - 44
+     - 824
+     - +0.43
+
+At ff_hot M1 sits only 7 mV above vdss, which the requirement allows. The mirror still holds the
+current there, because M3 sees the same drain voltage. The extracted sparams bench keeps printing
+M1's drain voltage (vds_m1_mv), and the project row i_core_error holds the core current within
+1.5 % of 14 times the reference at every corner.
+
+Four attempts failed on the way, each on scratch copies of the circuits run by hand as operating
+points at the five corners and the six crossings:
+
+- A 40 um PMOS mirror at 250 uA starved at ss_cold. vcas must reach about 1.03 V there from a
+  1.14 V supply, and the mirror's output fell into triode, so Mc took 150 uA of the 193 uA that Mr
+  sank. The mirror is now 320 um long-channel devices in weak inversion at about 80 uA.
+- A cascode on Mr with its gate on vcas latched the replica off. With vcas at zero the cascode is
+  off, no current reaches Mpo, and vcas stays at zero. The operating point at ss_cold found that
+  state (bias at the rail, no core current), and a wake from sleep starts in it. The cascode's gate is
+  now on bias, which rises with the reference.
+- With Rc of rppd, whose temperature coefficient is near zero, M1's margin at ss_cold and M4's at
+  ff_hot could not both be met. A grid over Mc's width and Rc's value gave at best 0.10 V and 0 V.
+  rhigh's coefficient opens the window.
+- With M4 as two 12 um fingers and M4 saturated, the core still drew 1.5 % above 14 times the
+  reference at tt and 3.1 % at ff_hot. M4 works at 0.3 V of VDS against about 0.9 V for M2, so
+  DIBL puts M3's drain 20 to 35 mV below M1's. M4's fingers are now 15 um, which lowers its VGS by
+  about that much. 14 and 16 um fingers gave -0.5 to +1.3 % and -1.5 to -0.1 % over the corners.
+
+The replica's PMOS sources about 80 uA into 2 pF of Cbyp, so vcas settles in about 15 ns. The
+wake bench on the schematic (``signoff sim signoff/babuwb.toml wake --corner tt,ss_cold,ff_hot
+--schematic``, figures by ``python -m babuwb.figures wake`` on each run folder, since the bench's
+own post refuses the schematic) read wake_ns 16.3 ns at tt, 20.3 ns at ss_cold and 80.1 ns at
+ff_hot, where the dip at the release of finding D5 remains. Tone gain read 12.50, 13.26 and
+10.64 dB, and active power 17.75 mW at tt.
+
+Operating point lost at ss_cold on the extraction
+   The first sign-off run of the new bias (``signoff run signoff/babuwb.toml``) lost the wake bench
+   and the model's wake run at ss_cold to "Transient op failed, timestep too small", with every node
+   of the core diverging, while the same bench on the schematic had run. In sleep the middle of the
+   stacked reference switch, the node between Mr and its cascode, and top and pg behind the open Mdp
+   are held by leakage alone, and at -40 C on the slow models that conductance all but vanishes. A
+   1 Gohm resistor from any one of those nodes to vss let the operating point converge, on a copy of
+   the run's deck. The configuration now sets rshunt=1e13, 10 Tohm from every node to ground, which
+   carries at most 0.13 pA a node. The wake bench at ss_cold then read 20.4 ns on the extraction.
+
+Reference switch and sleep current
+----------------------------------
+
+The sleep row counted the supply alone, while the open reference switch leaked 1.32 uA into iref at
+ff_hot, which the chip's supply provides too (finding D6). The sleep bench now prints the sum,
+i_sleep_total_ua, and the project row sleep_current_total holds it at 5 uA at ff_hot.
+
+The switch was a 40 um NMOS and an 80 um PMOS at 0.13 um. At ff_hot the NMOS leaked 0.38 uA and
+the PMOS 0.94 uA. We tried longer and stacked devices on operating points of the schematic in
+sleep, run by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - NMOS leak (uA)
+     - PMOS leak (uA)
+   * - 40 um NMOS, 80 um PMOS, both 0.13 um (first release)
+     - 0.38
+     - 0.94
+   * - 80 um NMOS and 160 um PMOS, both 0.26 um
+     - 2.89
+     - 0.33
+   * - two 80 um NMOS stacked, 160 um PMOS at 0.26 um
+     - 0.17
+     - 0.34
+   * - both stacked at 0.13 um, sharing the middle node
+     - 0.00
+     - 0.78
+   * - two 60 um NMOS stacked, 120 um PMOS at 0.26 um (taken)
+     - 0.13
+     - 0.25
+
+A longer NMOS leaks more in this kit, so the NMOS is stacked at 0.13 um and the PMOS lengthened.
+The switch drops 93 mV at 1 mA at ss_cold, as before, and 108 mV at tt against 92 mV.
+
+``make sleep-legs`` (runs/sleep_legs.txt) runs the sleep bench on the schematic at ff_hot with the
+sequencer and its buffers on a supply source of their own, and reads the replica's supply through
+Mdp:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - Current at ff_hot (uA)
+   * - Reference switch, into iref
+     - 0.38
+   * - Clock gate, cells and switch buffers
+     - 1.77
+   * - Replica leg, through the open Mdp
+     - 0.45
+   * - Rest of the core (M1 and M2, mirror, clamps, inverters, Rbias short)
+     - 1.10
+   * - Sum
+     - 3.71
+
+The replica's 320 um PMOS would leak 0.64 uA with its sources on vdd. Stacked behind the open Mdp it
+leaks 0.45 uA.
+
+Source resistance
+-----------------
+
+Extraction is capacitance only, so the wiring resistance of the 14 mA path is never simulated. We
+put a resistor between M1's sources and vss in a scratch copy of the schematic and ran the S
+parameters from 3.1 to 5.0 GHz by hand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resistance (ohm)
+     - S21 at 3.1 GHz, tt (dB)
+     - S21 at 3.1 GHz, ss_hot (dB)
+   * - 0
+     - 12.00
+     - 10.92
+   * - 0.05
+     - 11.94
+     - 10.87
+   * - 0.1
+     - 11.88
+     - 10.81
+   * - 0.25
+     - 11.69
+     - 10.65
+   * - 0.5
+     - 11.38
+     - 10.39
+
+Each 0.1 ohm in M1's source costs about 0.12 dB across the band, so the own rule script holds the
+source and drain paths under 0.1 ohm.
 
 Runs behind finding E2
 ----------------------

@@ -11,11 +11,11 @@ microamps and wakes to full gain within 200 ns of its enable edge. The supply is
        │       └─ Lf‖Rp ─ fb ─ Cf ─ Rf ┘
       vss
  iref ── reference switch ── bias = M3/M4 (cascoded replica, N = 14) ── Rbias (shorted in precharge) ── g
- vdd ── divider switch ── Rtop ── vcas (M2 gate, Cbyp) ── Rbot ── vss
+ vdd ── replica switch ── PMOS mirror of an 80 uA share of bias ── vcas (M2 gate, Cbyp) ── Mc (replica of M2) ── Rc (rhigh) ── vss
  clk, rst_n, enable ── wake_seq (clock gate, synchroniser, counter) ── kit buffers ── sleep_n, precharge ; ready
 ```
 
-In sleep the switches ground both gates and open the reference input and the divider. On the
+In sleep the switches ground both gates and open the reference input and the replica's supply. On the
 enable edge the bias starts at once, with Rbias shorted so that the 1 mA reference charges the
 input gate in a few nanoseconds. The sequencer releases the precharge after 4 to 6 periods of the
 62.4 MHz clock and asserts ready.
@@ -26,8 +26,8 @@ input gate in a few nanoseconds. The sequencer releases the precharge after 4 to
 |---|---|
 | circuits/lna_core.sp | M1, M2 finger by finger, Rf, Cf, Rp, Cin, Cout, Rsh |
 | circuits/bias_mirror.sp | M3, M4, Rbias |
-| circuits/cascode_bias.sp | Rtop, Rbot, Cbyp |
-| circuits/wake_switches.sp | sleep clamps, reference, divider and Rbias switches, local inverters |
+| circuits/cascode_bias.sp | threshold-tracking replica of M2 on Rc (rhigh), its current mirror, Cbyp |
+| circuits/wake_switches.sp | sleep clamps, reference, replica supply and Rbias switches, local inverters |
 | circuits/babuwb_core.sp | the four blocks above, the drawn core |
 | circuits/inductor.sp | lumped inductor, Q of 10 at 4 GHz, substrate capacitance at each end |
 | circuits/babuwb_rf.sp | the core with Lin, Ld and Lf |
