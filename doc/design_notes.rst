@@ -716,8 +716,8 @@ Crossings
 ``make crossings`` runs the sparams, noise, sleep and wake benches on the extracted core at six
 corners that the specification's ranges allow and the locked corners leave out, from a scratch copy
 of the configuration under build/crossings/. Each run is recorded in runs/crossings.txt, with the
-corners' definitions. The run of 2026-12-24, with Ld at 3.6 nH and the output shunt, met every binding
-row at every crossing:
+corners' definitions. The run of 2026-12-24 on the second release's core (replica bias, stacked bars)
+met every binding row and the project's own rows at every crossing:
 
 .. list-table::
    :header-rows: 1
@@ -730,65 +730,79 @@ row at every crossing:
      - abs(Delta)
      - Tone gain (dB)
      - Wake (ns)
-     - Sleep (uA)
+     - Sleep sum (uA)
+     - Core current error (%)
    * - ss_cold_bcs
-     - 11.77
-     - -10.81
-     - 2.40
-     - 1.177
-     - 0.900
-     - 12.47
-     - 18.7
+     - 11.82
+     - -10.88
+     - 2.39
+     - 1.164
+     - 0.905
+     - 12.54
+     - 18.1
      - 0.84
+     - -1.14
    * - ff_hot_low
-     - 11.16
-     - -10.16
-     - 3.69
-     - 1.206
-     - 0.892
-     - 11.88
+     - 10.16
+     - -8.88
+     - 4.01
+     - 1.260
+     - 0.893
+     - 10.91
      - 79.5
-     - 2.80
+     - 3.60
+     - -0.14
    * - ss_hot_bcs
-     - 10.36
-     - -9.38
-     - 3.94
-     - 1.228
-     - 0.894
-     - 11.12
-     - 16.5
-     - 0.92
+     - 9.40
+     - -8.36
+     - 4.29
+     - 1.286
+     - 0.893
+     - 10.18
+     - 18.1
+     - 0.96
+     - -1.39
    * - ff_cold_wcs
      - 13.48
      - -10.69
      - 2.08
-     - 1.126
-     - 0.910
+     - 1.040
+     - 0.914
      - 14.20
      - 79.5
      - 0.95
+     - +0.27
    * - tt_cold
      - 12.76
-     - -10.95
+     - -10.96
      - 2.20
-     - 1.142
-     - 0.906
-     - 13.47
-     - 20.9
+     - 1.132
+     - 0.911
+     - 13.49
+     - 16.0
      - 0.89
+     - -0.45
    * - tt_hot
-     - 11.41
-     - -9.49
-     - 3.63
-     - 1.190
-     - 0.899
-     - 12.18
+     - 10.95
+     - -8.90
+     - 3.76
+     - 1.208
+     - 0.901
+     - 11.74
      - 79.5
-     - 1.37
+     - 1.57
+     - -0.09
 
-The least S21 is 10.36 dB at ss_hot_bcs, the case of finding E2, and the least k is 1.126 at
-ff_cold_wcs. Flatness, a stretch row, reads 0.83 to 0.88 dB at the crossings. The wake time reads
-either the settling after the enable edge (16 to 21 ns) or the release of the precharge (79 to
+The least S21 is 9.40 dB at ss_hot_bcs, the case of finding E2, and the least k is 1.040 at
+ff_cold_wcs. The first release read 10.36 dB and 1.126 there. Both moved with M1's drain voltage,
+which the replica bias now sets from rhigh: rhigh's bcs sheet and its fall with temperature put M1
+at 223 mV at ss_hot_bcs, 33 mV under the model's vdss, where the first release's divider held
+289 mV, and its wcs sheet in the cold puts 444 mV at ff_cold_wcs, where more gain near 20 GHz lowers
+k. NF at ss_hot_bcs rose from 3.94 to 4.29 dB for the same reason. We kept the trade because the
+corners that the design review named need it: M1's margin at ss_cold and M4's at ff_hot leave M1's
+drain voltage a window of a few tens of millivolts at those two corners, and only a falling
+resistor opens it. Flatness, a stretch row, reads 0.85 to 0.89 dB at the crossings. The wake time
+reads either the settling after the enable edge (16 to 18 ns) or the release of the precharge (79 to
 80 ns), as described under the mode cases below.
 
 Re-wake and reset with the sequencer
@@ -813,9 +827,14 @@ uses (a probe configuration printed "not run, as no row uses them"), so neither 
 to CI. Each transient stops at 340 ns, which puts the 100 ns settled window after ready in both
 cases. Every run, failed or not, is recorded in runs/rewake.txt and runs/reset_case.txt.
 
-The table gives the runs of 2026-12-24 recorded there, on the extracted core with Ld at 3.6 nH, at tt, with the
-schematic runs of the same day beside them. Times count from the re-enable or the release, except
-the fall of ready, which counts from the drop.
+The table gives the first release's runs of 2026-12-24, on the extracted core with Ld at 3.6 nH, at
+tt, with the schematic runs of the same day beside them. Times count from the re-enable or the
+release, except the fall of ready, which counts from the drop. The second release's core (replica
+bias, stacked bars) was run again on the same day, and runs/rewake.txt and runs/reset_case.txt now
+hold those runs. Ready fell at 0.34 ns and returned at 74.5 ns (4.65 periods) and 80.0 ns (4.99
+periods) as before. The tone was first within 0.5 dB at 16.7 and 18.2 ns and last outside at 74.5
+and 18.2 ns, with a lowest tone of -48.9 and -53.3 dB and a settled gain of 12.99 dB. The two ran
+side by side, in 386 and 381 s.
 
 .. list-table::
    :header-rows: 1

@@ -120,6 +120,36 @@ named.
      - the bcs Rf against the least gm, and a gain tilted toward 5 GHz; Ld raised from 2.4 to 3.6 nH, with Rp and Rsh set for k on the extraction
      - ``make crossings`` on the extracted core (runs/crossings.txt)
      - 9.85 dB on the first extraction, 9.99 dB with Ld of 2.7 nH, 10.36 dB with 3.6 nH; every binding row met at the six crossings
+   * - D1
+     - the four ptap1 strips of the substrate ring are joined to nothing and open at the corners; LVS and LU.b pass because the substrate is one net
+     - noise coupling
+     - one closed tap ring with Metal1 to Metal5 all round, via stacks at most 8 um apart, joined to vss by the vss bus and a Metal5 strap
+     - ``make layout-rules`` (run by ``make test``): ring_closed, ring_floating_ties, ring_stack_gap_max_um; pytest cases of an open corner, a ring with no metal to vss and stacks 12 um apart
+     - one piece, closed around every device, no floating tie, 512 joins, largest spacing 6.94 um against 10 um
+   * - D2
+     - M1's source bars carry 2.7 mA/um against 2 mA/um, a drain bar has 16 Via3 cuts for 7 mA, each half of M1's gate has one Via1; extraction is capacitance only, and 0.5 ohm in M1's source costs 0.6 dB of S21
+     - reliability, gain
+     - source and drain bars stacked on Metal3 to Metal5, x bars to TopMetal1, vss and d ports on plates at the columns, via arrays on every gate side and DC cut
+     - ``make layout-rules``: density of each metal level and current of each cut at 15 mA with 25 % margin, path resistance from the tech LEF's sheet resistance; S21 against source resistance on the schematic (design notes)
+     - densities 0.25, 1.32, 1.19, 0.89 and 1.39 mA/um on Metal1 to Metal5 against 0.8 and 1.6; at most 0.15 mA a Via2 cut against 0.32; M1's source path 0.059 ohm and M2's drain path 0.067 ohm against 0.1 (0.175 and 0.204 ohm with the cuts at 9 ohm, which no simulation holds); 0.12 dB of S21 for each 0.1 ohm in M1's source
+   * - D3
+     - vcas from a divider at 0.85 of vdd: M4 in triode at ff_hot with the core 3.9 % above 14 times the reference, M1 27 mV above vdss at ss_cold
+     - gain margin, mirror accuracy
+     - vcas from a replica of M2 on 4.9 kohm of rhigh, fed by a PMOS mirror of an 80 uA share of bias and opened in sleep; M4's fingers 15 um
+     - project row i_core_error at every corner; ``make headroom`` on the schematic; ``make crossings``; the wake bench at every corner
+     - core current error -0.73 to +0.43 % at the corners, -1.39 to +0.27 % at the crossings; M1 127 mV above vdss at ss_cold, M4 44 mV above at ff_hot (runs/headroom.txt); wake 20.4 ns at ss_cold. The least S21 moved to ff_hot, where M1 sits 7 mV above vdss, and the crossing ss_hot_bcs reads 9.40 dB against 10.36 dB before; k at 20 GHz falls with M1's drain voltage, 1.059 at ss_cold (design notes)
+   * - D6
+     - the sleep row leaves out 1.32 uA leaking into iref through the open reference switch; the sum at ff_hot is 4.58 uA
+     - binding row in substance
+     - the sleep bench prints the sum of supply and reference pin; reference NMOS stacked, PMOS at 0.26 um
+     - project row sleep_current_total at ff_hot; ``make sleep-legs``
+     - 3.86 uA at ff_hot on the extraction (3.48 uA of supply, 0.38 uA into iref); by leg on the schematic: reference switch 0.38, clock gate, cells and buffers 1.77, replica leg 0.45, rest of the core 1.10 uA (runs/sleep_legs.txt)
+   * - D9
+     - M3 is its own device between guard rows, so both its fingers sit at diffusion edges while most of M1's are interior
+     - mirror accuracy
+     - one 30-finger run of M1's 14 fingers, M3's two and M1's other 14, its gate ring cut so M3's gate is tapped to bias, dummies at both ends
+     - mirror_mismatch, 20 samples; LVS; doc/figures/layout.png
+     - sigma/mean 2.32 % against 3.3 % (1.97 % before, the change coming from the new bias, since the kit's mismatch model draws each device alone and sees no placement); LVS matches 28 fingers of M1 and 2 of M3; the stress and well-proximity effects of the finding are not in any simulated figure
 
 Lesser points
 -------------
