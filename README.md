@@ -136,6 +136,8 @@ and record their results in runs/, failures too:
 | `make flatness` | the sparams bench at tt | runs/flatness.txt |
 | `make crossings` | the shortest benches at six crossings of the ranges | runs/crossings.txt |
 | `make rewake`, `make reset-case` | a drop of enable and a pulse of rst_n with the sequencer | runs/rewake.txt, runs/reset_case.txt |
+| `make headroom` | the operating point of the schematic at the five corners: M1's and M4's drain voltage against the model's vdss | runs/headroom.txt |
+| `make sleep-legs` | the sleep bench on the schematic at ff_hot, split by leg | runs/sleep_legs.txt |
 
 `make datasheet-figures RUN=build/signoff/babuwb SENSITIVITY=runs/sensitivity_lead.csv` draws the
 datasheet's PNGs into doc/figures/ from a signoff run folder, and `make flow` runs the sequencer's
