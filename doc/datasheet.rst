@@ -11,7 +11,7 @@ and switches) and the wake sequencer. The inductors Lin, Ld and Lf are placed ou
 .. image:: figures/layout.png
    :alt: layout of babuwb_core
 
-The core measures about 165 by 135 um.
+The core measures about 190 by 145 um.
 
 Pins
 ----
@@ -80,7 +80,7 @@ amplitude, with enable raised just after a rising clock edge, the longest case.
 Characteristics
 ---------------
 
-The figures are from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``, its tables
+The figures are from the clean-clone CI run of revision 482fdda on 2026-12-24 (``.ci/run``, its tables
 build/signoff/babuwb/spec/values.csv and build/signoff/babuwb_core/spec/values.csv), at the corners
 below. Transistor figures are from the extracted core, simulated finger by finger with the kit's RF
 model, with the off-core inductors as lumped models of Q 10 at 4 GHz and 100 fF of pad capacitance at
@@ -131,44 +131,44 @@ each port.
      - Bench of the run
    * - S21 over 3.1 to 5.0 GHz
      - at least 9 dB
-     - 11.07 dB
-     - ss_hot
+     - 10.45 dB
+     - ff_hot
      - extraction
      - sparams
    * - S11 over 3.1 to 5.0 GHz
      - at most -7 dB
-     - -8.31 dB
+     - -8.39 dB
      - ss_hot
      - extraction
      - sparams
    * - NF over 3.1 to 5.0 GHz, .noise
      - at most 5 dB
-     - 3.74 dB
-     - ss_hot
+     - 3.92 dB
+     - ff_hot
      - extraction
      - noise
    * - Rollet k, 0.1 to 20 GHz
      - above 1
-     - 1.142
-     - ff_cold
+     - 1.059
+     - ss_cold
      - extraction
      - sparams
    * - \|Delta\|, 0.1 to 20 GHz
      - below 1
-     - 0.907
+     - 0.915
      - ss_cold
      - extraction
      - sparams
    * - Tone gain at 4 GHz, whole circuit with the sequencer, tt
      - at least 9 dB
-     - 13.11 dB
+     - 12.99 dB
      - tt
      - extraction
      - wake
    * - Tone gain at 4 GHz, every corner
      - at least 9 dB
-     - 11.87 dB
-     - ss_hot
+     - 11.20 dB
+     - ff_hot
      - extraction
      - wake
    * - Wake time
@@ -179,32 +179,32 @@ each port.
      - wake
    * - Sleep current
      - at most 5 uA
-     - 3.26 uA
+     - 3.48 uA
      - ff_hot
      - extraction, routed sequencer, kit cells from their layouts
      - sleep
    * - Active power, supply and reference
      - at most 24 mW
-     - 18.01 mW
+     - 17.75 mW
      - tt
      - extraction
      - wake
    * - S21, 20 mismatch samples
      - at least 9 dB
-     - 12.24 dB
+     - 12.09 dB
      - tt
      - extraction
      - sparams
    * - Mirror current, sigma over mean, 20 samples
      - at most 0.033
-     - 0.0197
+     - 0.0232
      - tt
      - extraction
      - sparams
    * - Model S21 at 4 GHz against the whole circuit
      - at most 0.5 dB
-     - 0.008 dB
-     - ss_cold
+     - 0.017 dB
+     - ff_hot
      - model against the extraction
      - model
    * - Sequencer testbench failures
@@ -239,22 +239,34 @@ each port.
      - flow
    * - S21 of babuwb_core's own configuration
      - at least 9 dB
-     - 11.07 dB
-     - ss_hot
+     - 10.45 dB
+     - ff_hot
      - extraction
      - babuwb_core sparams
    * - Flatness (stretch)
      - at most 1 dB
-     - 0.86 dB
+     - 0.88 dB
      - tt
      - extraction
      - sparams
    * - IIP3 (stretch)
      - at least -10 dBm
-     - +3.38 dBm
+     - +2.67 dBm
      - tt
      - extraction
      - iip3
+   * - Core current against 14 times the reference (project row)
+     - within 1.5 %
+     - -0.73 %
+     - ss_cold
+     - extraction
+     - sparams
+   * - Sleep current of the supply and the reference pin together (project row)
+     - at most 5 uA
+     - 3.86 uA
+     - ff_hot
+     - extraction, routed sequencer, kit cells from their layouts
+     - sleep
 
 Curves
 ------
@@ -285,7 +297,7 @@ Duty cycling
 ------------
 
 The Python model (babuwb/model.py) composes the amplifier from block runs of the extracted core at
-each corner and agrees with the whole circuit's S21 at 4 GHz within 0.01 dB. For a burst
+each corner and agrees with the whole circuit's S21 at 4 GHz within 0.02 dB. For a burst
 schedule it gives the loss of sensitivity against an amplifier that is always on, with a receiver of
 10 dB NF after the LNA, and the supply energy. From runs/bursts.txt (``make bursts``, 2026-12-24):
 
@@ -304,39 +316,41 @@ schedule it gives the loss of sensitivity against an amplifier that is always on
      - 80 us
      - 64 us
      - 0 ns
-     - 0.000 dB
-     - 1.44 mW, 1.60 mW (ff_hot)
+     - 0.001 dB (ss_cold)
+     - 1.42 mW, 1.56 mW (ff_hot)
    * - long preamble, 1 us lead
      - 1000 us
      - 80 us
      - 64 us
      - 1000 ns
      - 0.000 dB
-     - 1.44 mW, 1.60 mW (ff_hot)
+     - 1.42 mW, 1.56 mW (ff_hot)
    * - short preamble, no lead
      - 100 us
      - 10 us
      - 1 us
      - 0 ns
-     - 0.035 dB (ss_cold)
-     - 1.80 mW, 2.00 mW (ff_hot)
+     - 0.043 dB (ss_cold)
+     - 1.77 mW, 1.95 mW (ff_hot)
    * - short preamble, 100 ns lead
      - 100 us
      - 10 us
      - 1 us
      - 100 ns
      - 0.000 dB
-     - 1.80 mW, 2.00 mW (ff_hot)
+     - 1.77 mW, 1.95 mW (ff_hot)
    * - short preamble, 250 ns lead
      - 100 us
      - 10 us
      - 1 us
      - 250 ns
      - 0.000 dB
-     - 1.80 mW, 2.00 mW (ff_hot)
+     - 1.77 mW, 1.95 mW (ff_hot)
 
-A 1 us preamble that starts with the enable edge loses about 0.03 dB, and an enable lead of 80 ns
-or more removes the loss at every corner. In sleep the energy counts the analog core alone. The
+A 1 us preamble that starts with the enable edge loses about 0.04 dB, and an enable lead of 80 ns or
+more removes the loss at every corner (runs/sensitivity_lead.csv). The model's wake envelope follows the core current alone and
+settles 8 to 13 ns before the wake bench at tt and the slow corners, because the replica's vcas
+settles after the current, so these losses are somewhat low. In sleep the energy counts the analog core alone. The
 sequencer adds its clocked current, which the sleep current above includes.
 
 Notes

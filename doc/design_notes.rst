@@ -702,11 +702,15 @@ follows Friis, F(t) = F_LNA + (F_next - 1) / (G e(t)^2), with the settled NF and
 4 GHz, a receiver after the LNA at 10 dB NF and the wake envelope e(t). The received signal-to-noise
 energy is the integral of 1/F(t) over the preamble. The supply energy is the wake run's supply power
 over the on time, its last value after the run's end, and the sleep power of the analog core for the
-rest of the period. The sequencer's clocked current in sleep is not in it, so at ff_hot the model's
-2.79 uA of sleep current reads 0.47 uA under the sleep bench's 3.26 uA.
+rest of the period. The sequencer's clocked current in sleep is not in it, so in the first release
+the model's 2.79 uA of sleep current at ff_hot read 0.47 uA under the sleep bench's 3.26 uA.
 
-The run of 2026-12-24 (runs/bursts.txt) gives a loss of 0.03 dB at every corner for a 1 us preamble
-that starts with the enable edge, and none from a lead of 100 ns. The 64 us preamble loses less than
+The run of the first release gave a loss of 0.03 dB at every corner for a 1 us preamble that starts
+with the enable edge, and none from a lead of 100 ns. The run of the second release's core
+(runs/bursts.txt, 2026-12-24) gives 0.038 to 0.043 dB, and none from a lead of 80 ns. Its wake
+envelope follows the core current alone, and reads the wake 8 to 13 ns earlier than the wake bench
+at tt, ss_cold and ss_hot (8.1 against 16.6 ns at tt), since the replica's vcas settles after the
+core current does. The loss is therefore somewhat low at those corners. The 64 us preamble loses less than
 0.001 dB with no lead. runs/sensitivity_lead.csv holds the loss against the lead from 0 to 300 ns
 for a 1 us preamble, which the datasheet plots.
 

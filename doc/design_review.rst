@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 locked rows, Saghafi and Nabavi's "An Ultra-Wideband Low-Noise Amplifier for 3–5-GHz Wireless Systems" and the kit's files, with hand calculations and small nodal models.
 The table keeps each fault found, the fix taken into the design, and the test or run that covers
 it, with what that run showed. Runs are of the extracted core, at the corners of the locked rows,
-from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) unless another run is
-named.
+from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) for the rows up to E3,
+and from that of revision 482fdda on the same day for the rows D1 to D9, unless another run is
+named. The figures of rows R1 to E3 are those of the first release.
 
 .. list-table::
    :header-rows: 1

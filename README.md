@@ -58,62 +58,69 @@ vss, and the DC current density and resistance of the 14 mA path, run by `make t
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 4687c16, whose circuits, benches
+come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 482fdda, whose circuits, benches
 and code this revision keeps, with an empty HOME and a system-only PATH (its tables are
 build/signoff/babuwb/spec/table.md and build/signoff/babuwb_core/spec/table.md), at the corners of
 signoff/babuwb.limits.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 over 3.1 to 5.0 GHz | at least 9 dB | 11.07 dB | ss_hot | extraction |
-| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.31 dB | ss_hot | extraction |
-| NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.74 dB | ss_hot | extraction |
-| Rollet k, 0.1 to 20 GHz | above 1 | 1.142 | ff_cold | extraction |
-| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.907 | ss_cold | extraction |
-| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 13.11 dB | tt | extraction |
-| Tone gain at 4 GHz, every corner | at least 9 dB | 11.87 dB | ss_hot | extraction |
+| S21 over 3.1 to 5.0 GHz | at least 9 dB | 10.45 dB | ff_hot | extraction |
+| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.39 dB | ss_hot | extraction |
+| NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.92 dB | ff_hot | extraction |
+| Rollet k, 0.1 to 20 GHz | above 1 | 1.059 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.915 | ss_cold | extraction |
+| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.99 dB | tt | extraction |
+| Tone gain at 4 GHz, every corner | at least 9 dB | 11.20 dB | ff_hot | extraction |
 | Wake time | at most 200 ns | 79.6 ns | ff_hot | extraction |
-| Sleep current | at most 5 uA | 3.26 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
-| Active power, supply and reference | at most 24 mW | 18.01 mW | tt | extraction |
-| S21, 20 mismatch samples | at least 9 dB | 12.24 dB | tt | extraction |
-| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0197 | tt | extraction |
-| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.008 dB | ss_cold | model against the extraction |
+| Sleep current | at most 5 uA | 3.48 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
+| Active power, supply and reference | at most 24 mW | 17.75 mW | tt | extraction |
+| S21, 20 mismatch samples | at least 9 dB | 12.09 dB | tt | extraction |
+| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0232 | tt | extraction |
+| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.017 dB | ff_hot | model against the extraction |
 | Sequencer testbench failures | 0 | 0 | RTL | Verilator testbench of the RTL |
 | Sequencer outputs unknown in and after reset | 0 | 0 | RTL and netlist | Icarus, RTL and kit-cell netlist |
 | Setup slack, slow / fast | at least 0 ns | 15.03 / 15.60 ns | slow / fast Liberty | routed sequencer, 5 % derate |
 | Hold slack, slow / fast | at least 0 ns | 0.289 / 0.122 ns | slow / fast Liberty | routed sequencer, 5 % derate |
 | Violations after detailed routing | 0 | 0 | routed | routed sequencer |
-| S21 of babuwb_core's own configuration | at least 9 dB | 11.07 dB | ss_hot | extraction |
-| Flatness (stretch) | at most 1 dB | 0.86 dB | tt | extraction |
-| IIP3 (stretch) | at least -10 dBm | +3.38 dBm | tt | extraction |
+| S21 of babuwb_core's own configuration | at least 9 dB | 10.45 dB | ff_hot | extraction |
+| Flatness (stretch) | at most 1 dB | 0.88 dB | tt | extraction |
+| IIP3 (stretch) | at least -10 dBm | +2.67 dBm | tt | extraction |
+| Core current against 14 times the reference (project row) | within 1.5 % | -0.73 % | ss_cold | extraction |
+| Sleep current of the supply and the reference pin together (project row) | at most 5 uA | 3.86 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
 
-The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (80 devices, ten
-ports). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain bars of
+The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (40 devices once
+netgen has merged parallel fingers, 22 nets, ten ports). `make layout-rules` finds the tie ring closed
+and tied to vss with via stacks at most 6.94 um apart, and the 14 mA path within its DC densities,
+with 0.059 ohm in M1's source path and 0.067 ohm in M2's drain path from the tech LEF's sheet
+resistances (0.175 and 0.204 ohm with the kit's 9 ohm a via cut, which no simulation holds). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain bars of
 M2 tapped onto the source strips fail LVS, and Ld written as 36 nH fails s21_band. In
 signoff/babuwb.toml Lin written as 1.1 nH while the model keeps 2.2 nH fails model_s21, and flops
 cleared by rst_n alone fail the sequencer bench.
 
 The model (babuwb/model.py) composes the amplifier from block runs of the extracted core: the
 cascode's two-port and noise at its bias, each passive alone, the bias against the reference
-current and the bias envelope after enable. At every corner its least band gain lies within
-0.02 dB of the sparams bench, its greatest NF within 0.01 dB of the noise bench and its wake time
-within 3.2 ns of the wake bench, and doc/design_notes.rst compares them corner by corner. `make bursts` gives the loss of sensitivity
-over burst schedules (runs/bursts.txt): a 1 us preamble that starts at the enable edge loses 0.03 dB,
-and none with 80 ns of lead.
+current and the bias envelope after enable. In the CI run, at every corner, its least band gain
+lies within 0.03 dB of the sparams bench and its greatest NF within 0.01 dB of the noise bench. Its
+wake time reads 8 to 13 ns early at tt, ss_cold and ss_hot (8.1 against 16.6 ns at tt), because its
+envelope follows the core current alone, and the replica's vcas still settles after the current
+has. At the fast corners both read the release near 79.6 ns. `make bursts` gives the loss of
+sensitivity over burst schedules (runs/bursts.txt).
 
 The crossings of the ranges that the locked corners leave out were run once on the extracted core
-(`make crossings`, runs/crossings.txt). Every binding row is met there. The least S21 is 10.36 dB,
-with ss transistors and bcs passives at 125 C and 1.14 V, and the least k is 1.126, with ff
-transistors and wcs passives at -40 C. The mode cases with the sequencer, a 5 ns drop of enable after
+(`make crossings`, runs/crossings.txt). Every binding row and both project rows are met there. The
+least S21 is 9.40 dB, with ss transistors and bcs passives at 125 C and 1.14 V, and the least k is
+1.040, with ff transistors and wcs passives at -40 C. Both moved with M1's drain voltage, which the
+replica bias sets (the first release read 10.36 dB and 1.126), as doc/design_notes.rst explains. The mode cases with the sequencer, a 5 ns drop of enable after
 ready (`make rewake`) and a pulse of rst_n (`make reset-case`), are recorded in runs/rewake.txt and
 runs/reset_case.txt. In both, ready returns only after a full precharge.
 
 signoff/pending holds no row, and both configurations read SIGNOFF PASS in that run.
 
-That CI run took 576 s of wall time on 8 cores and 33 CPU minutes, with `make test` (the
-sequencer's flow and routed netlist, 168 pytest cases, the sequencer self-check and the own layout
-rules) and both configurations, faults included. Its longest single run was the wake bench at
-ss_hot, about 417 s.
+That CI run took 690 s of wall time on 8 cores, with `make test` (the sequencer's flow and routed
+netlist, 185 pytest cases, the sequencer self-check and the own layout rules) and both
+configurations, faults included. Its CPU time was not measured. Its longest single run was the wake
+bench at tt, about 440 s.
 
 ## Running
 
