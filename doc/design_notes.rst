@@ -578,9 +578,9 @@ The composition reads like its equations (babuwb/model.py). The nodal admittance
 Y = Ycascode(g, d) + the stamps of the passives + the pads + the extracted wiring capacitance between
 the signal nets, and the noise correlation is C = Ccascode + 2kT (Y + Y^H) of each passive at the
 corner's temperature. Both are reduced onto the ports (Kron reduction, with C carried through the
-same transfer), and S follows from Y. NF is 1 + z C z^H / (|z_in|^2 4kT0/Z0) for the output's row z
+same transfer), and S follows from Y. NF is ``1 + z C z^H / (|z_in|^2 4kT0/Z0)`` for the output's row z
 of the loaded impedance matrix, with the source's noise at 290 K as in the noise bench. The wake
-envelope is quasi-static: the tone gain at each instant is the model's |S21| at 4 GHz interpolated
+envelope is quasi-static: the tone gain at each instant is the model's ``|S21|`` at 4 GHz interpolated
 at the instant's core current, from the precharge table before the release and the active table
 after it, over the settled gain. The tone's own settling through the DC blocks is not in it.
 
