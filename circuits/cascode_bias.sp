@@ -5,7 +5,7 @@
 XMr r1 bias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1  ; about 80 uA off the mirror's gate
 XMrca pg bias r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1  ; wide cascode holds Mr near M3's drain voltage
 XMrcb pg bias r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
-XMpd pg pg top top sg13_lv_pmos w=320u l=0.26u ng=32  ; weak inversion, so Mpo still sources with 0.1 V left at ss_cold
+XMpd pg pg top top sg13_lv_pmos w=320u l=0.26u ng=32  ; weak inversion; with 0.1 V left at ss_cold Mpo still gives four fifths
 XMpo vcas pg top top sg13_lv_pmos w=320u l=0.26u ng=32
 
 * REPLICA OF M2
