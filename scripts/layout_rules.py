@@ -433,6 +433,15 @@ def cells(box, pitch):
     return i.ravel(), j.ravel()
 
 
+def lookup(grid, i0, j0, i, j):
+    """Entries of a grid at cells (i, j), -1 outside it."""
+    row, column = np.asarray(j) - j0, np.asarray(i) - i0
+    ok = (row >= 0) & (row < grid.shape[0]) & (column >= 0) & (column < grid.shape[1])
+    out = np.full(row.shape, -1, grid.dtype)
+    out[ok] = grid[row[ok], column[ok]]
+    return out
+
+
 class Raster:
     """The pieces of one layer of a net on the grid, each cell holding its piece's index or -1."""
 
@@ -464,11 +473,7 @@ class Raster:
                 self.ids[j - self.j0, i1 - self.i0:i2 - self.i0] = index
 
     def at(self, i, j):
-        row, column = np.asarray(j) - self.j0, np.asarray(i) - self.i0
-        ok = (row >= 0) & (row < self.ids.shape[0]) & (column >= 0) & (column < self.ids.shape[1])
-        out = np.full(row.shape, -1, np.int32)
-        out[ok] = self.ids[row[ok], column[ok]]
-        return out
+        return lookup(self.ids, self.i0, self.j0, i, j)
 
 
 def block_of_edge(adjacency, a, b):
@@ -621,12 +626,8 @@ class Network:
             self.held[node[node >= 0]] = True
 
     def at(self, level, i, j):
-        raster, node = self.rasters[level], self.nodes[level]
-        row, column = np.asarray(j) - raster.j0, np.asarray(i) - raster.i0
-        ok = (row >= 0) & (row < node.shape[0]) & (column >= 0) & (column < node.shape[1])
-        out = np.full(row.shape, -1, np.int64)
-        out[ok] = node[row[ok], column[ok]]
-        return out
+        raster = self.rasters[level]
+        return lookup(self.nodes[level], raster.i0, raster.j0, i, j)
 
     def chord(self, level, point):
         """Cells across the wire at a label, along x or y whichever is shorter."""
@@ -768,9 +769,9 @@ class Network:
         return worst
 
 
-def current_path(layout, top, nets, current, grid, lef, itf):
+def current_path(layout, top, nets, current, grid, tech):
     """DC density in each wire and cut of the 14 mA path, and the resistance of M1's source and M2's drain paths."""
-    sheet, limit, kit_ohms = technology(lef, itf)
+    sheet, limit, kit_ohms = tech
     if not current > 0:
         raise CannotRun(f"the core current must be positive, not {current} mA")
     pitch = round(grid / layout.dbu)
@@ -832,8 +833,8 @@ def measure(path, top_name=None, ring=False, current=None, grid=GRID_UM, lef=TEC
         raise CannotRun(f"no Activ ({ACTIV[0]}/{ACTIV[1]}) under {top.name}")
     if all(flat(layout, top, layer).is_empty() for layer in METALS.values()):
         raise CannotRun(f"no Metal1 to Metal5 or TopMetal2 under {top.name}")
-    if current is not None:
-        technology(lef, itf)  # an unreadable LEF stops the run before any figure
+    # An unreadable LEF stops the run before any figure
+    tech = technology(lef, itf) if current is not None else None
     figures = lu_b(layout, top, um)
     for name in METALS:
         figures.update(wide_space(layout, top, name, um))
@@ -846,7 +847,7 @@ def measure(path, top_name=None, ring=False, current=None, grid=GRID_UM, lef=TEC
             figures.update(found)
             failed += bad
         if current is not None:
-            found, bad = current_path(layout, top, nets, current, grid, lef, itf)
+            found, bad = current_path(layout, top, nets, current, grid, tech)
             figures.update(found)
             failed += bad
     return figures, failed, notes
