@@ -120,8 +120,8 @@ signoff/pending holds no row, and both configurations read SIGNOFF PASS in that 
 That CI run took 690 s of wall time on 8 cores, with `make test` (the sequencer's flow and routed
 netlist, 185 pytest cases, the sequencer self-check and the own layout rules) and both
 configurations, faults included. Its CPU time was not measured. Its longest single run was the wake
-bench at tt, about 440 s. A second clean-clone run, on revision cb77ec0, whose changes since are docs and
-one comment, was green in 716 s of wall time and 55 CPU minutes, with the same figures.
+bench at tt, about 440 s. A later clean-clone run, on revision 938e1af, whose changes since are docs, was
+green in 688 s of wall time and 52 CPU minutes, with the same figures.
 
 ## Running
 
