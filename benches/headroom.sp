@@ -21,12 +21,19 @@ op
 let vds_m1_mv = 1e3*v(xdut.xcore.xamp.x)
 let vdsat_m1_mv = 1e3*@n.xdut.xcore.xamp.xm1_01.nsg13_lv_nmos[vdss]
 let m1_margin_mv = vds_m1_mv - vdsat_m1_mv
-let vds_m4_mv = 1e3*(v(xdut.xcore.bias) - v(xdut.xcore.xmirror.y))
+let vds_m4_mv = 1e3*(v(xdut.xcore.ref) - v(xdut.xcore.xmirror.y))
 let vdsat_m4_mv = 1e3*@n.xdut.xcore.xmirror.xm4a.nsg13_lv_nmos[vdss]
 let m4_margin_mv = vds_m4_mv - vdsat_m4_mv
 let vcas_mv = 1e3*v(xdut.xcore.vcas)
 let ld_series = 2*pi*4e9*3.6e-9/10
 let i_core_error_pct = 100*(1e3*(v(vdd) - v(xdut.d))/ld_series/(-14e3*i(Vref_out)) - 1)
-print vds_m1_mv vdsat_m1_mv m1_margin_mv vds_m4_mv vdsat_m4_mv m4_margin_mv vcas_mv i_core_error_pct
+let pin_mv = 1e3*v(iref)
+let pin_margin_mv = 1e3*(v(vdd) - 0.25) - pin_mv
+let shift_mv = 1e3*(v(xdut.xcore.ref) - v(xdut.xcore.bias))
+let trickle_ua = 1e6*@n.xdut.xcore.xmirror.xmt.nsg13_lv_nmos[ids]
+let edge_mv = 1e3*v(xdut.xcore.xcascode.edge)
+let replica_ua = 1e6*@n.xdut.xcore.xcascode.xmc.nsg13_lv_nmos[ids]
+let replica_vgs_mv = 1e3*(v(xdut.xcore.vcas) - v(xdut.xcore.xcascode.rep))
+print vds_m1_mv vdsat_m1_mv m1_margin_mv vds_m4_mv vdsat_m4_mv m4_margin_mv vcas_mv i_core_error_pct pin_mv pin_margin_mv shift_mv trickle_ua edge_mv replica_ua replica_vgs_mv
 .endc
 .end

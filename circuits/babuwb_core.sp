@@ -6,7 +6,7 @@
 
 .subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge
 Xamp in g d fb vcas out vss lna_core
-Xmirror bias g vcas vss bias_mirror
-Xcascode top bias vcas vss cascode_bias
-Xswitches vdd vss sleep_n precharge iref bias top g vcas wake_switches
+Xmirror ref bias g vcas vss bias_mirror
+Xcascode top ref bias vcas vss cascode_bias
+Xswitches vdd vss sleep_n precharge iref ref bias top g vcas wake_switches
 .ends babuwb_core

@@ -1,19 +1,20 @@
-* Cascode gate bias, a threshold-tracking replica of M2 on a resistor
-.subckt cascode_bias top bias vcas vss
+* Cascode gate bias, a threshold-tracking replica of M2 on a replica of M1
+.subckt cascode_bias top ref bias vcas vss
 
 * REPLICA CURRENT
 XMr r1 bias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1  ; about 80 uA off the mirror's gate
-XMrca pg bias r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1  ; wide cascode holds Mr near M3's drain voltage
-XMrcb pg bias r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
-XMpd pg pg top top sg13_lv_pmos w=320u l=0.26u ng=32  ; weak inversion; with 0.1 V left at ss_cold Mpo still gives four fifths
-XMpo vcas pg top top sg13_lv_pmos w=320u l=0.26u ng=32
+XMrca pg ref r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1  ; on ref, so Mr keeps its drain voltage hot
+XMrcb pg ref r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
+XMpd pg pg top top sg13_lv_pmos w=320u l=0.4u ng=32  ; weak inversion; 0.4 um keeps the current within 15 % when vcas nears the rail
+XMpo vcas pg top top sg13_lv_pmos w=320u l=0.4u ng=32
 
-* REPLICA OF M2
-* Mc sits near M2's current density with its source raised as M2's is, so vcas follows M2's
-* threshold and body effect. Rc sets M1's drain voltage. rhigh falls 2300 ppm/K, which
-* lowers that voltage hot, where M4 runs short of room, and raises it cold, where M1 does.
-XMc vcas vcas rep vss sg13_lv_nmos w=4.8u l=0.13u ng=1 rfmode=1
-XRc rep vss vss rhigh w=1u l=3.4u b=0  ; 4.9 kohm
+* REPLICAS OF M2 AND M1
+* Me has M1's gate and sits in triode, so its drain follows M1's saturation voltage over process and
+* temperature. Mc, narrow and dense, adds about 0.2 V over M2's gate-source voltage, and Rc the
+* last 20 mV. Together they hold M1's drain 80 to 120 mV above its vdss.
+XMc vcas vcas rep vss sg13_lv_nmos w=0.56u l=0.13u ng=1 rfmode=1
+XRc rep edge vss rhigh w=1u l=0.3u b=0  ; 0.5 kohm
+XMe edge bias vss vss sg13_lv_nmos w=10u l=0.13u ng=1 rfmode=1
 
 XCbyp vcas vss cap_cmim w=36.5u l=36.5u  ; 2 pF
 .ends cascode_bias

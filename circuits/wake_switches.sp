@@ -1,5 +1,5 @@
 * Power-down and fast-wake switches
-.subckt wake_switches vdd vss sleep_n precharge iref bias top g vcas
+.subckt wake_switches vdd vss sleep_n precharge iref ref bias top g vcas
 
 * LOCAL INVERTERS
 XMsn sleep sleep_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -15,8 +15,8 @@ XMcv vcas sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * Stacked NMOS and a 0.26 um PMOS cut the leakage into iref in sleep from 1.3 to 0.4 uA at ff_hot.
 * A longer NMOS leaks more here, and a stacked PMOS at 0.13 um more than one at 0.26 um.
 XMrn1 iref sleep_n ref_mid vss sg13_lv_nmos w=60u l=0.13u ng=12  ; 1 mA at under 100 mV with Mrp
-XMrn2 ref_mid sleep_n bias vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMrp iref sleep bias vdd sg13_lv_pmos w=120u l=0.26u ng=24
+XMrn2 ref_mid sleep_n ref vss sg13_lv_nmos w=60u l=0.13u ng=12
+XMrp iref sleep ref vdd sg13_lv_pmos w=200u l=0.26u ng=40  ; 60 mV at 1 mA, room for the drain shift under the pin ceiling
 
 * REPLICA SUPPLY SWITCH
 XMdp top sleep vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ; 150 uA at under 10 mV; stacked with the replica's PMOS in sleep

@@ -110,11 +110,18 @@ def run_bench(config, bench, corners, jobs):
 
 def main():
     parser = argparse.ArgumentParser(description="Run each block's shortest bench at the crossings.")
-    parser.add_argument("benches", nargs="+")
+    parser.add_argument("benches", nargs="*")
+    parser.add_argument("--corner-tables", action="store_true",
+                        help="print the crossings as [[corner]] tables for a scratch configuration, and run nothing")
     parser.add_argument("--config", type=Path, default=Path("signoff/babuwb.toml"))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--record", type=Path, default=Path("runs/crossings.txt"))
     args = parser.parse_args()
+    if args.corner_tables:
+        print("".join(corner_table(corner) for corner in CROSSINGS), end="")
+        return 0
+    if not args.benches:
+        parser.error("name at least one bench")
 
     # SCRATCH CONFIGURATION
     SCRATCH.mkdir(parents=True, exist_ok=True)
