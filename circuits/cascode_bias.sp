@@ -12,8 +12,8 @@ XMpo vcas pg top top sg13_lv_pmos w=320u l=0.4u ng=32
 * Me has M1's gate and sits in triode, so its drain follows M1's saturation voltage over process and
 * temperature. Mc, narrow and dense, adds about 0.2 V over M2's gate-source voltage, and Rc the
 * last 20 mV. Together they hold M1's drain 80 to 120 mV above its vdss.
-XMc vcas vcas rep vss sg13_lv_nmos w=0.56u l=0.13u ng=1 rfmode=1
-XRc rep edge vss rhigh w=1u l=0.3u b=0  ; 0.5 kohm
+XMc vcas vcas rep vss sg13_lv_nmos w=0.55u l=0.13u ng=1 rfmode=1
+XRc rep edge vss rhigh w=1.6u l=0.5u b=0  ; 0.5 kohm
 XMe edge bias vss vss sg13_lv_nmos w=10u l=0.13u ng=1 rfmode=1
 
 XCbyp vcas vss cap_cmim w=36.5u l=36.5u  ; 2 pF
