@@ -16,7 +16,7 @@ XMcv vcas sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 * A longer NMOS leaks more here, and a stacked PMOS at 0.13 um more than one at 0.26 um.
 XMrn1 iref sleep_n ref_mid vss sg13_lv_nmos w=60u l=0.13u ng=12  ; 1 mA at under 100 mV with Mrp
 XMrn2 ref_mid sleep_n ref vss sg13_lv_nmos w=60u l=0.13u ng=12
-XMrp iref sleep ref vdd sg13_lv_pmos w=200u l=0.26u ng=40  ; 60 mV at 1 mA, room for the drain shift under the pin ceiling
+XMrp iref sleep ref vdd sg13_lv_pmos w=200u l=0.26u ng=25  ; 60 mV at 1 mA, room for the drain shift under the pin ceiling
 
 * REPLICA SUPPLY SWITCH
 XMdp top sleep vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ; 150 uA at under 10 mV; stacked with the replica's PMOS in sleep
