@@ -2,7 +2,8 @@
 .subckt cascode_bias top ref bias vcas vss
 
 * REPLICA CURRENT
-XMr r1 bias vss vss sg13_lv_nmos w=6u l=0.13u ng=1 rfmode=1  ; about 180 uA off the mirror's gate
+XMra r1 bias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1  ; about 180 uA off the mirror's gate
+XMrb r1 bias vss vss sg13_lv_nmos w=3u l=0.13u ng=1 rfmode=1
 XMrca pg ref r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1  ; on ref, so Mr keeps its drain voltage hot
 XMrcb pg ref r1 vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
 XMpd pg pg top top sg13_lv_pmos w=320u l=0.4u ng=32  ; weak inversion; 0.4 um keeps the current within 15 % when vcas nears the rail

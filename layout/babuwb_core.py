@@ -82,7 +82,7 @@ def pcell(name, x, y, **params):
     return cell
 
 
-STRIP_PITCH = {0.13: 0.52, 0.26: 0.64}  # strip pitch of the RF MOS PCells at each gate length
+STRIP_PITCH = {0.13: 0.52, 0.26: 0.64, 0.4: 0.78}  # strip pitch of the RF MOS PCells at each gate length
 
 
 def outline(kind, ws, ng, l=0.13):
@@ -183,7 +183,8 @@ class Transistor:
 
 
 class Resistor:
-    """An rppd or rhigh PCell, straight; heads are Metal1 across the width below and above the body."""
+    """An rppd, rhigh or rsil PCell, straight; an rppd's or rhigh's heads are Metal1 across the width
+    below and above the body."""
 
     def __init__(self, w, l, x, y, kind="rppd"):
         self.w, self.l, self.x, self.y = w, l, x, y
@@ -235,21 +236,23 @@ class Mim:
 # SIZES
 FINGER = 12.0      # M1, M2 finger width (um)
 HALF = 14          # fingers on each side of the mirror devices
-MIRROR = 2         # M3, M4 fingers
-MIRROR_CASCODE = 15.0  # M4 finger width (um)
+MIRROR = 2         # M3 fingers
+MIRROR_CASCODE = 10.0  # M4 and Mt finger width (um)
+CASCODE_FINGERS = 3    # M4's two and Mt
 CIN = COUT = 57.7  # MIM sides (um)
 CF = CBYP = 36.5
 
 # TRANSISTOR COLUMNS
 # The input column holds a dummy, one run of M1's 14 fingers, M3's two and M1's other 14, and a dummy.
 # The cascode column holds a dummy, M2's 28 fingers and a dummy, above M4. Neighbours share a guard
-# ring row, but M4 has a ring of its own, since its wider fingers put the ring's contacts elsewhere.
+# ring row, but M4 has a ring of its own, since its narrower fingers put the ring's contacts elsewhere.
+# M4's device holds Mt as its third finger, whose drain strip is bias.
 column_gap = 2.22
 # Metal3 bar slots across a device's strips. In the cascode column the x bars are narrower, to keep
 # them 1 um from the d bars.
 BARS = {"input": [(1.24, 3.54), (4.14, 7.04), (7.64, 10.54), (11.14, 13.04)],
         "cascode": [(1.24, 3.14), (4.14, 7.04), (8.04, 10.14), (11.14, 13.04)],
-        "mirror": [(1.24, 3.84), (5.04, 7.64), (8.84, 11.44), (13.24, 16.04)]}
+        "mirror": [(1.24, 3.34), (3.94, 6.04), (6.64, 8.74), (9.34, 11.04)]}
 Y_STRIP = HALF + MIRROR // 2  # M3's drain strip in the input run
 
 
@@ -264,7 +267,7 @@ def column(x, y, parts):
 
 left_column = column(0.0, 0.0, [(FINGER, 1, ()), (FINGER, 2 * HALF + MIRROR, (HALF, HALF + MIRROR)),
                                  (FINGER, 1, ())])
-mirror_right = Transistor("rfnmos", MIRROR_CASCODE, MIRROR, left_column[0].width + column_gap, 0.0)
+mirror_right = Transistor("rfnmos", MIRROR_CASCODE, CASCODE_FINGERS, left_column[0].width + column_gap, 0.0)
 right_column = column(mirror_right.x, mirror_right.height + 0.4,
                       [(FINGER, 1, ()), (FINGER, 2 * HALF, ()), (FINGER, 1, ())])
 run, cascode = left_column[1], right_column[1]
@@ -367,9 +370,9 @@ for y1 in (x_span[0], x_span[1] - 2.0):
     rect("TopMetal1", slot(run, 1)[0], y1, slot(run, 3)[1], y1 + 2.0)
 rect("TopMetal1", slot(cascode, 0)[0], x_span_right[0], slot(cascode, 2)[1], x_span_right[1])
 
-# MIRROR NODES y AND bias
+# MIRROR NODES y, ref AND bias
 # y drops from its Metal4 row to Metal2 in the gap and runs down to M4's source bars. M4's drain
-# bars run down on Metal3 to the bias track.
+# bar runs down on Metal3 to the ref track, and Mt's to the bias track.
 y_line = (y_pad[0] + 0.1, y_pad[1] - 0.1)
 mirror_span = local_span(mirror_right)
 rect("Metal3", y_pad[0], y_row[0], y_pad[1], y_row[1])
@@ -384,9 +387,9 @@ for index in (0, 2):
     mirror_right.tap_strips(0, x1, x2)
     cuts("Via3", x1, mirror_span[0], x2, mirror_span[1])
 rect("Metal4", slot(mirror_right, 0)[0], mirror_span[0], slot(mirror_right, 2)[1], mirror_span[1])
-bias_stubs = [slot(mirror_right, index) for index in (1, 3)]
-for x1, x2 in bias_stubs:
-    mirror_right.tap_strips(1, x1, x2)
+ref_stub, bias_stub = slot(mirror_right, 1), slot(mirror_right, 3)
+mirror_right.tap_strip(1, *ref_stub)
+mirror_right.tap_strip(3, *bias_stub)
 
 # GATES
 # Each gate ring side carries a column of Via1 under a Metal2 plate out to its bus. The input run's
@@ -413,7 +416,7 @@ for device in (mirror_right, right_column[0], right_column[-1]):
 
 # SWITCH ROW AND CHANNEL
 # Every net of the switches runs on its own Metal4 track; each terminal rises to it on Metal3.
-TRACKS = ["g", "bias", "vcas", "top", "iref", "ref_mid", "sleep", "sleep_n", "precharge", "precharge_n",
+TRACKS = ["g", "bias", "vcas", "top", "iref", "ref", "ref_mid", "sleep", "sleep_n", "precharge", "precharge_n",
           "vdd"]
 track = {net: (-4.6 - 1.4 * n - 0.8, -4.6 - 1.4 * n) for n, net in enumerate(TRACKS)}
 track["vss"] = vss_bus
@@ -424,8 +427,8 @@ SWITCHES = [  # kind, finger width, fingers, gate length, source strips, drain s
     ("rfnmos", 5, 2, 0.13, "g", "bias", "precharge", "vss"),             # Mbn, Rbias short
     ("rfpmos", 5, 4, 0.13, "g", "bias", "precharge_n", "vdd"),           # Mbp
     ("rfnmos", 5, 12, 0.13, "ref_mid", "iref", "sleep_n", "vss"),        # Mrn1, reference switch
-    ("rfnmos", 5, 12, 0.13, "bias", "ref_mid", "sleep_n", "vss"),        # Mrn2
-    ("rfpmos", 5, 24, 0.26, "bias", "iref", "sleep", "vdd"),             # Mrp
+    ("rfnmos", 5, 12, 0.13, "ref", "ref_mid", "sleep_n", "vss"),         # Mrn2
+    ("rfpmos", 8, 25, 0.26, "ref", "iref", "sleep", "vdd"),              # Mrp
     ("rfnmos", 1, 1, 0.13, "vss", "sleep", "sleep_n", "vss"),            # Msn, sleep inverter
     ("rfpmos", 2, 1, 0.13, "vdd", "sleep", "sleep_n", "vdd"),            # Msp
     ("rfnmos", 1, 1, 0.13, "vss", "precharge_n", "precharge", "vss"),    # Mpn, precharge inverter
@@ -447,7 +450,15 @@ def rise(net, x1, y1, x2):
 replica_x = vcas_bus[1] + 3.3
 replica_bias = (replica_x - 2.9, replica_x - 1.9)
 replica_top = (replica_x - 1.5, replica_x - 0.5)
-reserved = [bias_bus, g_bus, vcas_bus, replica_bias, replica_top] + bias_stubs
+REPLICA_ROW = [(3.0, 2), (FINGER, 2), (1.05, 1), (10.0, 2)]  # Mr, Mrc, Mc, Me
+row_end = replica_x + sum(outline("rfnmos", ws, ng)[1] + 0.5 for ws, ng in REPLICA_ROW) - 0.5
+me_gate = (row_end + 0.3, row_end + 0.8)
+mrc_x = replica_x + outline("rfnmos", *REPLICA_ROW[0])[1] + 0.5
+mrc_gate = (mrc_x + 9.0, mrc_x + 9.5)
+RS_X = -10.0  # Rs, left of the Rbias group
+rs_stub = (RS_X + 0.02, RS_X + 0.48)
+reserved = [bias_bus, g_bus, vcas_bus, replica_bias, replica_top, ref_stub, bias_stub, rs_stub, me_gate,
+            mrc_gate]
 
 
 def clear(ranges):
@@ -476,8 +487,8 @@ for kind, ws, ng, length, source, drain, gate, bulk in SWITCHES:
     cuts("Via2", tap[0], ring[0], tap[1], ring[1], inset_x=0.155, inset_y=0.065)
     rise(bulk, tap[0], ring[0], tap[1])
     x += device.width + 2.0
-for x1, x2 in bias_stubs:
-    rise("bias", x1, mirror_span[1], x2)
+rise("ref", ref_stub[0], mirror_span[1], ref_stub[1])
+rise("bias", bias_stub[0], mirror_span[1], bias_stub[1])
 
 # BIAS RESISTOR
 # Rbias sits left of the buses, jogging on Metal2 to each.
@@ -487,17 +498,37 @@ cuts("Via2", bias_bus[0], jog[0], bias_bus[1], jog[1], inset_y=0.055)
 jog = rbias.jog("top", g_bus[1])
 cuts("Via2", g_bus[0], jog[0], g_bus[1], jog[1], inset_y=0.055)
 
+# DRAIN SHIFT RESISTOR
+# Rs stands left of Rbias. Its lower head drops to the ref track on Metal3, and its upper head
+# jogs on Metal2 to the bias bus. An rsil head is too short for Via1, so each head gets a pad.
+RS_LENGTH = 26.0
+RS_Y = 0.0
+rs = Resistor(0.5, RS_LENGTH, RS_X, RS_Y, kind="rsil")
+low_pad = (RS_X + 0.02, RS_Y - 1.33, RS_X + 0.48, RS_Y - 0.07)
+rect("Metal1", *low_pad)
+for cut, metal in (("Via1", "Metal2"), ("Via2", None)):
+    cuts(cut, low_pad[0], low_pad[1], low_pad[2], low_pad[1] + 0.8)
+    if metal:
+        rect(metal, low_pad[0], low_pad[1], low_pad[2], low_pad[1] + 0.8)
+rise("ref", rs_stub[0], low_pad[1] + 0.8, rs_stub[1])
+high = RS_Y + RS_LENGTH
+rect("Metal1", RS_X + 0.02, high + 0.07, RS_X + 0.48, high + 1.33)
+cuts("Via1", RS_X + 0.02, high + 0.53, RS_X + 0.48, high + 1.33)
+rect("Metal2", RS_X + 0.02, high + 0.53, bias_bus[1], high + 1.33)
+cuts("Via2", bias_bus[0], high + 0.53, bias_bus[1], high + 1.33)
+
 # CASCODE BIAS
-# The replica's NMOS stand in a row (Mr, the Mrc pair, Mc) under the PMOS pair Mpd and Mpo. bias and
-# top come down on stubs left of the row, Mrc's drain bar rises into the pg plate between the PMOS,
-# and Mpo's drain bar comes down onto Mc's drain.
-mr = Transistor("rfnmos", 3.0, 1, replica_x, 0.0)
-mrc = Transistor("rfnmos", FINGER, 2, mr.x + mr.width + 0.5, 0.0)
-mc = Transistor("rfnmos", 4.8, 1, mrc.x + mrc.width + 0.5, 0.0)
-mpd = Transistor("rfpmos", 10.0, 32, replica_x, mrc.height + 0.66, l=0.26)
-mpo = Transistor("rfpmos", 10.0, 32, mpd.x + mpd.width, mpd.y, l=0.26)
-rc, = resistor_group(1.0, 3.4, mc.x + mc.width + 0.66, 0.5, 1, 2.0, kind="rhigh")
-rect("Metal1", mr.x + 0.03, mr.ring_rows()[0][0], mc.x + mc.width - 0.03, mr.ring_rows()[0][1])
+# The replica's NMOS stand in a row (Mr, the Mrc pair, Mc, Me) under the PMOS pair Mpd and Mpo. bias
+# and top come down on stubs left of the row, Mrc's drain bar rises into the pg plate between the
+# PMOS, and Mpo's drain bar comes down onto Mc's drain. Rc stands right of Me.
+row = []
+for ws, ng in REPLICA_ROW:
+    row.append(Transistor("rfnmos", ws, ng, row[-1].x + row[-1].width + 0.5 if row else replica_x, 0.0))
+mr, mrc, mc, me = row
+mpd = Transistor("rfpmos", 10.0, 32, replica_x, mrc.height + 0.66, l=0.4)
+mpo = Transistor("rfpmos", 10.0, 32, mpd.x + mpd.width, mpd.y, l=0.4)
+rc = Resistor(5.0, 0.5, me_gate[1] + 1.2, 2.0, kind="rhigh")
+rect("Metal1", mr.x + 0.03, mr.ring_rows()[0][0], me.x + me.width - 0.03, mr.ring_rows()[0][1])
 
 # vss and r1
 vss_tap = (mr.x + 1.24, mr.x + 2.44)
@@ -515,15 +546,19 @@ for device, (x1, x2) in zip((mr, mrc), r1_taps):
     cuts("Via3", x1, r1_row[0], x2, r1_row[1])
 rect("Metal4", r1_taps[0][0], r1_row[0], r1_taps[1][1], r1_row[1])
 
-# bias
+# bias and ref
+# Mr's gate is bias, from the stub left of the row. The Mrc pair's is ref, from a stub under it.
 gate_row = (0.71, 0.96)
-rect("Metal2", replica_bias[0], gate_row[0], mrc.x + mrc.width - 1.01, gate_row[1])
+rect("Metal2", replica_bias[0], gate_row[0], mr.x + mr.width - 1.01, gate_row[1])
+rect("Metal2", mrc.x + 1.01, gate_row[0], mrc.x + mrc.width - 1.01, gate_row[1])
 for device in (mr, mrc):
     cuts("Via1", device.x + 1.01, gate_row[0], device.x + device.width - 1.01, gate_row[1] + 0.05,
          inset_y=0.055)
 rect("Metal2", replica_bias[0], -0.5, replica_bias[1], gate_row[1])
 cuts("Via2", replica_bias[0], -0.5, replica_bias[1], gate_row[1])
 rise("bias", replica_bias[0], gate_row[1], replica_bias[1])
+cuts("Via2", mrc_gate[0], gate_row[0], mrc_gate[1], gate_row[1], inset_y=0.005)
+rise("ref", mrc_gate[0], gate_row[1], mrc_gate[1])
 
 # pg
 pg_plate = (mpd.x + 8.6, mpo.gate_side("left")[1])
@@ -555,7 +590,9 @@ cuts("Via3", replica_top[0], top_row[0], replica_top[1], top_row[1])
 rise("top", replica_top[0], top_row[1], replica_top[1])
 
 # vcas
-vcas_tap = (mpo.x + 8.5, mpo.x + 11.0)
+# Mc's strips are under a micron long, so its drain and source bars share them side by side, each
+# under 0.39 um wide to keep the narrow-line space.
+vcas_tap = (mc.left - 0.08, mc.left + 0.3)
 vcas_row = (pmos_span[1] - 1.5, pmos_span[1])
 rect("Metal3", vcas_tap[0], gate_row[0] - 0.05, vcas_tap[1], pmos_span[1])
 mpo.tap_strips(1, *vcas_tap)
@@ -569,18 +606,34 @@ cuts("Via3", vcas_tap[0], vcas_row[0], vcas_tap[1], vcas_row[1])
 vcas_top = vcas_row[1]
 
 # rep and Rc
-rep_tap = (mc.x + 3.74, mc.x + 5.94)
-x1, y1, x2, y2 = rc.pad("top", 0.4)
+rep_tap = (mc.left + 0.52, mc.left + 0.9)
+x1, y1, x2, y2 = rc.pad("top", 0.8)
 rep_row = (y1 - 0.3, y2)
 rect("Metal3", rep_tap[0], local_span(mc)[0], rep_tap[1], rep_row[1])
 mc.tap_strips(0, *rep_tap)
 cuts("Via3", rep_tap[0], rep_row[0], rep_tap[1], rep_row[1])
 stack("Metal1", "Metal4", x1, rep_row[0], x2, rep_row[1])
 rect("Metal4", rep_tap[0], rep_row[0], x2, rep_row[1])
-x1, y1, x2, _ = rc.pad("bottom", 4.1)
-stack("Metal1", "Metal4", x1, vss_bus[0], x2, vss_bus[1])
 
-cbyp = Mim(CBYP, rc.x + 4.7, 0.0)
+# edge, Me and its gate
+# Me's drain bar meets Rc's lower head on a Metal4 row under the rep row. Its source bars drop to
+# the vss bus, and its gate rises from the right side of its ring to the bias track.
+x1, y1, x2, y2 = rc.pad("bottom", 1.0)
+edge_row = (y1, y1 + 0.8)
+stack("Metal1", "Metal4", x1, edge_row[0], x2, edge_row[1])
+edge_tap = (me.x + 4.9, me.x + 7.1)
+rect("Metal3", edge_tap[0], edge_row[0], edge_tap[1], local_span(me)[1])
+me.tap_strips(1, *edge_tap)
+cuts("Via3", edge_tap[0], edge_row[0], edge_tap[1], edge_row[1])
+rect("Metal4", edge_tap[0], edge_row[0], x2, edge_row[1])
+for x1, x2 in ((me.x + 1.3, me.x + 3.9), (me.x + 8.1, me.x + 10.7)):
+    me.tap_strips(0, x1, x2)
+    rise("vss", x1, local_span(me)[1], x2)
+jog = me.gate_tap("right", me_gate[1])
+cuts("Via2", me_gate[0], jog[0], me_gate[1], jog[1], inset_x=0.15, inset_y=0.005)
+rise("bias", me_gate[0], jog[1], me_gate[1])
+
+cbyp = Mim(CBYP, rc.x + rc.w + 1.7, 0.0)
 rect("Metal5", cbyp.x1 - 0.6, vss_bus[0], cbyp.x1 + 4.0, cbyp.y1)
 cuts("Via4", cbyp.x1 - 0.6, vss_bus[0], cbyp.x1 + 4.0, vss_bus[1])
 stack("Metal3", "TopMetal1", vcas_bus[0], 18.0, vcas_bus[0] + 1.72, 20.0)
