@@ -15,6 +15,9 @@ def _parser():
     bench = benches.add_parser("sparams", help="wide.s2p and band.s2p")
     bench.add_argument("folder")
 
+    bench = benches.add_parser("sparams_wide", help="wide.s2p and high.s2p")
+    bench.add_argument("folder")
+
     bench = benches.add_parser("noise", help="noise.raw")
     bench.add_argument("folder")
 
@@ -51,6 +54,9 @@ def bench_figures(args):
     if args.bench == "sparams":
         from babuwb.sparams import read_sparam_figures
         return read_sparam_figures(args.folder)
+    if args.bench == "sparams_wide":
+        from babuwb.sparams import read_stability_figures
+        return read_stability_figures(args.folder)
     if args.bench == "noise":
         from babuwb.noise import read_noise_figures
         return read_noise_figures(args.folder)

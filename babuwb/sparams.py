@@ -11,6 +11,7 @@ from babuwb.sweep import check_decade, check_linear, places
 Z0 = 50.0
 WIDE_START, WIDE_STOP, WIDE_PER_DECADE = 0.1e9, 20e9, 100
 BAND_START, BAND_STOP = 3.1e9, 5.0e9
+HIGH_START, HIGH_STOP = 20e9, 40e9
 
 
 def read_touchstone(path):
@@ -69,8 +70,31 @@ def sparam_figures(wide, band, wide_name="wide.s2p", band_name="band.s2p"):
     }
 
 
+def stability_figures(wide, high, wide_name="wide.s2p", high_name="high.s2p"):
+    check_decade(wide.f, WIDE_START, WIDE_STOP, WIDE_PER_DECADE, wide_name)
+    check_linear(high.f, HIGH_START, HIGH_STOP, high_name)
+
+    frequency = np.concatenate([wide.f, high.f])
+    where = places(wide.f, wide_name) + places(high.f, high_name)
+    k, delta = rollet(np.concatenate([wide.s, high.s]))
+    k_min = least(k, where)
+
+    return {
+        "k_min": k_min,
+        "k_min_ghz": frequency[where.index(k_min.where)] / 1e9,
+        "delta_max": greatest(delta, where),
+    }
+
+
 def read_sparam_figures(folder):
     folder = Path(folder)
     wide = read_touchstone(folder / "wide.s2p")
     band = read_touchstone(folder / "band.s2p")
     return sparam_figures(wide, band, str(folder / "wide.s2p"), str(folder / "band.s2p"))
+
+
+def read_stability_figures(folder):
+    folder = Path(folder)
+    wide = read_touchstone(folder / "wide.s2p")
+    high = read_touchstone(folder / "high.s2p")
+    return stability_figures(wide, high, str(folder / "wide.s2p"), str(folder / "high.s2p"))

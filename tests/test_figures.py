@@ -156,6 +156,57 @@ def test_missing_touchstone_fails(attenuator_sp, tmp_path):
     fails("sparams", tmp_path, match="band.s2p: no such file")
 
 
+# STABILITY TO 40 GHZ
+
+@pytest.fixture(scope="module")
+def feedback_amp_wide(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("feedback_amp_wide")
+    simulate("feedback_amp_wide.sp", folder)
+    return folder
+
+
+def test_feedback_amplifier_stability_to_40_ghz(feedback_amp_wide):
+    gm, rin, rfb, rout = 0.1, 100.0, 300.0, 75.0
+    y = np.array([[1 / rin + 1 / rfb, -1 / rfb], [gm - 1 / rfb, 1 / rout + 1 / rfb]])
+    expected = expected_figures(s_from_y(y))
+    result = figures("sparams_wide", feedback_amp_wide)
+    assert list(result) == ["k_min", "k_min_ghz", "delta_max"]
+    assert result["k_min"] == pytest.approx(expected["k_min"], rel=1e-4)
+    assert result["delta_max"] == pytest.approx(expected["delta_max"], rel=1e-4)
+    assert 0.1 <= result["k_min_ghz"] <= 40
+
+
+@pytest.mark.parametrize("name, line, match", [
+    ("high.s2p", -1, "uniform grid from 20 to 40 GHz"),
+    ("high.s2p", 50, "uniform grid from 20 to 40 GHz"),
+    ("wide.s2p", -1, "231 points at 100 a decade"),
+])
+def test_stability_sweep_missing_part_of_its_grid_fails(feedback_amp_wide, tmp_path, name, line, match):
+    for other in ("wide.s2p", "high.s2p"):
+        shutil.copy(feedback_amp_wide / other, tmp_path / other)
+    lines = (feedback_amp_wide / name).read_text().splitlines(keepends=True)
+    copy_without_line(feedback_amp_wide / name, tmp_path / name, line % len(lines))
+    fails("sparams_wide", tmp_path, match=match)
+
+
+def test_stability_refuses_the_band_sweep(attenuator_sp, tmp_path):
+    shutil.copy(attenuator_sp / "wide.s2p", tmp_path / "wide.s2p")
+    shutil.copy(attenuator_sp / "band.s2p", tmp_path / "high.s2p")
+    fails("sparams_wide", tmp_path, match="uniform grid from 20 to 40 GHz")
+
+
+def test_garbled_stability_touchstone_fails(feedback_amp_wide, tmp_path):
+    shutil.copy(feedback_amp_wide / "wide.s2p", tmp_path / "wide.s2p")
+    text = (feedback_amp_wide / "high.s2p").read_text()
+    (tmp_path / "high.s2p").write_text(text.replace("e+10", "x+10", 1))
+    fails("sparams_wide", tmp_path, match="high.s2p: unreadable Touchstone file")
+
+
+def test_missing_stability_touchstone_fails(feedback_amp_wide, tmp_path):
+    shutil.copy(feedback_amp_wide / "wide.s2p", tmp_path / "wide.s2p")
+    fails("sparams_wide", tmp_path, match="high.s2p: no such file")
+
+
 # NOISE
 
 def test_matched_3db_pad_reads_3db(tmp_path):

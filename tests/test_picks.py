@@ -5,10 +5,11 @@ import skrf
 from babuwb import MeasurementError
 from babuwb.noise import noise_figure_db, noise_figures
 from babuwb.picks import greatest, least, spread
-from babuwb.sparams import sparam_figures
+from babuwb.sparams import sparam_figures, stability_figures
 
 WIDE = 1e8 * 10 ** (np.arange(231) / 100)
 BAND = np.linspace(3.1e9, 5.0e9, 20)
+HIGH = np.linspace(20e9, 40e9, 201)
 ORDERS = ["rising", "falling"]
 
 
@@ -87,6 +88,48 @@ def test_k_min_and_delta_max(order, source):
     place = f"{end_of(order, source) / 1e9:.6g} GHz in {source}.s2p"
     assert figures["k_min"].where == place
     assert figures["delta_max"].where == place
+
+
+# STABILITY PICKS TO 40 GHZ
+
+def gain_peak(frequency, centre):
+    return 5.0 / (1 + ((frequency - centre) / 1e9) ** 2)
+
+
+@pytest.mark.parametrize("centre, source", [(1e9, "wide"), (28.8e9, "high")])
+def test_stability_finds_the_dip_and_its_frequency(centre, source):
+    # With matched ports k = (1 + x^2) / 2x for x = |S12 S21|, so the gain peak of 5 against
+    # S12 of 0.1 gives k of 1.25 and |Delta| of 0.5 at its centre.
+    wide = network(WIDE, s11=0, s22=0, s12=0.1, s21=gain_peak(WIDE, centre))
+    high = network(HIGH, s11=0, s22=0, s12=0.1, s21=gain_peak(HIGH, centre))
+    figures = stability_figures(wide, high)
+    assert figures["k_min"].value == pytest.approx(1.25)
+    assert figures["k_min_ghz"] == pytest.approx(centre / 1e9)
+    assert figures["k_min"].where == f"{centre / 1e9:.6g} GHz in {source}.s2p"
+    assert figures["delta_max"].value == pytest.approx(0.5)
+    assert figures["delta_max"].where == figures["k_min"].where
+
+
+@pytest.mark.parametrize("source", ["wide", "high"])
+@pytest.mark.parametrize("order", ORDERS)
+def test_stability_k_min_and_delta_max_both_orders(order, source):
+    frequency = WIDE if source == "wide" else HIGH
+    feedback = ramp(0.02, 0.2, frequency.size, order)
+    varied = network(frequency, s12=feedback)
+    wide, high = (varied, network(HIGH)) if source == "wide" else (network(WIDE), varied)
+    figures = stability_figures(wide, high)
+
+    k, delta = rollet_by_hand(0.1, 3.0, feedback, 0.2)
+    end = frequency[-1] if order == "rising" else frequency[0]
+    assert figures["k_min"].value == pytest.approx(k.min())
+    assert figures["delta_max"].value == pytest.approx(delta.max())
+    assert figures["k_min_ghz"] == pytest.approx(end / 1e9)
+    assert figures["k_min"].where == f"{end / 1e9:.6g} GHz in {source}.s2p"
+
+
+def test_stability_refuses_a_sweep_that_stops_short():
+    with pytest.raises(MeasurementError, match="20 to 40 GHz"):
+        stability_figures(network(WIDE), network(HIGH[:-20]))
 
 
 # NOISE PICK
