@@ -70,6 +70,13 @@ XRp fb g vss rppd w=4u l=0.5u b=0  ; 50 ohm across Lf, holds k above 1 on the ex
 * OUTPUT SHUNT
 XRsh out vss vss rppd w=0.5u l=3.6u b=0  ; 2 kohm at the output port, holds k above 1 up to 20 GHz at the cold corners
 
+* OUTPUT DAMPER
+* Above 20 GHz the output port is nearly lossless, and the 117 fF from d to x that the layout puts
+* around M2 then takes k to 0.84 near 29 GHz at ss_cold. This series RC loads the output there and
+* hardly at all in band.
+XRdamp out damp vss rppd w=4u l=0.5u b=0  ; 50 ohm
+XCdamp damp vss cap_cmim w=5.8u l=5.8u  ; 51 fF
+
 * DC BLOCKS
 XCin in g cap_cmim w=57.7u l=57.7u  ; 5 pF
 XCout d out cap_cmim w=57.7u l=57.7u  ; 5 pF

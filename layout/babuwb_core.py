@@ -239,6 +239,7 @@ MIRROR = 2         # M3, M4 fingers
 MIRROR_CASCODE = 15.0  # M4 finger width (um)
 CIN = COUT = 57.7  # MIM sides (um)
 CF = CBYP = 36.5
+CDAMP = 5.8
 
 # TRANSISTOR COLUMNS
 # The input column holds a dummy, one run of M1's 14 fingers, M3's two and M1's other 14, and a dummy.
@@ -629,6 +630,18 @@ x1, y1, x2, y2 = rsh.pad("top", 2.0)
 stack("Metal1", "Metal5", x1, y1 + 0.5, x2, y2)
 rect("Metal5", cout.x2, y1 + 0.5, x2, y2)
 
+# OUTPUT DAMPER
+# Rdamp and Cdamp stand right of Cout, above Rsh. Rdamp's lower head reaches Cout's lower plate (out)
+# on Metal5, its upper head Cdamp's top plate on TopMetal1. Cdamp's lower plate meets the tie ring.
+rdamp, = resistor_group(4.0, 0.5, 80.0, 62.0, 1, 5.2)
+cdamp = Mim(CDAMP, 97.0, 61.0)
+x1, y1, x2, y2 = rdamp.pad("bottom", 2.0)
+stack("Metal1", "Metal5", x1, y1, x2, y1 + 1.0)
+rect("Metal5", cout.x2, y1, x2, y1 + 1.0)
+x1, y1, x2, y2 = rdamp.pad("top", 2.5)
+stack("Metal1", "TopMetal1", x1, y2 - 2.0, x2, y2)
+rect("TopMetal1", x1, y2 - 2.0, cdamp.x1 + 0.5, y2)
+
 # BUSES AND TRACKS
 for net, bus, upper in (("g", g_bus, g_top), ("bias", bias_bus, column_top - 0.5), ("vcas", vcas_bus, vcas_top)):
     rect("Metal3", bus[0], track[net][0], bus[1], upper)
@@ -677,6 +690,7 @@ for x1, y1, x2, y2 in sides[:2] + [(outer.left, outer.bottom, outer.left + 1.0, 
         for below, above in zip(METALS[:4], METALS[1:5]):
             cuts(CUTS[below, above], *block)
 rect("Metal4", cbyp.x1 + 4.0, vss_bus[0], outer.right - 0.5, vss_bus[1])
+rect("Metal5", cdamp.x2, cdamp.y1 + 1.0, outer.right - 0.5, cdamp.y2 - 1.0)
 middle = (vss_plate[0] + vss_plate[2]) / 2
 rect("Metal5", middle - 1.5, outer.bottom + 0.5, middle + 1.5, vss_plate[1] + 0.5)
 
