@@ -158,6 +158,23 @@ k below 1 at the fast, cold crossing
    to 1.13 or more at all eleven corners and crossings, for 0.1 to 0.2 dB of S21. These figures come
    from copies of the crossings and sign-off runs' netlists with the shunt added, run by hand.
 
+k below 1 near 29 GHz (C2)
+   The sparams_wide bench sweeps the extracted core from 0.1 to 40 GHz, the decade grid of the
+   locked rows to 20 GHz and 100 MHz steps above it. Its first run (``signoff sim
+   signoff/babuwb.toml sparams_wide --samples 0 -j 2``) read k_min 0.843 at 28.5 GHz at ss_cold
+   and 1.087 at 29.4 GHz at ff_cold, with delta_max 0.937. The same bench at the crossings read
+   0.730 at 29.9 GHz at ff_cold_wcs and 0.981 at 28.8 GHz at tt_cold. At 28.5 GHz at ss_cold
+   S22 is -0.01 dB and S21 -12.0 dB, so the output port is nearly lossless there and k rests on
+   the phase of S12 S21 against S11 S22. Runs that changed one element at a time, under "Runs
+   behind finding C2" below, found the cause in the 117 fF from d to x that the layout places
+   around M2. Removing that capacitor alone took k at 28.5 GHz to 3.86. The pads and Cin do not
+   move k at all, and Cf, Lf and Cout move it by under 0.03. Rf, Rp and Rsh set how much loss
+   holds it up. A smaller Rsh would have cost 0.22 dB of S21 at ff_hot to cover ff_cold_wcs, so we
+   added a series RC from out to vss (Rdamp, rppd w 4 um, l 0.5 um, 50 ohm, and Cdamp, cmim
+   5.8 um square, 51 fF), which loads the output above 20 GHz and hardly at all in band. k at
+   28.5 GHz now reads 3.2 at ss_cold and 2.8 at ff_cold_wcs, and k_min sits between 6 and 7.6 GHz
+   at every corner and crossing, at 1.138 or more.
+
 S21 margin at the passives-against-transistors crossing (E2)
    On the schematic, ss transistors at 125 C and 1.14 V with bcs passives read s21_band 9.55 dB. On
    the first extraction (before the changes below) the same crossing read 9.85 dB against 10.49 dB at
@@ -292,6 +309,10 @@ Changes to the starting sizes
      -
      - 2 kohm (w 0.5 um, l 3.6 um), out to vss
      - k above 1 up to 20 GHz at the cold corners
+   * - Rdamp, Cdamp
+     -
+     - 50 ohm (rppd w 4 um, l 0.5 um) and 51 fF (cmim 5.8 um square) in series, out to vss
+     - k above 1 up to 40 GHz (finding C2)
    * - Lf
      - 1.5 nH
      - 2.5 nH
@@ -1219,3 +1240,204 @@ Before the shunt, k at ff_cold_wcs read 0.986 at 19.95 GHz, where S22 is -0.08 d
 a small output loss. The off-core inductors moved it little. Ld of 4.0 nH gave 1.014, and Lf of 3.0
 or 3.5 nH with it 1.020 or 1.027. Rp of 33 ohm (a resistor added across Lf in a scratch copy) added
 0.024 at Ld 3.2 nH.
+
+Runs behind finding C2
+----------------------
+
+Each run below edits one element in copies of the netlists (run.sp and cells.spice) of the first
+sparams_wide run at the corner named, on the extracted core before the damper, and runs ngspice on
+them by hand. The figures are read by babuwb.sparams as the bench's post reads them. Lf of 1.25 nH
+was a diagnosis only, since the inductor model stays as the specification gives it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - k_min at ss_cold
+     - k_min at ff_cold
+   * - None
+     - 0.843 at 28.5 GHz
+     - 1.087 at 29.4 GHz
+   * - Rsh open
+     - 0.610 at 28.6 GHz
+     - 0.831 at 29.9 GHz
+   * - Rsh about 4 kohm (l 7.2 um)
+     - 0.731 at 28.5 GHz
+     - 0.965 at 29.6 GHz
+   * - Rsh about 1 kohm (l 1.8 um)
+     - 1.045 at 28.3 GHz
+     - 1.172 at 6.76 GHz
+   * - Rp open
+     - -1.027 at 14.8 GHz
+     - -0.992 at 14.8 GHz
+   * - Rp about 100 ohm (w 2 um)
+     - 0.631 at 27.2 GHz
+     - 0.975 at 29.6 GHz
+   * - Rp shorted
+     - 0.980 at 28.3 GHz
+     - 1.119 at 29.0 GHz
+   * - Rf open
+     - -0.026 at 21.9 GHz
+     - 0.071 at 22.0 GHz
+   * - Rf halved (l 2.75 um)
+     - 1.062 at 15.1 GHz
+     - 1.130 at 11.2 GHz
+   * - Cf halved in area
+     - 0.844 at 28.5 GHz
+     - 1.086 at 29.4 GHz
+   * - Lf 1.25 nH
+     - 0.862 at 28.5 GHz
+     - 1.060 at 29.3 GHz
+   * - Cin halved in area
+     - 0.843 at 28.5 GHz
+     - 1.087 at 29.4 GHz
+   * - Cout halved in area
+     - 0.868 at 28.4 GHz
+     - 1.120 at 29.3 GHz
+   * - No pad at rfin, or none at rfout, or 200 fF at rfout
+     - 0.843 at 28.5 GHz
+     - 1.087 at 29.4 GHz
+   * - No wiring capacitor
+     - 1.148 at 6.46 GHz
+     - 1.165 at 6.31 GHz
+   * - No wiring capacitor from d to x (117 fF)
+     - 1.144 at 6.61 GHz
+     - 1.164 at 6.46 GHz
+
+k is unchanged by a lossless element at a port, so the pads and Cin cannot mend it. The d-to-x
+capacitance bypasses M2 and feeds the output back to M1's drain, and above 20 GHz the only loss at
+the output is what Rf, Rp and Rsh give. Lowering that capacitance would mean moving M2's bars,
+which the work on the current path's vias is changing at the same time, so the mend adds loss at the
+output instead.
+
+Two ways of adding that loss were compared on the same copies. The in-band figures here are read on
+the decade grid's points in the band, so they sit up to 0.3 dB away from the band sweep of the
+sparams bench. k at ff_cold_wcs comes from copies of the crossing's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output loss
+     - k_min at ss_cold
+     - k_min at ff_cold_wcs
+     - S21 at ff_hot
+     - S11 at ss_hot
+   * - Rsh 2 kohm (l 3.6 um)
+     - 0.843
+     - 0.730
+     - 10.54 dB
+     - -8.69 dB
+   * - Rsh l 1.8 um
+     - 1.045
+     - 0.910
+     - 10.42 dB
+     - -8.59 dB
+   * - Rsh l 1.5 um
+     - 1.119
+     - 0.976
+     - 10.38 dB
+     - -8.55 dB
+   * - Rsh l 1.2 um
+     - 1.165
+     - 1.069
+     - 10.32 dB
+     - -8.50 dB
+   * - Rsh 2 kohm, 50 ohm and 50 fF
+     - 1.135
+     - 1.132
+     - 10.56 dB
+     - -8.60 dB
+   * - Rsh 2 kohm, 50 ohm and 70 fF
+     - 1.146
+     - 1.142
+     - 10.56 dB
+     - -8.54 dB
+   * - Rsh 2 kohm, 30 ohm and 100 fF
+     - 1.151
+     - 1.145
+     - 10.57 dB
+     - -8.46 dB
+
+A shorter Rsh costs S21 in step with the k it gives, while the series RC costs none and about
+0.1 dB of S11. With 50 ohm and 50 fF (ideal elements) the noise decks of the same runs read NF
+3.924 dB at ff_hot against 3.923 dB. On the drawn damper, a Cdamp of 4.5 um in place of 5.8 um gave
+back 0.07 dB of S11 at ss_hot and took k at 28.5 GHz at ss_cold from 3.2 to 2.0, so 5.8 um was kept.
+
+The drawn damper adds two devices and the net damp. DRC and LVS pass (``signoff run
+signoff/babuwb_core.toml --only drc,lvs``, 42 devices and 23 nets in netgen). The figures of the
+extracted core before and after it are below. Each column pair is from ``signoff sim
+signoff/babuwb.toml sparams noise sparams_wide --samples 0 -j 2``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - k_min to 40 GHz
+     - delta_max to 40 GHz
+     - k_min to 20 GHz
+     - S21
+     - S11
+     - NF
+   * - tt
+     - 1.153 at 7.41 GHz, 1.169 at 6.46 GHz
+     - 0.935, 0.920
+     - 1.153, 1.169
+     - 12.25, 12.27 dB
+     - -10.35, -10.31 dB
+     - 2.783, 2.784 dB
+   * - ss_cold
+     - 0.843 at 28.5 GHz, 1.143 at 6.61 GHz
+     - 0.937, 0.919
+     - 1.059, 1.143
+     - 12.98, 13.00 dB
+     - -10.23, -10.13 dB
+     - 2.161, 2.162 dB
+   * - ss_hot
+     - 1.189 at 7.08 GHz, 1.212 at 6.17 GHz
+     - 0.935, 0.918
+     - 1.189, 1.212
+     - 11.18, 11.21 dB
+     - -8.39, -8.25 dB
+     - 3.704, 3.705 dB
+   * - ff_cold
+     - 1.087 at 29.4 GHz, 1.159 at 6.61 GHz
+     - 0.935, 0.921
+     - 1.147, 1.159
+     - 12.48, 12.50 dB
+     - -11.61, -11.73 dB
+     - 2.251, 2.252 dB
+   * - ff_hot
+     - 1.238 at 6.46 GHz, 1.250 at 6.17 GHz
+     - 0.933, 0.920
+     - 1.238, 1.250
+     - 10.45, 10.47 dB
+     - -9.18, -9.15 dB
+     - 3.923, 3.924 dB
+
+At the crossings (the same bench on a scratch copy with the corners of ``make crossings``) k_min
+went from 0.730 at 29.9 GHz to 1.138 at 6.31 GHz at ff_cold_wcs and from 0.981 at 28.8 GHz to
+1.149 at 6.61 GHz at tt_cold. The other four crossings read 1.177 to 1.299 after, all between 6.0
+and 6.6 GHz.
+
+The cascode bias is due to move M1's drain voltage, so Rc of the replica was changed in copies of
+the damped core's runs to shift it. k_min barely follows it, and k at 28.5 GHz stays above 2.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1's drain
+     - k_min
+     - k at 28.5 GHz
+   * - ss_cold
+     - 320, 333, 355 mV
+     - 1.145, 1.143, 1.140
+     - 3.23, 3.22, 3.21
+   * - ff_hot
+     - 257, 273, 322 mV
+     - 1.265, 1.250, 1.221
+     - 3.55, 3.44, 3.25
+   * - ff_cold_wcs
+     - 419, 445, 507 mV
+     - 1.139, 1.138, 1.137
+     - 2.84, 2.84, 2.86
