@@ -45,9 +45,10 @@ def cut_at(cut, x, y, size, space):
     rect(cut, x, y, x + size, y + size)
 
 
-def cuts(cut, x1, y1, x2, y2, inset_x=None, inset_y=None):
+def cuts(cut, x1, y1, x2, y2, inset_x=None, inset_y=None, space=None):
     """Fill a box with cuts of one kind, inset by the metal enclosure."""
-    size, space, enclosure = CUT_RULES[cut]
+    size, array_space, enclosure = CUT_RULES[cut]
+    space = array_space if space is None else space
     inset_x = enclosure if inset_x is None else inset_x
     inset_y = enclosure if inset_y is None else inset_y
     pitch = size + space
@@ -141,16 +142,17 @@ class Transistor:
         bottom = self.y + 1.30 + self.edge + self.pitch * index
         return self.left, bottom, self.right, bottom + 0.2
 
-    def tap_strip(self, index, x1, x2):
+    def tap_strip(self, index, x1, x2, space=None):
         """Via2 from one strip to a Metal3 bar over x1..x2."""
         _, bottom, _, top_edge = self.strip(index)
-        cuts("Via2", max(x1, self.left), bottom, min(x2, self.right), top_edge, inset_x=0.05, inset_y=0.005)
+        cuts("Via2", max(x1, self.left), bottom, min(x2, self.right), top_edge, inset_x=0.05, inset_y=0.005,
+             space=space)
 
-    def tap_strips(self, parity, x1, x2, skip=()):
+    def tap_strips(self, parity, x1, x2, skip=(), space=None):
         """Via2 from the source (parity 0) or drain (1) strips to a Metal3 bar over x1..x2."""
         for index in range(parity, self.ng + 1, 2):
             if index not in skip:
-                self.tap_strip(index, x1, x2)
+                self.tap_strip(index, x1, x2, space)
 
     def gate_side(self, side):
         """x range of the gate ring's left or right side, and the y range along it."""
@@ -239,6 +241,9 @@ HALF = 14          # fingers on each side of the mirror devices
 MIRROR = 2         # M3 fingers
 MIRROR_CASCODE = 10.0  # M4 and Mt finger width (um)
 CASCODE_FINGERS = 3    # M4's two and Mt
+# The strips of the 14 mA path take their Via2 at V2.b's 0.22 um. A strip holds one row, and the
+# 0.29 um of V2.b1 binds only arrays of more than three rows and three columns.
+ROW_SPACE = 0.22
 CIN = COUT = 57.7  # MIM sides (um)
 CF = CBYP = 36.5
 CDAMP = 5.8
@@ -251,8 +256,8 @@ CDAMP = 5.8
 column_gap = 2.22
 # Metal3 bar slots across a device's strips. In the cascode column the x bars are narrower, to keep
 # them 1 um from the d bars.
-BARS = {"input": [(1.24, 3.54), (4.14, 7.04), (7.64, 10.54), (11.14, 13.04)],
-        "cascode": [(1.24, 3.14), (4.14, 7.04), (8.04, 10.14), (11.14, 13.04)],
+BARS = {"input": [(1.24, 4.04), (4.64, 6.44), (7.04, 10.84), (11.44, 13.04)],
+        "cascode": [(1.24, 3.04), (3.64, 7.24), (7.84, 9.64), (10.24, 13.04)],
         "mirror": [(1.24, 3.34), (3.94, 6.04), (6.64, 8.74), (9.34, 11.04)]}
 Y_STRIP = HALF + MIRROR // 2  # M3's drain strip in the input run
 
@@ -324,7 +329,7 @@ for index in (0, 2):
     full = [(vss_bus[0], column_top)]
     metal4 = [(vss_bus[0], y_clear[0]), (y_clear[1], column_top)] if index == 2 else full
     bar(x1, x2, {"Metal3": full, "Metal4": metal4, "Metal5": full})
-    run.tap_strips(0, x1, x2)
+    run.tap_strips(0, x1, x2, space=ROW_SPACE)
     for device in left_column:
         for y1, y2 in device.ring_rows():
             cuts("Via1", x1, y1, x2, y2, inset_x=0.05, inset_y=0.01)
@@ -338,7 +343,7 @@ for index in (1, 3):
     bar(x1, x2, {"Metal3": [(x_span[0], island[0] - 0.25), (island[1] + 0.25, x_span[1])],
                  "Metal4": [(x_span[0], y_clear[0]), (y_clear[1], x_span[1])],
                  "Metal5": [x_span], "TopMetal1": [x_span]})
-    run.tap_strips(1, x1, x2, skip=(Y_STRIP,))
+    run.tap_strips(1, x1, x2, skip=(Y_STRIP,), space=ROW_SPACE)
     rect("Metal3", x1, island[0], x2, island[1])
     run.tap_strip(Y_STRIP, x1, x2)
     cuts("Via3", x1, island[0], x2, island[1], inset_y=0.005)
@@ -350,25 +355,24 @@ for index in (0, 2):
     x1, x2 = slot(cascode, index)
     bar(x1, x2, {"Metal3": [x_span_right], "Metal4": [x_span_right], "Metal5": [x_span_right],
                  "TopMetal1": [x_span_right]})
-    cascode.tap_strips(0, x1, x2)
+    cascode.tap_strips(0, x1, x2, space=ROW_SPACE)
 d_plate = (slot(cascode, 1)[0], x_span_right[1] + 1.0, slot(cascode, 3)[1], d_bus[1])
 for index in (1, 3):
     x1, x2 = slot(cascode, index)
     bar(x1, x2, {"Metal3": [(x_span_right[0], d_bus[1])], "Metal4": [(x_span_right[0], d_bus[1])],
                  "Metal5": [(x_span_right[0], d_bus[1])]})
-    cascode.tap_strips(1, x1, x2)
+    cascode.tap_strips(1, x1, x2, space=ROW_SPACE)
 stack("Metal3", "Metal5", *d_plate)
 
 # CASCODE NODE x
-# A stacked plate in the gap joins slot 3 of the input column to slot 0 of the cascode column. Two
-# TopMetal1 links join the input column's x bars across vss. In the cascode column a TopMetal1 plate
-# the column's height joins them across M2's drain bar, since two links left slot 2 a few millivolts
-# above slot 0 and the strips between them carried the difference.
+# A stacked plate in the gap joins slot 3 of the input column to slot 0 of the cascode column. In each
+# column a TopMetal1 plate the column's height joins the x bars across the vss or d bar between them.
+# Two links left the far bar a few millivolts above the near one, and the strips between them
+# carried the difference, which the narrow x bars can no longer take.
 gap_span = (max(x_span[0], x_span_right[0]), min(x_span[1], x_span_right[1]))
 gap = (slot(run, 3)[1], slot(cascode, 0)[0])
 rect("TopMetal1", gap[0], gap_span[0], gap[1], gap_span[1])
-for y1 in (x_span[0], x_span[1] - 2.0):
-    rect("TopMetal1", slot(run, 1)[0], y1, slot(run, 3)[1], y1 + 2.0)
+rect("TopMetal1", slot(run, 1)[0], x_span[0], slot(run, 3)[1], x_span[1])
 rect("TopMetal1", slot(cascode, 0)[0], x_span_right[0], slot(cascode, 2)[1], x_span_right[1])
 
 # MIRROR NODES y, ref AND bias

@@ -142,8 +142,8 @@ TYPICAL_ITF = KIT / "libs.tech" / "parasitics" / "itf" / "sg13g2_typ.itf"
 
 RING_GAP_UM = 10.0       # via stacks along the tie ring
 DENSITY_MARGIN = 1.25    # on the tech LEF's DC current densities of wires and cuts
-PATH_OHMS = 0.1          # M1's source path and M2's drain path, metal alone
-IDEAL_CUT_OHMS = 1e-4    # a cut in the metal-alone solve
+PATH_OHMS = 0.1          # M1's source path and M2's drain path, each cut counted at the ITF's RPV
+IDEAL_CUT_OHMS = 1e-4    # a cut in the metal-alone solve, which is printed and not gated
 GRID_UM = 0.1
 CHORDS_REMEASURED = 20   # on each layer, axis and net
 
@@ -820,8 +820,8 @@ def current_path(layout, top, nets, current, grid, tech):
         metal, with_cuts = resistance[name]
         figures[f"{key}_metal_ohm"] = metal
         figures[f"{key}_with_cuts_ohm"] = with_cuts
-        if metal > PATH_OHMS:
-            failed.append(f"{key}_metal_ohm")
+        if with_cuts > PATH_OHMS:
+            failed.append(f"{key}_with_cuts_ohm")
     figures["path_limit_ohm"] = PATH_OHMS
     return figures, failed
 
@@ -863,6 +863,9 @@ def main(argv):
     parser.add_argument("--grid", type=float, default=GRID_UM, metavar="UM", help="grid of the current solve")
     parser.add_argument("--lef", default=str(TECH_LEF), help="tech LEF with sheet resistances and current limits")
     parser.add_argument("--itf", default=str(TYPICAL_ITF), help="ITF with the resistance of each cut")
+    parser.add_argument("--open", action="append", default=[], metavar="FIGURE",
+                        help="a gated figure listed as not yet met: printed as open, not failed; "
+                             "an open figure that passes fails the run")
     try:
         options = parser.parse_args(argv)
     except SystemExit as error:
@@ -877,9 +880,17 @@ def main(argv):
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     for note in notes:
         print(f"layout_rules: {note}", file=sys.stderr)
+    listed = [name for name in failed if name in options.open]
+    failed = [name for name in failed if name not in options.open]
+    stale = [name for name in options.open if name not in listed]
+    if listed:
+        print(f"layout_rules: OPEN ({', '.join(listed)})", file=sys.stderr)
+    if stale:
+        print(f"layout_rules: listed open but not failed, so its row must go ({', '.join(stale)})",
+              file=sys.stderr)
     if failed:
         print(f"layout_rules: FAIL ({', '.join(failed)})", file=sys.stderr)
-    return 1 if failed else 0
+    return 1 if failed or stale else 0
 
 
 if __name__ == "__main__":

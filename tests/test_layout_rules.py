@@ -230,7 +230,7 @@ def test_source_path_resistance_of_a_bar(tmp_path, squares):
     assert figures["m1_source_metal_ohm"] == pytest.approx(squares * M1_SHEET, rel=0.01)
     assert figures["m1_source_with_cuts_ohm"] == pytest.approx(squares * M1_SHEET, rel=0.01)
     assert figures["m2_drain_metal_ohm"] < 0.05
-    assert rc == 1 and "m1_source_metal_ohm" in err
+    assert rc == 1 and "m1_source_with_cuts_ohm" in err
 
 
 @pytest.mark.parametrize("squares, fails", [(0.7, False), (1.4, True)])
@@ -240,6 +240,46 @@ def test_source_path_resistance_gate(tmp_path, squares, fails):
     assert figures["m1_source_metal_ohm"] == pytest.approx(squares * M1_SHEET, rel=0.01)
     assert figures["path_limit_ohm"] == 0.1
     assert rc == (1 if fails else 0)
+
+
+def itf_with(tmp_path, ohms):
+    """An ITF whose Via1 to TopVia1 each read `ohms` a cut."""
+    path = tmp_path / "cuts.itf"
+    path.write_text("".join(f"VIA {name} {{ FROM=A TO=B AREA=0.0361 RPV={ohms} }}\n"
+                            for name in ("TopVia1", "Via4", "Via3", "Via2", "Via1")))
+    return path
+
+
+@pytest.mark.parametrize("count, pitch, fails", [(4, 0.48, True), (16, 0.24, False)])
+def test_source_path_gate_counts_the_cuts(tmp_path, count, pitch, fails):
+    # The vss bar rises through a column of Via1 cuts of 0.4 ohm each to a wide Metal2 bar with the
+    # label. Metal alone passes either way (about 0.06 ohm with four cuts, which crowd the current, and
+    # 0.035 with sixteen); four cuts add 0.1 ohm and fail, sixteen add 0.025 ohm and pass.
+    first = 2.0 - (count - 1) * pitch / 2 - 0.095
+    cuts = [(-0.5, first + n * pitch, -0.31, first + n * pitch + 0.19) for n in range(count)]
+    extra = {VIA1: cuts, M2: [(-6.0, 0, -0.2, 4.0)]}
+    shapes, labels = cascode(width=4.0, vss_on=M2, extra=extra)
+    labels[0] = ("vss", M2, -1.0, 2.0)
+    rc, figures, err = run_current(tmp_path, shapes, labels, 1.0, "--itf", itf_with(tmp_path, 0.4))
+    assert figures["m1_source_metal_ohm"] < 0.08
+    assert figures["m1_source_with_cuts_ohm"] == pytest.approx(figures["m1_source_metal_ohm"] + 0.4 / count,
+                                                               abs=0.01)
+    assert rc == (1 if fails else 0)
+    assert ("m1_source_with_cuts_ohm" in err) == fails
+
+
+def test_open_figure_is_printed_and_a_stale_one_fails(tmp_path):
+    shapes, labels = cascode(width=4.0, squares=1.4)
+    rc, _, err = run_current(tmp_path, shapes, labels, 1.0, "--open", "m1_source_with_cuts_ohm")
+    assert rc == 0 and "OPEN (m1_source_with_cuts_ohm)" in err and "FAIL" not in err
+    # Open for a figure that passes: the row must go, so the run fails.
+    rc, _, err = run_current(tmp_path, shapes, labels, 1.0, "--open", "m1_source_with_cuts_ohm",
+                             "--open", "m2_drain_with_cuts_ohm")
+    assert rc == 1 and "m2_drain_with_cuts_ohm" in err.split("must go")[1]
+    # A failing figure not listed still fails.
+    shapes, labels = cascode(width=4.0, squares=1.4)
+    rc, _, err = run_current(tmp_path, shapes, labels, 1.0, "--open", "density_metal1_ma_per_um")
+    assert rc == 1 and "FAIL (m1_source_with_cuts_ohm)" in err
 
 
 def test_density_of_a_bar_is_current_over_width(tmp_path):
@@ -270,7 +310,8 @@ def test_cuts_share_the_current(tmp_path, count, fails):
     extra = {VIA1: cuts, M2: [(-3.0, 0, -0.2, 2.0)]}
     shapes, labels = cascode(width=2.0, vss_on=M2, extra=extra)
     labels[0] = ("vss", M2, -0.9, 1.0)
-    rc, figures, err = run_current(tmp_path, shapes, labels, 1.0)
+    # Two or four cuts at the kit's 9 ohm fail the path resistance, which is listed open here.
+    rc, figures, err = run_current(tmp_path, shapes, labels, 1.0, "--open", "m1_source_with_cuts_ohm")
     assert figures["via1_ma_per_cut"] == pytest.approx(1.0 / count, rel=0.03)
     assert figures["via1_limit_ma_per_cut"] == pytest.approx(0.32)
     assert rc == (1 if fails else 0)
