@@ -1,8 +1,8 @@
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges
 # that the locked corners leave out. Run once outside CI, and recorded in runs/crossings.txt.
-CROSSINGS_BENCHES ?= sparams noise sleep wake
-CROSSINGS_JOBS ?= 2
+CROSSINGS_BENCHES ?= sparams noise sleep wake sparams_wide
+CROSSINGS_JOBS ?= 6
 
 .PHONY: crossings
 crossings: build deps

@@ -23,6 +23,12 @@ CROSSINGS = [
      "case": "typical at the hot end"},
 ]
 
+# Bars of the project's own at one crossing: (bench, crossing, figure, "min" or "max", bar, unit, source)
+BARS = [
+    ("sparams", "ss_hot_bcs", "s21_min_db", "min", 10.3, "dB", "bias headroom, the result row"),
+    ("noise", "ss_hot_bcs", "nf_max_db", "max", 4.0, "dB", "bias headroom, the result row"),
+]
+
 SCRATCH = Path("build/crossings")
 FIGURE = re.compile(r"\b\w+=-?[\d.]")
 MISSED = re.compile(r"^row (\w+), missed")
@@ -136,7 +142,7 @@ def main():
 
     # RUNS
     names = [corner["name"] for corner in CROSSINGS]
-    sections, failures, misses = [], [], []
+    sections, failures, misses, bar_misses = [], [], [], []
     for bench in args.benches:
         command, result = run_bench(config, bench, names, args.jobs)
         lines = result.stdout.splitlines()
@@ -152,6 +158,22 @@ def main():
             failures.append(f"{bench}: signoff sim exited with {result.returncode}")
             kept += [f"  {line}" for line in result.stderr.splitlines()[-15:]]
         misses += bench_misses
+        for bar_bench, corner, figure, sense, bar, unit, source in BARS:
+            if bar_bench != bench:
+                continue
+            line = next((line for line in kept if line.startswith(f"{bench} {corner}:")), "")
+            found = re.search(rf"\b{figure}=(-?[\d.]+(?:[eE][-+]?\d+)?)", line)
+            if not found:
+                failures.append(f"{bench}: no {figure} at {corner} for the bar of {source}")
+                continue
+            value = float(found.group(1))
+            met = value >= bar if sense == "min" else value <= bar
+            words = "at least" if sense == "min" else "at most"
+            text = (f"bar {figure} at {corner}, {'met' if met else 'missed'}: {value:g} {unit} "
+                    f"({words} {bar:g}; {source})")
+            kept.append(text)
+            if not met:
+                bar_misses.append(text)
         sections.append((" ".join(command), kept))
 
     # RECORD
@@ -173,10 +195,12 @@ def main():
     for command, kept in sections:
         record += ["", f"$ {command}"] + kept
     record += ["", f"Rows missed at a crossing: {len(binding)}"] + [f"  {line}" for line in binding]
+    record += [f"Bars missed: {len(bar_misses)}"] + [f"  {line}" for line in bar_misses]
     record += [f"Failures: {len(failures)}"] + [f"  {failure}" for failure in failures]
     args.record.parent.mkdir(parents=True, exist_ok=True)
     args.record.write_text("\n".join(record) + "\n")
-    print(f"crossings: written to {args.record}; {len(binding)} rows missed, {len(failures)} failures")
+    print(f"crossings: written to {args.record}; {len(binding)} rows missed, {len(bar_misses)} bars missed, "
+          f"{len(failures)} failures")
     return 1 if failures else 0
 
 
