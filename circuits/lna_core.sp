@@ -4,7 +4,7 @@
 * INPUT AND CASCODE
 * M1 and M2 are written finger by finger, as extraction gives them, because the kit's
 * RF model puts its whole gate offset resistance (rgo, 40 ohm) on every instance.
-XM1_01 x g vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1  ; 28 x 12 um at 14 mA is 41.7 uA/um, gm/ID 8.2 at tt and 7.0 at ss_hot (table, L 0.13, VDS 0.4)
+XM1_01 x g vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1  ; 28 x 12 um at 14 mA is 41.7 uA/um, gm/ID 8.1 at tt and 6.9 at ss_hot (table, L 0.13, VDS 0.33, where the drain now sits)
 XM1_02 x g vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
 XM1_03 x g vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
 XM1_04 x g vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1

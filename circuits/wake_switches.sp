@@ -12,7 +12,8 @@ XMcg g sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; discharges 8 pF in a few 
 XMcv vcas sleep vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * REFERENCE SWITCH
-* Stacked NMOS and a 0.26 um PMOS cut the leakage into iref in sleep from 1.3 to 0.4 uA at ff_hot.
+* Stacked NMOS and a 0.26 um PMOS cut the leakage into iref in sleep from 1.3 uA to 0.55 uA at ff_hot
+* (make sleep-legs, with the PMOS at 200 um).
 * A longer NMOS leaks more here, and a stacked PMOS at 0.13 um more than one at 0.26 um.
 XMrn1 iref sleep_n ref_mid vss sg13_lv_nmos w=60u l=0.13u ng=12  ; 1 mA at under 100 mV with Mrp
 XMrn2 ref_mid sleep_n ref vss sg13_lv_nmos w=60u l=0.13u ng=12

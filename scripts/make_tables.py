@@ -26,6 +26,7 @@ CORNERS = (  # name, MOS library section, temperature in C
 TABLE_CASES = (  # vector suffix, L in um, VDS in V
     ("l13_v40", 0.13, 0.4),
     ("l13_v60", 0.13, 0.6),
+    ("l13_v33", 0.13, 0.33),  # M1's drain since the bias headroom repair, 0.29 to 0.38 V
     ("l26_v40", 0.26, 0.4),
     ("l26_v60", 0.26, 0.6),
 )

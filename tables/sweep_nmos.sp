@@ -17,6 +17,10 @@ vig_l13_v60 g g_l13_v60 0
 vd_l13_v60 d_l13_v60 0 dc 0.6
 xl13_v60 d_l13_v60 g_l13_v60 0 0 sg13_lv_nmos w=85u l=0.13u ng=10 rfmode=1
 
+vig_l13_v33 g g_l13_v33 0
+vd_l13_v33 d_l13_v33 0 dc 0.33
+xl13_v33 d_l13_v33 g_l13_v33 0 0 sg13_lv_nmos w=85u l=0.13u ng=10 rfmode=1
+
 vig_l26_v40 g g_l26_v40 0
 vd_l26_v40 d_l26_v40 0 dc 0.4
 xl26_v40 d_l26_v40 g_l26_v40 0 0 sg13_lv_nmos w=85u l=0.26u ng=10 rfmode=1
@@ -39,9 +43,9 @@ xm3 d_m3 g_m3 0 0 sg13_lv_nmos w=17u l=0.13u ng=2 rfmode=1
 set num_threads=1
 
 save g
-+ vd_l13_v40#branch vd_l13_v60#branch vd_l26_v40#branch vd_l26_v60#branch vd_m1#branch vd_m3#branch
-+ vig_l13_v40#branch vig_l13_v60#branch vig_l26_v40#branch vig_l26_v60#branch vig_m1#branch vig_m3#branch
-+ @n.xl13_v40.nsg13_lv_nmos[gds] @n.xl13_v60.nsg13_lv_nmos[gds]
++ vd_l13_v40#branch vd_l13_v60#branch vd_l13_v33#branch vd_l26_v40#branch vd_l26_v60#branch vd_m1#branch vd_m3#branch
++ vig_l13_v40#branch vig_l13_v60#branch vig_l13_v33#branch vig_l26_v40#branch vig_l26_v60#branch vig_m1#branch vig_m3#branch
++ @n.xl13_v40.nsg13_lv_nmos[gds] @n.xl13_v60.nsg13_lv_nmos[gds] @n.xl13_v33.nsg13_lv_nmos[gds]
 + @n.xl26_v40.nsg13_lv_nmos[gds] @n.xl26_v60.nsg13_lv_nmos[gds]
 + @n.xm1.nsg13_lv_nmos[gds] @n.xm3.nsg13_lv_nmos[gds]
 + @n.xl13_v40.nsg13_lv_nmos[rg] @n.xm3.nsg13_lv_nmos[rg]
@@ -52,12 +56,14 @@ dc vg 0.2 1.0 0.01
 let n = length(g)
 let cgg_l13_v40 = g*0
 let cgg_l13_v60 = g*0
+let cgg_l13_v33 = g*0
 let cgg_l26_v40 = g*0
 let cgg_l26_v60 = g*0
 let cgg_m1 = g*0
 let cgg_m3 = g*0
 let gm_l13_v40 = g*0
 let gm_l13_v60 = g*0
+let gm_l13_v33 = g*0
 let gm_l26_v40 = g*0
 let gm_l26_v60 = g*0
 let gm_m1 = g*0
@@ -74,12 +80,14 @@ while i < n
   set acplot = $curplot
   let dc1.gm_l13_v40[dc1.i] = -real(vd_l13_v40#branch)
   let dc1.gm_l13_v60[dc1.i] = -real(vd_l13_v60#branch)
+  let dc1.gm_l13_v33[dc1.i] = -real(vd_l13_v33#branch)
   let dc1.gm_l26_v40[dc1.i] = -real(vd_l26_v40#branch)
   let dc1.gm_l26_v60[dc1.i] = -real(vd_l26_v60#branch)
   let dc1.gm_m1[dc1.i] = -real(vd_m1#branch)
   let dc1.gm_m3[dc1.i] = -real(vd_m3#branch)
   let dc1.cgg_l13_v40[dc1.i] = imag(vig_l13_v40#branch)/dc1.w
   let dc1.cgg_l13_v60[dc1.i] = imag(vig_l13_v60#branch)/dc1.w
+  let dc1.cgg_l13_v33[dc1.i] = imag(vig_l13_v33#branch)/dc1.w
   let dc1.cgg_l26_v40[dc1.i] = imag(vig_l26_v40#branch)/dc1.w
   let dc1.cgg_l26_v60[dc1.i] = imag(vig_l26_v60#branch)/dc1.w
   let dc1.cgg_m1[dc1.i] = imag(vig_m1#branch)/dc1.w
@@ -92,12 +100,14 @@ end
 * OUTPUT
 let id_l13_v40 = -vd_l13_v40#branch
 let id_l13_v60 = -vd_l13_v60#branch
+let id_l13_v33 = -vd_l13_v33#branch
 let id_l26_v40 = -vd_l26_v40#branch
 let id_l26_v60 = -vd_l26_v60#branch
 let id_m1 = -vd_m1#branch
 let id_m3 = -vd_m3#branch
 let gds_l13_v40 = @n.xl13_v40.nsg13_lv_nmos[gds]
 let gds_l13_v60 = @n.xl13_v60.nsg13_lv_nmos[gds]
+let gds_l13_v33 = @n.xl13_v33.nsg13_lv_nmos[gds]
 let gds_l26_v40 = @n.xl26_v40.nsg13_lv_nmos[gds]
 let gds_l26_v60 = @n.xl26_v60.nsg13_lv_nmos[gds]
 let gds_m1 = @n.xm1.nsg13_lv_nmos[gds]
@@ -110,6 +120,7 @@ set wr_vecnames
 wrdata sweep.dat g
 + id_l13_v40 gm_l13_v40 cgg_l13_v40 gds_l13_v40
 + id_l13_v60 gm_l13_v60 cgg_l13_v60 gds_l13_v60
++ id_l13_v33 gm_l13_v33 cgg_l13_v33 gds_l13_v33
 + id_l26_v40 gm_l26_v40 cgg_l26_v40 gds_l26_v40
 + id_l26_v60 gm_l26_v60 cgg_l26_v60 gds_l26_v60
 + id_m1 gm_m1 cgg_m1 gds_m1
