@@ -65,13 +65,16 @@ run is flattened and its gate ring cut on both sides above the 14th and the 16th
 M3's gate is tapped to bias and M1's two parts to g. M3's outer strips are shared vss strips and its
 middle strip is y, which leaves through Metal3 islands in the x slots and a Metal4 row (where the x
 bars keep only Metal5 and TopMetal1) and runs down the gap on Metal2 to M4. The cascode column holds M2's 28 fingers between dummies, with M4 below them on
-a guard ring of its own. Strips run along x, and four bar slots cross each device: vss and x
+a guard ring of its own. M4's device has three 10 um fingers: M4's two, whose drain strip is ref,
+and Mt, whose drain strip is bias. Strips run along x, and four bar slots cross each device: vss and x
 alternate in the input column, x and d in the cascode column. The vss and d bars are Metal3 to
-Metal5 and end in stacked plates under the column (vss) and above it (d), which carry the vss and d
-ports. The x bars are stacked to TopMetal1, and TopMetal1 alone joins them: a plate over the gap,
-two links across the input column's vss bar, and a plate over the cascode column across M2's drain
-bar. The replica of the
-cascode bias stands right of the cascode column, with its NMOS in a row under the PMOS pair. The
+Metal5, 2.8 to 3.8 um wide, and end in stacked plates under the column (vss) and above it (d), which
+carry the vss and d ports. The x bars, 1.6 to 1.8 um wide, are stacked to TopMetal1, and TopMetal1
+alone joins them: a plate over the gap and a plate over each column across the vss or d bars
+between them. Each strip of the 14 mA path takes its Via2 at V2.b's 0.22 um, since a strip holds a
+single row. Rs (rsil) stands beside Rbias. The replica of the
+cascode bias stands right of the cascode column, with its NMOS in a row under the PMOS pair: Mr,
+Mrc, Mc and the triode replica Me, with Rc of rhigh beside them. The
 switches stand in a row below the columns, and each of their terminals rises on Metal3 to a Metal4
 track of its net. The four MIMs surround the columns, Rbias and Rp sit beside the gate buses, and
 each resistor has a shorted dummy on both sides. A closed ring of substrate taps encloses
@@ -111,29 +114,30 @@ line's length. The run of the committed layout reads:
      - Measured
      - Limit
    * - Density, Metal1 / Metal2 / Metal3 (mA/um)
-     - 0.25 / 1.32 / 1.19
+     - 0.30 / 1.56 / 0.88
      - 0.8 / 1.6 / 1.6
    * - Density, Metal4 / Metal5 / TopMetal1 (mA/um)
-     - 0.89 / 1.39 / 2.67
+     - 0.66 / 1.35 / 1.28
      - 1.6 / 1.6 / 12
    * - Current a cut, Via1 / Via2 / Via3 / Via4 / TopVia1 (mA)
-     - 0.06 / 0.15 / 0.07 / 0.07 / 0.41
+     - 0.06 / 0.15 / 0.08 / 0.08 / 0.47
      - 0.32 (TopVia1 1.12)
    * - M1's source path, metal alone / with the cuts (ohm)
-     - 0.059 / 0.175
-     - 0.1 for metal alone
+     - 0.048 / 0.142
+     - 0.1 with the cuts (open in signoff/pending)
    * - M2's drain path, metal alone / with the cuts (ohm)
-     - 0.067 / 0.204
-     - 0.1 for metal alone
+     - 0.050 / 0.158
+     - 0.1 with the cuts (open in signoff/pending)
    * - Substrate ring: pieces, floating ties, largest spacing of its via stacks
-     - 1, 0, 6.94 um
+     - 1, 0, 7.49 um
      - 1, 0, 10 um
 
-The path resistances hold the kit's sheet resistances to 0.1 ohm. With the cuts at the kit's
-typical 9 ohm a cut, each path is near 0.2 ohm, most of it in the single row of Via2 that each 0.2 um
-strip can carry (176 cuts on vss, 140 on d). Extraction is capacitance only, so this is not in any
-simulated figure. From the source resistance table below, 0.175 ohm in M1's source would cost about
-0.2 dB of S21, which the margin of s21_band at ss_hot covers.
+The gate counts each cut at the ITF's typical RPV, 9 ohm for Via1 to Via4 and 2.2 ohm for TopVia1
+(finding C3; until the headroom repair it gated the metal alone and printed the cuts). Both paths
+stand above 0.1 ohm and are listed open; "Path resistance with the cuts (C3)" below gives the
+attempts. Extraction is capacitance only, so this is not in any simulated figure. From the source
+resistance table below, 0.142 ohm in M1's source would cost about 0.17 dB of S21, which the margin
+of s21_band at ss_hot covers.
 
 k below 1 on the first extraction
    The first sparams run on the extracted core (``signoff sim signoff/babuwb_core.toml sparams
@@ -323,17 +327,26 @@ Changes to the starting sizes
      - k above 1 on the extraction
    * - Reference switch
      -
-     - two 60 um NMOS stacked, 120 um PMOS at 0.26 um
-     - 1 mA at under 110 mV, 0.38 uA of leakage at ff_hot (40 um and 80 um at 0.13 um until the
-       second release)
+     - two 60 um NMOS stacked, 200 um PMOS at 0.26 um (25 fingers of 8 um)
+     - 1 mA at about 60 mV, which leaves room for M4's drain shift under the pin's ceiling (finding
+       C1); 0.55 uA of leakage at ff_hot (40 um and 80 um at 0.13 um until the second release, 120 um
+       PMOS until the headroom repair)
    * - vcas
      - rppd divider at 0.85 of vdd, 12 kohm
-     - replica of M2 on 4.9 kohm of rhigh, fed with about 80 uA
-     - M1's headroom at ss_cold and M4's at ff_hot (finding D3)
+     - replica of M2 (Mc, 1.05 um) over 0.15 kohm of rhigh (Rc) on a triode replica of M1 (Me, two
+       10 um fingers with M1's gate), fed with about 180 uA
+     - M1's drain 75 to 125 mV above its vdss at every corner and crossing (finding C1; a replica
+       on 4.9 kohm of rhigh until the headroom repair, finding D3)
    * - M4
      - two of M2's fingers
-     - two 15 um fingers
-     - offsets the DIBL of M4's low VDS
+     - two 10 um fingers, with Mt as a third finger of the same device
+     - offsets the DIBL of M4's low VDS (15 um fingers until the headroom repair)
+   * - Rs, Mt
+     -
+     - rsil w 0.5 um, l 26 um (0.38 kohm) from M4's drain to M3's gate, carrying 0.3 mA that Mt
+       returns to M3
+     - M4's drain 77 to 157 mV above M3's gate, so M4 keeps 50 mV over its vdss at ff_hot (findings
+       C1, B1)
 
 S11 without Lin
 ---------------
@@ -1051,6 +1064,162 @@ Operating point lost at ss_cold on the extraction
    the run's deck. The configuration now sets rshunt=1e13, 10 Tohm from every node to ground, which
    carries at most 0.13 pA a node. The wake bench at ss_cold then read 20.4 ns on the extraction.
 
+Operating point lost in sleep at the cold crossing
+   After the headroom repair the first ``make crossings`` lost the sleep bench at the ss, bcs,
+   1.14 V, -40 C crossing to the same "Transient op failed, timestep too small". The triode replica
+   Me is off in sleep with its gate on bias, so rep and edge are now held by leakage as well. On a
+   copy of the run's deck, rshunt=1e12 converged and read 0.845 uA, and 1e13 with a nodeset of
+   iref at 1.1 V did not. The configuration now sets rshunt=1e12, at most 1.3 pA a node.
+
+Bias headroom
+-------------
+
+The cascode bias above met its rows, but it held M1's drain down hot to make room for the mirror
+(finding C1): M4's drain is M3's gate, so M1's drain could sit no higher than VGS3 less M4's vdss.
+On the extraction the ss, bcs, 1.14 V, 125 C crossing put M1's drain at 223 mV, under vdss, with
+S21 9.40 dB and NF 4.29 dB. The plan (architecture.md, "Bias headroom", as amended by findings B1
+and B2) puts M1's drain in a window 75 to 125 mV above the model's vdss at every corner and
+crossing, M4 at least 50 mV above its own, and the reference pin at most vdd less 0.25 V.
+
+What was built, in circuits/bias_mirror.sp, circuits/cascode_bias.sp and circuits/wake_switches.sp:
+
+- A drain shift for M4 (B1). Rs (rsil, 0.38 kohm) runs from M4's drain, now the node ref that the
+  reference switch feeds, to M3's gate. Mt, a third 10 um finger of M4's device with its drain on
+  bias, takes about 0.3 mA of the reference through Rs and hands it back to M3, so N stays 14. The
+  shift is 77 mV cold to 157 mV hot, since rsil's +3100 ppm/K adds to the current's own rise. No
+  follower is used, whose gate-source voltage would lift the pin over its ceiling.
+- vcas from a replica of the stack. Me, two 10 um fingers with M1's gate on bias, carries the
+  replica's 180 uA in triode, so its drain follows M1's saturation voltage over process and
+  temperature; Rc (rhigh, 0.15 kohm) adds about 25 mV, and Mc, a narrow replica of M2 at 1.05 um,
+  adds M2's gate-source voltage and about 0.2 V more. Mr's cascode Mrc has its gate on ref, and the
+  PMOS mirror Mpd, Mpo is 0.4 um long, so the replica's current holds within 15 % as vcas nears the
+  supply.
+- A wider reference switch PMOS (200 um at 0.26 um, 25 fingers), which drops about 60 mV at 1 mA,
+  25 mV less than before, so that the shift fits under the pin's ceiling at ss_hot.
+
+``make headroom`` (runs/headroom.txt, the schematic, since the extracted devices cannot be probed
+for vdss) reads, in mV but for the last column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1 drain
+     - M1 above vdss
+     - M4 above vdss
+     - Shift
+     - Pin under vdd less 0.25 V
+     - Core current error (%)
+   * - tt
+     - 333
+     - 106
+     - 209
+     - 113
+     - 144
+     - +0.01
+   * - ss_cold
+     - 296
+     - 89
+     - 325
+     - 99
+     - 33
+     - -0.43
+   * - ss_hot
+     - 350
+     - 104
+     - 226
+     - 157
+     - 30
+     - -0.28
+   * - ff_cold
+     - 317
+     - 97
+     - 183
+     - 81
+     - 262
+     - +0.19
+   * - ff_hot
+     - 383
+     - 124
+     - 52
+     - 124
+     - 291
+     - +0.94
+   * - ss_cold_bcs
+     - 286
+     - 78
+     - 314
+     - 77
+     - 50
+     - -0.42
+   * - ff_hot_low
+     - 364
+     - 105
+     - 64
+     - 123
+     - 168
+     - +0.53
+   * - ss_hot_bcs
+     - 344
+     - 96
+     - 201
+     - 123
+     - 56
+     - -0.23
+   * - ff_cold_wcs
+     - 332
+     - 114
+     - 189
+     - 104
+     - 243
+     - +0.16
+   * - tt_cold
+     - 311
+     - 94
+     - 251
+     - 91
+     - 142
+     - -0.14
+   * - tt_hot
+     - 378
+     - 122
+     - 127
+     - 142
+     - 153
+     - +0.30
+
+M1 sits 78 to 124 mV above its vdss, M4 at least 52 mV above its own (ff_hot) and the pin at least
+30 mV under its ceiling (ss_hot, 1.14 V). On the extraction (``make crossings``, runs/crossings.txt)
+the ss, bcs, 1.14 V, 125 C crossing reads M1's drain at 326 mV, S21 10.54 dB and NF 3.89 dB,
+against the plan's 10.3 dB and 4.0 dB, which crossings.py now prints as bars of their own. The
+replica's leg and Mt add nothing to the sleep sum beyond the wider PMOS's leakage: ``make
+sleep-legs`` reads 3.84 uA at ff_hot on the schematic, the reference switch 0.55 uA of it.
+
+Four attempts led there, each run as ``make headroom`` on the schematic at the five corners and six
+crossings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+   * - 1. The rsil shift and Mt, with vcas still from a replica of M2 on rhigh
+     - M1's margin -81 to +10 mV: rhigh's sheet spread over the passive corners moves M1's drain
+       further than the window is wide
+   * - 2. The triode replica Me of M1, with Rc of rppd
+     - the margin spread over corners and crossings 57 mV against the window's 50
+   * - 3. A narrow Mc to raise the offset, with less Rc
+     - spread about 51 mV and a tilt up with temperature; a longer Mc spread more, and Rc of rhigh
+       widened the spread again
+   * - 4. Mrc's gate on ref and Mpd, Mpo at 0.4 um
+     - spread about 46 mV, window met. M4 at ff_hot then needed a shift of about 110 mV, which the
+       pin's ceiling at ss_hot did not leave until the reference PMOS went from 120 to 200 um
+       (25 mV less drop, 0.17 uA more leakage at ff_hot)
+
+M4's finger width sets the core current error: the first release's 15 um fingers read -1.7 % at a
+corner with the shift in place, and 10 um fingers, with Mt beside them, read -0.43 to +0.94 %. Mr
+was doubled to about 180 uA so that Mc, at the same current density, could be drawn at 1.05 um.
+
 Reference switch and sleep current
 ----------------------------------
 
@@ -1141,6 +1310,77 @@ parameters from 3.1 to 5.0 GHz by hand:
 
 Each 0.1 ohm in M1's source costs about 0.12 dB across the band, so the own rule script holds the
 source and drain paths under 0.1 ohm.
+
+Path resistance with the cuts (C3)
+----------------------------------
+
+The rule script gated the two paths on metal alone and printed them with the cuts, 0.175 ohm for M1's
+source and 0.204 ohm for M2's drain (finding C3). It now gates them with each cut at the ITF's RPV.
+A solve of the same network with one cut level at a time made ideal (a scratch script on the
+rule script's own Network class, on the GDS of each attempt) splits the figures of attempt 3 below.
+Each part is the fall when its level alone is made ideal, so the parts do not add up exactly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - M1's source (ohm)
+     - M2's drain (ohm)
+   * - Metal alone
+     - 0.048
+     - 0.050
+   * - Via1, the kit PCell's row in each strip
+     - 0.025
+     - 0.027
+   * - Via2, strip to bar
+     - 0.039
+     - 0.042
+   * - Via3 and Via4, up the bars
+     - 0.030
+     - 0.038
+   * - All together
+     - 0.142
+     - 0.158
+
+Three attempts were made, each measured by the rule script at 15 mA on the drawn GDS:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - M1's source (ohm)
+     - M2's drain (ohm)
+     - Outcome
+   * - Before (first release's bars, Via2 at V2.b1's 0.29 um)
+     - 0.175
+     - 0.204
+     -
+   * - 1. Via2 of the 14 mA strips at V2.b's 0.22 um, since a 0.2 um strip holds one row and V2.b1
+       binds only arrays of more than three by three
+     - 0.170
+     - 0.198
+     - kept
+   * - 2. vss and d bars widened to 3.0 to 4.2 um and x bars narrowed to 1.4 um, with a TopMetal1
+       plate across each column joining the x bars
+     - 0.134
+     - 0.150
+     - Metal2 of an x strip at 1.68 mA/um against 1.6: with the x bars narrow the strips carry
+       current from one x bar to the other near the gap
+   * - 3. x bars at 1.8 and 1.6 um in the input column and 1.8 um in the cascode column
+     - 0.142
+     - 0.158
+     - kept; Metal2 1.56 mA/um. DRC and LVS pass (``signoff run signoff/babuwb_core.toml --only
+       drc,lvs``)
+
+Neither path reaches 0.1 ohm, and both stand open in signoff/pending with these figures. The single
+row of Via1 (the PCell's, at 0.485 um) and of Via2 in each 0.2 um strip gives 0.06 to 0.07 ohm on
+its own, and the bars share each strip's 11.9 um between two nets. The kit's rfnmos with two contact
+rows (cnt_rows=2) gives 0.69 um Metal2 strips with two rows of each cut, which would halve that
+part, but it moves the strip pitch from 0.52 to 0.93 um, so the columns grow from 15 to 26 um tall
+and the source and drain diffusion nearly doubles, which adds capacitance at x and d. That is a
+redrawing of the core with every extracted row to run again, and it was not tried here. With the
+source resistance table above, 0.142 ohm costs about 0.17 dB of S21, which no simulated figure
+holds.
 
 Runs behind finding E2
 ----------------------

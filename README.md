@@ -7,11 +7,11 @@ microamps and wakes to full gain within 200 ns of its enable edge. The supply is
 
 ```
  rfin ─┬─ Cin ─┬─ g ── M1 ── x ── M2 ──┬── d ── Ld ── vdd
-       Lin     │       (28 fingers)    │    └─ Cout ── rfout ── Rsh ── vss
+       Lin     │       (28 fingers)    │    └─ Cout ── rfout ── Rsh ‖ (Rdamp ── Cdamp) ── vss
        │       └─ Lf‖Rp ─ fb ─ Cf ─ Rf ┘
       vss
- iref ── reference switch ── bias = M3/M4 (cascoded replica, N = 14) ── Rbias (shorted in precharge) ── g
- vdd ── replica switch ── PMOS mirror of an 80 uA share of bias ── vcas (M2 gate, Cbyp) ── Mc (replica of M2) ── Rc (rhigh) ── vss
+ iref ── reference switch ── ref ── Rs ── bias = M3/M4 (cascoded replica, N = 14, Mt returns Rs's current) ── Rbias (shorted in precharge) ── g
+ vdd ── replica switch ── PMOS mirror of a 180 uA share of bias ── vcas (M2 gate, Cbyp) ── Mc (replica of M2) ── Rc (rhigh) ── Me (triode replica of M1) ── vss
  clk, rst_n, enable ── wake_seq (clock gate, synchroniser, counter) ── kit buffers ── sleep_n, precharge ; ready
 ```
 
@@ -24,9 +24,9 @@ input gate in a few nanoseconds. The sequencer releases the precharge after 4 to
 
 | File | Block |
 |---|---|
-| circuits/lna_core.sp | M1, M2 finger by finger, Rf, Cf, Rp, Cin, Cout, Rsh |
-| circuits/bias_mirror.sp | M3, M4, Rbias |
-| circuits/cascode_bias.sp | threshold-tracking replica of M2 on Rc (rhigh), its current mirror, Cbyp |
+| circuits/lna_core.sp | M1, M2 finger by finger, Rf, Cf, Rp, Cin, Cout, Rsh, the output damper Rdamp and Cdamp |
+| circuits/bias_mirror.sp | M3, M4, the drain shift Rs with Mt, Rbias |
+| circuits/cascode_bias.sp | replica of M2 (Mc) over Rc (rhigh) on a triode replica of M1 (Me), its current mirror, Cbyp |
 | circuits/wake_switches.sp | sleep clamps, reference, replica supply and Rbias switches, local inverters |
 | circuits/babuwb_core.sp | the four blocks above, the drawn core |
 | circuits/inductor.sp | lumped inductor, Q of 10 at 4 GHz, substrate capacitance at each end |
