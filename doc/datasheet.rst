@@ -11,7 +11,7 @@ and switches) and the wake sequencer. The inductors Lin, Ld and Lf are placed ou
 .. image:: figures/layout.png
    :alt: layout of babuwb_core
 
-The core measures about 190 by 145 um.
+The core measures about 205 by 146 um.
 
 Pins
 ----
@@ -72,15 +72,15 @@ Modes
 Every fall of enable, however short, clears the sequencer, so each rise of enable runs a full
 precharge. The tone gain sits 0.3 to 0.8 dB under its settled value during the precharge, because
 the shorted Rbias puts the mirror on the gate. The release leaves a step under 1 ns long whose depth
-follows the tone's phase, up to about 0.7 dB at the fast corners, so the wake time there can read the
-release itself.
+follows the tone's phase, up to about 0.7 dB, so the wake time can read the release itself: in the
+run below it does at tt and ff_hot.
 The wake time below is the last instant at which the output tone lies outside 0.5 dB of its settled
 amplitude, with enable raised just after a rising clock edge, the longest case.
 
 Characteristics
 ---------------
 
-The figures are from the clean-clone CI run of revision 482fdda on 2026-12-24 (``.ci/run``, its tables
+The figures are from the clean-clone CI run of revision 890f347 on 2026-12-24 (``.ci/run``, its tables
 build/signoff/babuwb/spec/values.csv and build/signoff/babuwb_core/spec/values.csv), at the corners
 below. Transistor figures are from the extracted core, simulated finger by finger with the kit's RF
 model, with the off-core inductors as lumped models of Q 10 at 4 GHz and 100 fF of pad capacitance at
@@ -131,80 +131,80 @@ each port.
      - Bench of the run
    * - S21 over 3.1 to 5.0 GHz
      - at least 9 dB
-     - 10.45 dB
+     - 11.06 dB
      - ff_hot
      - extraction
      - sparams
    * - S11 over 3.1 to 5.0 GHz
      - at most -7 dB
-     - -8.39 dB
+     - -8.21 dB
      - ss_hot
      - extraction
      - sparams
    * - NF over 3.1 to 5.0 GHz, .noise
      - at most 5 dB
-     - 3.92 dB
+     - 3.74 dB
      - ff_hot
      - extraction
      - noise
    * - Rollet k, 0.1 to 20 GHz
      - above 1
-     - 1.059
+     - 1.157
      - ss_cold
      - extraction
      - sparams
    * - \|Delta\|, 0.1 to 20 GHz
      - below 1
-     - 0.915
-     - ss_cold
+     - 0.891
+     - ff_cold
      - extraction
      - sparams
    * - Tone gain at 4 GHz, whole circuit with the sequencer, tt
      - at least 9 dB
-     - 12.99 dB
+     - 12.87 dB
      - tt
      - extraction
      - wake
    * - Tone gain at 4 GHz, every corner
      - at least 9 dB
-     - 11.20 dB
+     - 11.78 dB
      - ff_hot
      - extraction
      - wake
    * - Wake time
      - at most 200 ns
-     - 79.6 ns
-     - ff_hot
+     - 80.5 ns
+     - tt
      - extraction
      - wake
    * - Sleep current
      - at most 5 uA
-     - 3.48 uA
+     - 3.45 uA
      - ff_hot
      - extraction, routed sequencer, kit cells from their layouts
      - sleep
    * - Active power, supply and reference
      - at most 24 mW
-     - 17.75 mW
+     - 17.82 mW
      - tt
      - extraction
      - wake
    * - S21, 20 mismatch samples
      - at least 9 dB
-     - 12.09 dB
+     - 11.97 dB
      - tt
      - extraction
      - sparams
    * - Mirror current, sigma over mean, 20 samples
      - at most 0.033
-     - 0.0232
+     - 0.0210
      - tt
      - extraction
      - sparams
    * - Model S21 at 4 GHz against the whole circuit
      - at most 0.5 dB
-     - 0.017 dB
-     - ff_hot
+     - 0.020 dB
+     - ff_cold
      - model against the extraction
      - model
    * - Sequencer testbench failures
@@ -239,31 +239,43 @@ each port.
      - flow
    * - S21 of babuwb_core's own configuration
      - at least 9 dB
-     - 10.45 dB
+     - 11.06 dB
      - ff_hot
      - extraction
      - babuwb_core sparams
    * - Flatness (stretch)
      - at most 1 dB
-     - 0.88 dB
+     - 0.82 dB
      - tt
      - extraction
      - sparams
    * - IIP3 (stretch)
      - at least -10 dBm
-     - +2.67 dBm
+     - +1.83 dBm
      - tt
      - extraction
      - iip3
    * - Core current against 14 times the reference (project row)
      - within 1.5 %
-     - -0.73 %
-     - ss_cold
+     - +0.83 %
+     - ff_hot
      - extraction
      - sparams
+   * - Rollet k, 0.1 to 40 GHz (project row)
+     - above 1
+     - 1.157
+     - ss_cold
+     - extraction
+     - sparams_wide
+   * - \|Delta\|, 0.1 to 40 GHz (project row)
+     - below 1
+     - 0.923
+     - ff_hot
+     - extraction
+     - sparams_wide
    * - Sleep current of the supply and the reference pin together (project row)
      - at most 5 uA
-     - 3.86 uA
+     - 3.99 uA
      - ff_hot
      - extraction, routed sequencer, kit cells from their layouts
      - sleep

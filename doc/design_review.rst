@@ -6,8 +6,10 @@ locked rows, Saghafi and Nabavi's "An Ultra-Wideband Low-Noise Amplifier for 3â€
 The table keeps each fault found, the fix taken into the design, and the test or run that covers
 it, with what that run showed. Runs are of the extracted core, at the corners of the locked rows,
 from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) for the rows up to E3,
-and from that of revision 482fdda on the same day for the rows D1 to D9, unless another run is
-named. The figures of rows R1 to E3 are those of the first release.
+from that of revision 482fdda on the same day for the rows D1 to D9, and from that of revision
+890f347 on the same day for the rows C1 to C3 and the headroom plan's B1 and B2, unless another run
+is named. The headroom plan's B1 and B2 are findings of the review of the headroom plan, apart from
+the rows B1 and B2 above them. The figures of rows R1 to E3 are those of the first release.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +153,36 @@ named. The figures of rows R1 to E3 are those of the first release.
      - one 30-finger run of M1's 14 fingers, M3's two and M1's other 14, its gate ring cut so M3's gate is tapped to bias, dummies at both ends
      - mirror_mismatch, 20 samples; LVS; doc/figures/layout.png
      - sigma/mean 2.32 % against 3.3 % (1.97 % before, the change coming from the new bias, since the kit's mismatch model draws each device alone and sees no placement); LVS matches 28 fingers of M1 and 2 of M3; the stress and well-proximity effects of the finding are not in any simulated figure
+   * - C1
+     - M1 runs at the edge of saturation hot: ``make headroom`` put it 7 mV above vdss at ff_hot and 66 mV at ss_hot; on the extraction at the ss, bcs, 1.14 V, 125 C crossing its drain sat at 223 mV, under vdss, with S21 9.40 dB and NF 4.29 dB
+     - gain and noise margin
+     - M4's drain shift (Rs of rsil carrying 0.3 mA that Mt returns to M3); vcas from Mc over Rc on Me, a triode replica of M1 with M1's gate; Mrc's gate on ref, Mpd and Mpo at 0.4 um; the reference switch PMOS at 200 um; M1's sizing comment from a table case at VDS 0.33 V
+     - ``make headroom`` (schematic, five corners and six crossings); the bars of ``make crossings`` at ss_hot_bcs; i_core_error, s21_band, nf_band and wake_time at every corner; sleep_current_total and ``make sleep-legs``
+     - M1 78 to 124 mV above vdss, M4 at least 52 mV above its own (ff_hot) (runs/headroom.txt); on the extraction M1's drain 271 mV (ss_cold) to 357 mV (ff_hot), and 326 mV at ss_hot_bcs with S21 10.54 dB and NF 3.89 dB (runs/crossings.txt); least S21 11.06 dB (ff_hot), greatest NF 3.74 dB (ff_hot), core current error -0.50 to +0.83 %; wake_time 17.1 ns at ss_cold and 79.5 ns at ff_hot, where the release of finding D5 still sets it; sleep sum 3.99 uA at ff_hot against 3.86 uA before
+   * - C2
+     - k falls below 1 just above the locked sweep: 0.843 at 28.8 GHz at ss_cold on the extraction, \|Delta\| 0.937
+     - out-of-band oscillation with a pad and bond wire
+     - a series RC damper from out to vss (Rdamp 50 ohm of rppd, Cdamp 51 fF of cmim), drawn right of Cout; the cause was found in the 117 fF from d to x around M2, by runs that changed one element at a time (design notes, "Runs behind finding C2")
+     - project rows stability_k_40 and stability_delta_40 on the sparams_wide bench, 0.1 to 40 GHz, at every corner on the extraction; the same bench in ``make crossings``
+     - k_min 1.157 (ss_cold) to 1.210 (ff_hot), each between 6.2 and 6.5 GHz, \|Delta\| at most 0.923 (ff_hot); at the crossings k_min at least 1.153 (ff_cold_wcs) and \|Delta\| at most 0.923
+   * - C3
+     - the path-resistance gate counted metal alone: 0.059 and 0.067 ohm gated, 0.175 and 0.204 ohm with the cuts printed but not gated
+     - gain (about 0.2 dB that no simulation holds)
+     - the rule script gates each path with the ITF's cut resistance, and a figure listed in signoff/pending prints as open; Via2 of the 14 mA strips at 0.22 um, vss and d bars widened, x bars joined by TopMetal1 plates
+     - ``make layout-rules`` (run by ``make test``); pytest cases of a path that passes on metal and fails with its cuts, and of an open figure and a stale one
+     - 0.142 ohm (M1's source) and 0.158 ohm (M2's drain) against 0.1 after three recorded attempts, so both stand in signoff/pending with their figures; the PCell's single row of Via1 and the one row of Via2 in each strip give 0.06 to 0.07 ohm of it (design notes, "Path resistance with the cuts (C3)")
+   * - B1 (headroom plan)
+     - a follower level shift for M4 lifts the reference pin over the supply: 1.25 to 1.45 V needed cold against a ceiling of 0.89 V
+     - binding row in substance (core current collapse)
+     - no follower; a resistive shift growing from about 80 mV cold to 160 mV hot, and the pin's ceiling checked at 1.14 V
+     - pin_mv and pin_margin_mv of ``make headroom`` at the five corners and six crossings
+     - the pin at least 30 mV under vdd less 0.25 V (ss_hot, 1.14 V; 33 mV at ss_cold), 718 to 860 mV over all eleven
+   * - B2 (headroom plan)
+     - vcas near the supply leaves no room for M4 and the pin at ff_hot
+     - gain margin, mirror accuracy
+     - M1's drain in a window 75 to 125 mV above vdss rather than as high as the supply allows
+     - m1_margin_mv and m4_margin_mv of ``make headroom``; the crossing bars of ``make crossings``
+     - M1's margin 78 to 124 mV, M4's at least 52 mV; S21 10.54 dB and NF 3.89 dB at ss_hot_bcs, against the plan's 10.3 dB and 4.0 dB
 
 Lesser points
 -------------

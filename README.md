@@ -46,7 +46,7 @@ that cover them.
 
 ![babuwb_core](doc/figures/layout.png)
 
-The core measures about 190 by 145 um. M1 with M3 at its centre stands in one diffusion run and M2
+The core measures about 205 by 146 um. M1 with M3 at its centre stands in one diffusion run and M2
 in the next column with M4 below it, each run with a dummy finger at both ends. The replica of the
 cascode bias stands beside the columns, the switches in a row below, the four MIMs around them, and
 a closed ring of substrate taps, strapped to vss in metal, encloses the core. The inductors Lin, Ld and
@@ -58,42 +58,46 @@ vss, and the DC current density and resistance of the 14 mA path, run by `make t
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 482fdda, whose circuits, benches
+come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 890f347, whose circuits, benches
 and code this revision keeps, with an empty HOME and a system-only PATH (its tables are
 build/signoff/babuwb/spec/table.md and build/signoff/babuwb_core/spec/table.md), at the corners of
 signoff/babuwb.limits.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 over 3.1 to 5.0 GHz | at least 9 dB | 10.45 dB | ff_hot | extraction |
-| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.39 dB | ss_hot | extraction |
-| NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.92 dB | ff_hot | extraction |
-| Rollet k, 0.1 to 20 GHz | above 1 | 1.059 | ss_cold | extraction |
-| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.915 | ss_cold | extraction |
-| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.99 dB | tt | extraction |
-| Tone gain at 4 GHz, every corner | at least 9 dB | 11.20 dB | ff_hot | extraction |
-| Wake time | at most 200 ns | 79.6 ns | ff_hot | extraction |
-| Sleep current | at most 5 uA | 3.48 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
-| Active power, supply and reference | at most 24 mW | 17.75 mW | tt | extraction |
-| S21, 20 mismatch samples | at least 9 dB | 12.09 dB | tt | extraction |
-| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0232 | tt | extraction |
-| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.017 dB | ff_hot | model against the extraction |
+| S21 over 3.1 to 5.0 GHz | at least 9 dB | 11.06 dB | ff_hot | extraction |
+| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.21 dB | ss_hot | extraction |
+| NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.74 dB | ff_hot | extraction |
+| Rollet k, 0.1 to 20 GHz | above 1 | 1.157 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.891 | ff_cold | extraction |
+| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.87 dB | tt | extraction |
+| Tone gain at 4 GHz, every corner | at least 9 dB | 11.78 dB | ff_hot | extraction |
+| Wake time | at most 200 ns | 80.5 ns | tt | extraction |
+| Sleep current | at most 5 uA | 3.45 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
+| Active power, supply and reference | at most 24 mW | 17.82 mW | tt | extraction |
+| S21, 20 mismatch samples | at least 9 dB | 11.97 dB | tt | extraction |
+| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0210 | tt | extraction |
+| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.020 dB | ff_cold | model against the extraction |
 | Sequencer testbench failures | 0 | 0 | RTL | Verilator testbench of the RTL |
 | Sequencer outputs unknown in and after reset | 0 | 0 | RTL and netlist | Icarus, RTL and kit-cell netlist |
 | Setup slack, slow / fast | at least 0 ns | 15.03 / 15.60 ns | slow / fast Liberty | routed sequencer, 5 % derate |
 | Hold slack, slow / fast | at least 0 ns | 0.289 / 0.122 ns | slow / fast Liberty | routed sequencer, 5 % derate |
 | Violations after detailed routing | 0 | 0 | routed | routed sequencer |
-| S21 of babuwb_core's own configuration | at least 9 dB | 10.45 dB | ff_hot | extraction |
-| Flatness (stretch) | at most 1 dB | 0.88 dB | tt | extraction |
-| IIP3 (stretch) | at least -10 dBm | +2.67 dBm | tt | extraction |
-| Core current against 14 times the reference (project row) | within 1.5 % | -0.73 % | ss_cold | extraction |
-| Sleep current of the supply and the reference pin together (project row) | at most 5 uA | 3.86 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
+| S21 of babuwb_core's own configuration | at least 9 dB | 11.06 dB | ff_hot | extraction |
+| Flatness (stretch) | at most 1 dB | 0.82 dB | tt | extraction |
+| IIP3 (stretch) | at least -10 dBm | +1.83 dBm | tt | extraction |
+| Core current against 14 times the reference (project row) | within 1.5 % | +0.83 % | ff_hot | extraction |
+| Rollet k, 0.1 to 40 GHz (project row) | above 1 | 1.157 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 40 GHz (project row) | below 1 | 0.923 | ff_hot | extraction |
+| Sleep current of the supply and the reference pin together (project row) | at most 5 uA | 3.99 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
 
-The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (40 devices once
-netgen has merged parallel fingers, 22 nets, ten ports). `make layout-rules` finds the tie ring closed
-and tied to vss with via stacks at most 6.94 um apart, and the 14 mA path within its DC densities,
-with 0.059 ohm in M1's source path and 0.067 ohm in M2's drain path from the tech LEF's sheet
-resistances (0.175 and 0.204 ohm with the kit's 9 ohm a via cut, which no simulation holds). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain bars of
+The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (45 devices once
+netgen has merged parallel fingers, 25 nets, ten ports). `make layout-rules` finds the tie ring closed
+and tied to vss with via stacks at most 7.49 um apart, and the 14 mA path within its DC densities.
+Counted with the ITF's cut resistance, M1's source path reads 0.142 ohm and M2's drain path
+0.158 ohm against the own gate of 0.1 ohm (0.048 and 0.050 ohm in metal alone); both stand open in
+signoff/pending after three recorded attempts (doc/design_notes.rst, "Path resistance with the cuts
+(C3)"). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain bars of
 M2 tapped onto the source strips fail LVS, and Ld written as 36 nH fails s21_band. In
 signoff/babuwb.toml Lin written as 1.1 nH while the model keeps 2.2 nH fails model_s21, and flops
 cleared by rst_n alone fail the sequencer bench.
@@ -101,27 +105,33 @@ cleared by rst_n alone fail the sequencer bench.
 The model (babuwb/model.py) composes the amplifier from block runs of the extracted core: the
 cascode's two-port and noise at its bias, each passive alone, the bias against the reference
 current and the bias envelope after enable. In the CI run, at every corner, its least band gain
-lies within 0.03 dB of the sparams bench and its greatest NF within 0.01 dB of the noise bench. Its
-wake time reads 8 to 13 ns early at tt, ss_cold and ss_hot (8.1 against 16.6 ns at tt), because its
-envelope follows the core current alone, and the replica's vcas still settles after the current
-has. At the fast corners both read the release near 79.6 ns. `make bursts` gives the loss of
+lies within 0.06 dB of the sparams bench and its greatest NF within 0.01 dB of the noise bench. Its
+wake time reads 2 to 5 ns early at ss_cold, ss_hot and ff_cold (12.7 against 17.1 ns at ss_cold),
+because its envelope follows the core current alone, and the replica's vcas still settles after the
+current has. At ff_hot both read the release near 79.5 ns, and at tt the bench reads the release
+(80.5 ns) where the model reads 8.0 ns, since the depth of the step at the release follows the
+tone's phase (finding D5, which the wake-and-clock work mends). `make bursts` gives the loss of
 sensitivity over burst schedules (runs/bursts.txt).
 
 The crossings of the ranges that the locked corners leave out were run once on the extracted core
-(`make crossings`, runs/crossings.txt). Every binding row and both project rows are met there. The
-least S21 is 9.40 dB, with ss transistors and bcs passives at 125 C and 1.14 V, and the least k is
-1.040, with ff transistors and wcs passives at -40 C. Both moved with M1's drain voltage, which the
-replica bias sets (the first release read 10.36 dB and 1.126), as doc/design_notes.rst explains. The mode cases with the sequencer, a 5 ns drop of enable after
+(`make crossings`, runs/crossings.txt), with the 40 GHz sweep. Every binding row and every project
+row is met there. The least S21 is 10.54 dB and the greatest NF 3.89 dB, both with ss transistors
+and bcs passives at 125 C and 1.14 V, against the bias headroom's bars of 10.3 dB and 4.0 dB there
+(9.40 dB and 4.29 dB before the repair). The least k to 40 GHz is 1.153, with ff transistors and wcs
+passives at -40 C. `make headroom` puts M1's drain 78 to 124 mV above the model's vdss at the five
+corners and six crossings, M4 at least 52 mV above its own and the reference pin at least 30 mV under
+vdd less 0.25 V (runs/headroom.txt). The mode cases with the sequencer, a 5 ns drop of enable after
 ready (`make rewake`) and a pulse of rst_n (`make reset-case`), are recorded in runs/rewake.txt and
 runs/reset_case.txt. In both, ready returns only after a full precharge.
 
-signoff/pending holds no row, and both configurations read SIGNOFF PASS in that run.
+signoff/pending holds the two path resistances, which `make layout-rules` prints as open, and both
+configurations read SIGNOFF PASS in that run.
 
-That CI run took 690 s of wall time on 8 cores, with `make test` (the sequencer's flow and routed
-netlist, 185 pytest cases, the sequencer self-check and the own layout rules) and both
-configurations, faults included. Its CPU time was not measured. Its longest single run was the wake
-bench at tt, about 440 s. A later clean-clone run, on revision 938e1af, whose changes since are docs, was
-green in 688 s of wall time and 52 CPU minutes, with the same figures.
+That CI run took 739 s of wall time and 57 CPU minutes on 8 cores, with `make test` (the sequencer's
+flow and routed netlist, 202 pytest cases, the sequencer self-check and the own layout rules) and
+both configurations, faults included. Its longest single runs were the wake benches, about 460 s
+each. The run before it, on revision 88536e8, gave the same figures but failed the planted layout
+fault, whose patch no longer applied to the redrawn bars; 890f347 moved the patch's hunk.
 
 ## Running
 
@@ -142,9 +152,9 @@ and record their results in runs/, failures too:
 | `make bursts` | the model bench at every corner, then the burst schedules | runs/bursts.txt, runs/sensitivity_lead.csv |
 | `make iip3` | the two-tone bench on the extracted core at tt | runs/iip3.txt |
 | `make flatness` | the sparams bench at tt | runs/flatness.txt |
-| `make crossings` | the shortest benches at six crossings of the ranges | runs/crossings.txt |
+| `make crossings` | the shortest benches and the 40 GHz sweep at six crossings of the ranges, with the headroom bars at ss_hot_bcs | runs/crossings.txt |
 | `make rewake`, `make reset-case` | a drop of enable and a pulse of rst_n with the sequencer | runs/rewake.txt, runs/reset_case.txt |
-| `make headroom` | the operating point of the schematic at the five corners: M1's and M4's drain voltage against the model's vdss | runs/headroom.txt |
+| `make headroom` | the operating point of the schematic at the five corners and six crossings: M1's and M4's drain voltage against the model's vdss, the reference pin against its ceiling | runs/headroom.txt |
 | `make sleep-legs` | the sleep bench on the schematic at ff_hot, split by leg | runs/sleep_legs.txt |
 
 `make datasheet-figures RUN=build/signoff/babuwb SENSITIVITY=runs/sensitivity_lead.csv` draws the
