@@ -311,7 +311,8 @@ Duty cycling
 The Python model (babuwb/model.py) composes the amplifier from block runs of the extracted core at
 each corner and agrees with the whole circuit's S21 at 4 GHz within 0.02 dB. For a burst
 schedule it gives the loss of sensitivity against an amplifier that is always on, with a receiver of
-10 dB NF after the LNA, and the supply energy. From runs/bursts.txt (``make bursts``, 2026-12-24):
+10 dB NF after the LNA, and the supply energy. From runs/bursts.txt (``make bursts`` on revision
+bfdd31f, whose circuits are those of 890f347, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -328,41 +329,42 @@ schedule it gives the loss of sensitivity against an amplifier that is always on
      - 80 us
      - 64 us
      - 0 ns
-     - 0.001 dB (ss_cold)
-     - 1.42 mW, 1.56 mW (ff_hot)
+     - 0.001 dB (ss_cold, ss_hot)
+     - 1.42 mW, 1.57 mW (ff_hot)
    * - long preamble, 1 us lead
      - 1000 us
      - 80 us
      - 64 us
      - 1000 ns
      - 0.000 dB
-     - 1.42 mW, 1.56 mW (ff_hot)
+     - 1.42 mW, 1.57 mW (ff_hot)
    * - short preamble, no lead
      - 100 us
      - 10 us
      - 1 us
      - 0 ns
-     - 0.043 dB (ss_cold)
-     - 1.77 mW, 1.95 mW (ff_hot)
+     - 0.045 dB (ss_hot)
+     - 1.78 mW, 1.95 mW (ff_hot)
    * - short preamble, 100 ns lead
      - 100 us
      - 10 us
      - 1 us
      - 100 ns
      - 0.000 dB
-     - 1.77 mW, 1.95 mW (ff_hot)
+     - 1.78 mW, 1.95 mW (ff_hot)
    * - short preamble, 250 ns lead
      - 100 us
      - 10 us
      - 1 us
      - 250 ns
      - 0.000 dB
-     - 1.77 mW, 1.95 mW (ff_hot)
+     - 1.78 mW, 1.95 mW (ff_hot)
 
 A 1 us preamble that starts with the enable edge loses about 0.04 dB, and an enable lead of 80 ns or
 more removes the loss at every corner (runs/sensitivity_lead.csv). The model's wake envelope follows the core current alone and
-settles 8 to 13 ns before the wake bench at tt and the slow corners, because the replica's vcas
-settles after the current, so these losses are somewhat low. In sleep the energy counts the analog core alone. The
+settles 2 to 5 ns before the wake bench at ss_cold, ss_hot and ff_cold, because the replica's vcas
+settles after the current, so these losses are somewhat low. It also leaves out the noise rise
+while waking (finding D7), which the wake-and-clock work adds. In sleep the energy counts the analog core alone. The
 sequencer adds its clocked current, which the sleep current above includes.
 
 Notes
