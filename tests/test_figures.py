@@ -137,23 +137,30 @@ def copy_without_line(source, target, line_number):
     ("wide.s2p", 5, "231 points at 100 a decade"),
 ])
 def test_sweep_missing_part_of_its_grid_fails(attenuator_sp, tmp_path, name, line, match):
-    for other in ("wide.s2p", "band.s2p"):
-        shutil.copy(attenuator_sp / other, tmp_path / other)
-    lines = (attenuator_sp / name).read_text().splitlines(keepends=True)
-    copy_without_line(attenuator_sp / name, tmp_path / name, line % len(lines))
-    fails("sparams", tmp_path, match=match)
+    fails_without_line("sparams", attenuator_sp, tmp_path, ("wide.s2p", "band.s2p"), name, line, match)
 
 
-def test_garbled_touchstone_fails(attenuator_sp, tmp_path):
-    shutil.copy(attenuator_sp / "wide.s2p", tmp_path / "wide.s2p")
-    text = (attenuator_sp / "band.s2p").read_text()
-    (tmp_path / "band.s2p").write_text(text.replace("e-01", "x-01", 1))
-    fails("sparams", tmp_path, match="band.s2p: unreadable Touchstone file")
+def fails_without_line(bench, source, tmp_path, files, name, line, match):
+    """The bench's post on copies of its Touchstone files, with one line of one file left out."""
+    for other in files:
+        shutil.copy(source / other, tmp_path / other)
+    lines = (source / name).read_text().splitlines(keepends=True)
+    copy_without_line(source / name, tmp_path / name, line % len(lines))
+    fails(bench, tmp_path, match=match)
 
 
-def test_missing_touchstone_fails(attenuator_sp, tmp_path):
-    shutil.copy(attenuator_sp / "wide.s2p", tmp_path / "wide.s2p")
-    fails("sparams", tmp_path, match="band.s2p: no such file")
+def garbled_and_missing_fail(bench, source, tmp_path, name, number):
+    """The post fails on a Touchstone file with one number garbled, and on one that is missing."""
+    shutil.copy(source / "wide.s2p", tmp_path / "wide.s2p")
+    text = (source / name).read_text()
+    (tmp_path / name).write_text(text.replace(number, number.replace("e", "x"), 1))
+    fails(bench, tmp_path, match=f"{name}: unreadable Touchstone file")
+    (tmp_path / name).unlink()
+    fails(bench, tmp_path, match=f"{name}: no such file")
+
+
+def test_garbled_or_missing_touchstone_fails(attenuator_sp, tmp_path):
+    garbled_and_missing_fail("sparams", attenuator_sp, tmp_path, "band.s2p", "e-01")
 
 
 # STABILITY TO 40 GHZ
@@ -182,11 +189,7 @@ def test_feedback_amplifier_stability_to_40_ghz(feedback_amp_wide):
     ("wide.s2p", -1, "231 points at 100 a decade"),
 ])
 def test_stability_sweep_missing_part_of_its_grid_fails(feedback_amp_wide, tmp_path, name, line, match):
-    for other in ("wide.s2p", "high.s2p"):
-        shutil.copy(feedback_amp_wide / other, tmp_path / other)
-    lines = (feedback_amp_wide / name).read_text().splitlines(keepends=True)
-    copy_without_line(feedback_amp_wide / name, tmp_path / name, line % len(lines))
-    fails("sparams_wide", tmp_path, match=match)
+    fails_without_line("sparams_wide", feedback_amp_wide, tmp_path, ("wide.s2p", "high.s2p"), name, line, match)
 
 
 def test_stability_refuses_the_band_sweep(attenuator_sp, tmp_path):
@@ -195,16 +198,8 @@ def test_stability_refuses_the_band_sweep(attenuator_sp, tmp_path):
     fails("sparams_wide", tmp_path, match="uniform grid from 20 to 40 GHz")
 
 
-def test_garbled_stability_touchstone_fails(feedback_amp_wide, tmp_path):
-    shutil.copy(feedback_amp_wide / "wide.s2p", tmp_path / "wide.s2p")
-    text = (feedback_amp_wide / "high.s2p").read_text()
-    (tmp_path / "high.s2p").write_text(text.replace("e+10", "x+10", 1))
-    fails("sparams_wide", tmp_path, match="high.s2p: unreadable Touchstone file")
-
-
-def test_missing_stability_touchstone_fails(feedback_amp_wide, tmp_path):
-    shutil.copy(feedback_amp_wide / "wide.s2p", tmp_path / "wide.s2p")
-    fails("sparams_wide", tmp_path, match="high.s2p: no such file")
+def test_garbled_or_missing_stability_touchstone_fails(feedback_amp_wide, tmp_path):
+    garbled_and_missing_fail("sparams_wide", feedback_amp_wide, tmp_path, "high.s2p", "e+10")
 
 
 # NOISE

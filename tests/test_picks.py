@@ -73,23 +73,6 @@ def test_s11_max(order):
     assert figures["s11_max_db"].where.startswith(f"{end_of(order, 'band') / 1e9:.6g} GHz")
 
 
-@pytest.mark.parametrize("source", ["wide", "band"])
-@pytest.mark.parametrize("order", ORDERS)
-def test_k_min_and_delta_max(order, source):
-    frequency = WIDE if source == "wide" else BAND
-    feedback = ramp(0.02, 0.2, frequency.size, order)
-    varied = network(frequency, s12=feedback)
-    wide, band = (varied, network(BAND)) if source == "wide" else (network(WIDE), varied)
-    figures = sparam_figures(wide, band)
-
-    k, delta = rollet_by_hand(0.1, 3.0, feedback, 0.2)
-    assert figures["k_min"].value == pytest.approx(k.min())
-    assert figures["delta_max"].value == pytest.approx(delta.max())
-    place = f"{end_of(order, source) / 1e9:.6g} GHz in {source}.s2p"
-    assert figures["k_min"].where == place
-    assert figures["delta_max"].where == place
-
-
 # STABILITY PICKS TO 40 GHZ
 
 def gain_peak(frequency, centre):
@@ -110,21 +93,30 @@ def test_stability_finds_the_dip_and_its_frequency(centre, source):
     assert figures["delta_max"].where == figures["k_min"].where
 
 
-@pytest.mark.parametrize("source", ["wide", "high"])
+# Each pick's second sweep: the band of the locked rows, or 20 to 40 GHz of the stability rows
+PICKS = {"sparams": (sparam_figures, BAND, "band"), "stability": (stability_figures, HIGH, "high")}
+
+
+@pytest.mark.parametrize("pick, source", [("sparams", "wide"), ("sparams", "band"),
+                                          ("stability", "wide"), ("stability", "high")])
 @pytest.mark.parametrize("order", ORDERS)
-def test_stability_k_min_and_delta_max_both_orders(order, source):
-    frequency = WIDE if source == "wide" else HIGH
+def test_k_min_and_delta_max(order, pick, source):
+    function, second, name = PICKS[pick]
+    frequency = WIDE if source == "wide" else second
     feedback = ramp(0.02, 0.2, frequency.size, order)
     varied = network(frequency, s12=feedback)
-    wide, high = (varied, network(HIGH)) if source == "wide" else (network(WIDE), varied)
-    figures = stability_figures(wide, high)
+    first, other = (varied, network(second)) if source == "wide" else (network(WIDE), varied)
+    figures = function(first, other)
 
     k, delta = rollet_by_hand(0.1, 3.0, feedback, 0.2)
     end = frequency[-1] if order == "rising" else frequency[0]
+    place = f"{end / 1e9:.6g} GHz in {source}.s2p"
     assert figures["k_min"].value == pytest.approx(k.min())
     assert figures["delta_max"].value == pytest.approx(delta.max())
-    assert figures["k_min_ghz"] == pytest.approx(end / 1e9)
-    assert figures["k_min"].where == f"{end / 1e9:.6g} GHz in {source}.s2p"
+    assert figures["k_min"].where == place
+    assert figures["delta_max"].where == place
+    if pick == "stability":
+        assert figures["k_min_ghz"] == pytest.approx(end / 1e9)
 
 
 def test_stability_refuses_a_sweep_that_stops_short():
