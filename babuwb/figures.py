@@ -34,6 +34,13 @@ def _parser():
     bench.add_argument("--f1", type=float, required=True, help="lower tone (Hz)")
     bench.add_argument("--f2", type=float, required=True, help="upper tone (Hz)")
 
+    bench = benches.add_parser("spur", help="spur.raw and spur_s21.raw")
+    bench.add_argument("folder")
+    bench.add_argument("--stop", type=float, required=True, help="transient stop time (s)")
+    bench.add_argument("--clock", type=float, required=True, help="clock frequency (Hz)")
+    bench.add_argument("--harmonic", type=float, required=True, help="harmonic of the clock to read")
+    bench.add_argument("--periods", type=float, required=True, help="clock periods before the stop to read")
+
     for bench in benches.choices.values():
         bench.add_argument("--core", metavar="SCHEMATIC",
                            help="fail unless the run's cells.spice holds the extracted core, with rfmode=1 "
@@ -63,6 +70,9 @@ def bench_figures(args):
     if args.bench == "wake":
         from babuwb.wake import read_wake_figures
         return read_wake_figures(args.folder, args.stop, args.emf, args.tone)
+    if args.bench == "spur":
+        from babuwb.spur import read_spur_figures
+        return read_spur_figures(args.folder, args.stop, args.clock, args.harmonic, args.periods)
     from babuwb.iip3 import read_iip3_figures
     return read_iip3_figures(args.folder, args.stop, args.pin, args.f1, args.f2)
 
