@@ -95,7 +95,7 @@ seq-bench:
 	@grep '^FAIL' $(SEQ_RUN_DIR)/bench.log | head -20 >&2 || true
 	@grep -qE '^failures = [0-9]+$$' $(SEQ_RUN_DIR)/bench.log \
 	  || { echo "the bench printed no failures figure, see $(SEQ_RUN_DIR)/bench.log" >&2; false; }
-	@grep -E '^(checks|ready_rises|random_events|failures) = [0-9]+$$' $(SEQ_RUN_DIR)/bench.log
+	@grep -E '^(checks|ready_rises|random_events|gated_edges_in_ready|failures) = [0-9]+$$' $(SEQ_RUN_DIR)/bench.log
 
 # The netlist is synthesised afresh in SEQ_RUN_DIR, so the test reads the RTL it is given.
 seq-reset:

@@ -16,17 +16,21 @@ module wake_seq #(
   assign awake_n = enable & rst_n;
 
   // Clock gate: the kit cell in synthesis, a latch and an AND in simulation.
+  // It closes once the precharge is done, so no flop toggles while the amplifier receives.
+  logic done;
+  logic gate_enable;
   logic gclk;
+  assign gate_enable = awake_n & ~done;
 `ifdef SYNTHESIS
   sg13g2_lgcp_1 u_clock_gate (
-    .GATE(awake_n),
+    .GATE(gate_enable),
     .CLK (clk),
     .GCLK(gclk)
   );
 `else
   logic gate_latched;
   always_latch begin
-    if (!clk) gate_latched = awake_n;
+    if (!clk) gate_latched = gate_enable;
   end
   assign gclk = clk & gate_latched;
 `endif
@@ -42,7 +46,6 @@ module wake_seq #(
     else          chain <= {chain[N-2:0], 1'b1};
   end
 
-  logic done;
   assign done = chain[N-1];
 
   // Gated by awake_n as well, so the outputs fall at the drop of enable or

@@ -73,6 +73,17 @@ module wake_seq_tb;
 
   always @(posedge ready) ready_rises++;
 
+  // No flop may be clocked while ready is high. ready is read before the edge's own update.
+  int gated_edges_in_ready = 0;
+
+  always @(posedge dut.gclk) begin
+    if (ready) begin
+      gated_edges_in_ready++;
+      failures++;
+      $display("FAIL %0.3f ns: gated clock edge while ready", $realtime);
+    end
+  end
+
   // STIMULUS HELPERS
   task automatic at_phase(input realtime phase);
     @(posedge clk);
@@ -190,6 +201,7 @@ module wake_seq_tb;
     $display("checks = %0d", checks);
     $display("ready_rises = %0d", ready_rises);
     $display("random_events = %0d", random_events);
+    $display("gated_edges_in_ready = %0d", gated_edges_in_ready);
     $display("failures = %0d", failures);
     $finish;
   end
