@@ -5,7 +5,8 @@
 .param tclk = '1/62.4e6'
 
 * SUPPLY
-* The amplifier, the routed sequencer and its buffers all sit behind the bond wire.
+* The amplifier, the routed sequencer and its buffers all sit behind the bond wire. The
+* reference source stays off the macro, and vss is ideal.
 Vsupply supply 0 {vdd}
 Rbond supply bond 0.5
 Lbond bond vdd 1n
@@ -14,10 +15,11 @@ Vref_out ref_out 0 {vdd}
 Xref iref ref_diode ref_out reference_mirror
 
 * CLOCK, RESET AND ENABLE
-* The dc values hold the sequencer awake for the small-signal run, and the transient starts in reset.
+* Both operating points take the dc values, awake. A pulse of rst_n from 1 to 10 ns then clears
+* the flops.
 Vclk clk_source 0 pulse(0 {vdd} 2n 100p 100p {tclk/2 - 100p} {tclk})
 Rclk clk_source clk 50
-Vrst rst_source 0 dc {vdd} pwl(0 0 10n 0 10.1n {vdd})
+Vrst rst_source 0 dc {vdd} pwl(0 {vdd} 1n {vdd} 1.1n 0 10n 0 10.1n {vdd})
 Rrst rst_source rst_n 50
 Venable enable_source 0 dc {vdd}
 Renable enable_source enable 50
