@@ -67,7 +67,7 @@ Modes
      - bias on, Rbias shorted so that the 1 mA reference charges the input gate, ready low
    * - Active
      - the fifth gated clock edge after enable, between 4 and 5 clock periods (64 to 80 ns) after it
-     - Rbias in place, ready high
+     - Rbias in place, ready high, the sequencer's clock gated off
 
 Every fall of enable, however short, clears the sequencer, so each rise of enable runs a full
 precharge. The tone gain sits 0.3 to 0.8 dB under its settled value during the precharge, because

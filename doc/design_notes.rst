@@ -1681,3 +1681,154 @@ the damped core's runs to shift it. k_min barely follows it, and k at 28.5 GHz s
      - 419, 445, 507 mV
      - 1.139, 1.138, 1.137
      - 2.84, 2.84, 2.86
+
+Clock spur in reception (D4)
+----------------------------
+
+The clock gate of wake_seq used to open on enable and rst_n and stay open while ready was high, so
+the five flops, the clock tree and its dummy load toggled at 62.4 MHz while the amplifier received.
+The 64th harmonic, 3993.6 MHz, lies in the band, and the sequencer shares vdd and vss with the
+amplifier. The gate's enable is now awake and not done (``awake_n & ~done`` in rtl/wake_seq.sv),
+so the gate closes at the edge that raises ready and opens again only after a drop of enable or
+rst_n has cleared the chain. Sleep is unchanged. In the routed netlist the enable is the precharge
+net itself (the sg13g2_nor2b_2 output), and the flow drops the clear net's buffer, so the
+sequencer holds 19 cells in place of 20.
+
+Spur bench
+~~~~~~~~~~
+
+benches/spur.sp runs the whole macro at transistor level, as the sleep bench does: the extracted
+core with its off-core inductors, the routed sequencer of build/seq/wake_seq_routed.sp and the three
+sg13g2_buf_4 switch drivers, every kit cell extracted from its layout. The method is:
+
+- The amplifier, the sequencer and the buffers share one vdd node, fed from an ideal source through
+  0.5 ohm and 1 nH of bond wire. vss is ideal, and the reference mirror sits on ideal supplies.
+- rst_n and enable are high after a reset pulse from 1 to 10 ns, and the 62.4 MHz clock has 100 ps
+  edges from 2 ns on. rfin has a 50 ohm source with no tone and rfout a 50 ohm load, each with
+  the pad model of the other benches.
+- The transient runs 20 clock periods (322.513 ns) with a fixed step of 7.825 ps, a 2048th of a
+  clock period, which puts 32 points on each period of the 64th harmonic.
+- An ac run of the same netlist at 3993.6 MHz gives S21 as twice v(rfout) for 1 V behind the 50 ohm
+  source. Its operating point takes the sources' dc values, awake, but the flops have no defined dc
+  state, so a switch pair controlled by vsmall grounds the precharge buffer's input for that run
+  alone. In the transient the pair is a 1 mohm series element.
+- The post (``babuwb.figures spur``, babuwb/spur.py) resamples v(rfout) onto 2048 points a clock
+  period over the last 8 whole periods (194.3 to 322.5 ns), checks that ready rose before them,
+  and takes the amplitude at 3993.6 MHz with a periodic Hann window. Every harmonic of the clock
+  falls exactly on a bin, so none leaks into another, and the window keeps the slow settling of
+  the bias out of the bin. The power into 50 ohm is spur_out_dbm, and spur_in_dbm is that less S21
+  in dB.
+
+tests/test_spur.py checks the post on synthetic runs with a spur of known power beside other
+harmonics and a decaying offset (within 0.01 dB from -80 to -130 dBm), and on a window of 7.5
+periods, a harmonic off the clock, a window that starts before ready, a truncated run, steps too
+coarse for 4 GHz and missing files, each of which must fail.
+
+The row spur_in holds spur_in_dbm at most -100 dBm at tt, 13 dB under the thermal noise of a 500 MHz
+channel (-87 dBm). The bench takes about 8 minutes on one core and has ``minutes = 15``.
+
+Figures
+~~~~~~~
+
+Each column is one run of ``signoff sim signoff/babuwb.toml spur --corner tt --samples 0``. "Before"
+ran on the routed netlist of the earlier RTL (commit bfdd31f), as ``make build`` wrote it. A first
+pair of runs, with rst_n low from the start of the transient, read the same figures to the last
+digit printed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before (gate open in ready)
+     - After (gate closed in ready)
+   * - spur_out_dbm
+     - -70.04
+     - -85.49
+   * - S21 at 3993.6 MHz (dB)
+     - 12.60
+     - 12.60
+   * - spur_in_dbm
+     - -82.64
+     - -98.09
+   * - ready_ns (from the start of the run)
+     - 82.80
+     - 82.80
+
+Closing the gate took 15.5 dB off the spur, which still misses the row by 1.9 dB. The harmonics
+of the clock at the output, read from the same runs in the same way, lie within 3 dB of each other
+from the 16th to the 96th before, and rise from -91.9 to -83.8 dBm over the same range after. The
+odd ones near the band (63rd, 65th) sit 17 to 33 dB under the even ones, because the rising and the
+falling clock edge draw nearly the same pulse half a period apart. With the gate closed the clock
+still toggles the latch and inverters of sg13g2_lgcp_1 at every edge.
+
+The sequencer bench (``make seq-bench``) now counts every rising edge of the gated clock while
+ready is high as a failure, and prints the count as gated_edges_in_ready:
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL
+     - gated_edges_in_ready
+     - failures
+   * - earlier RTL (bfdd31f), in a scratch copy
+     - 5751
+     - 5751
+   * - gate closed in ready
+     - 0
+     - 0
+   * - gate closed, with tests/cases/fault_enable_drop_kept.patch applied to a copy (build/seqfault)
+     - 0
+     - 31105
+
+The planted fault still applies (its second hunk's line numbers moved by four) and is still caught
+with the same count as before. With the new RTL, ``make seq-reset`` read samples = 590794 and
+unknown_outputs = 0, and ``make seq-check`` and ``make seq-check-cells`` each read checks = 3251,
+unknown_outputs = 0 and failures = 0. ``make flow`` read setup slack 15.027 and 15.606 ns, hold
+slack 0.284 and 0.120 ns (slow and fast) and no route violations, against 15.025, 15.604, 0.289 and
+0.122 ns before. The sleep bench on the rebuilt routed netlist (``signoff sim signoff/babuwb.toml
+sleep --corner ff_hot --samples 0``) read 3.43 uA of supply current and 3.97 uA with the reference
+pin, against 5 uA.
+
+Decoupling attempt
+~~~~~~~~~~~~~~~~~~
+
+The spur scales with the impedance of vdd at 4 GHz, so we let the sequencer's flow fill its empty
+rows with sg13g2_decap_8 and sg13g2_decap_4 in place of the plain fill cells (FILL_CELLS in
+flow/config.mk), with a [[cell]] entry for each so that they are extracted. The flow placed 269
+decap_8 and 5 decap_4 with the same slack and no route violations. The runs read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Without decaps
+     - With decaps
+   * - spur_in_dbm, spur at tt
+     - -98.09
+     - -113.64
+   * - spur_out_dbm, spur at tt
+     - -85.49
+     - -100.76
+   * - S21 at 3993.6 MHz, spur at tt (dB)
+     - 12.60
+     - 12.89
+   * - i_sleep_total_ua, sleep at ff_hot
+     - 3.97
+     - 5.43
+   * - idd_sleep_ua, sleep at ff_hot
+     - 3.43
+     - 4.89
+   * - spur bench wall time
+     - 7.6 min
+     - 21.3 min
+   * - sleep bench wall time
+     - 1.3 min
+     - 3.6 min
+
+The decaps meet the spur row with 13.6 dB to spare, but they leak 1.46 uA at ff_hot and take the
+sleep total over its 5 uA, and the extra devices nearly triple both benches' run time. The sleep
+run with decaps needed ``minutes = 5``. The decaps were therefore not kept, and the row spur_in
+stands in signoff/pending at -98.09 dBm. A mend is still due in the design. Candidates are a MIM
+capacitor between vdd and vss in the core, which adds no leakage but changes the core's layout, a
+partial decap fill, whose leakage would scale with its count, or a separate supply pin for the
+sequencer. None of them was run.
