@@ -136,15 +136,23 @@ class Nodal:
         """
         y, c = self.reduced(ports)
         row = np.linalg.inv(y + np.eye(2) / Z0)[:, 1, :]
-        amplifier = np.einsum("fi,fij,fj->f", row, c, np.conj(row)).real
+        density = np.einsum("fi,fij,fj->f", row, c, np.conj(row))
+        # A Hermitian C gives a real density; an imaginary part is a slip in C or its transfer
+        if not np.all(np.isfinite(density)) or np.any(abs(density.imag) > 1e-9 * abs(density.real) + 1e-40):
+            raise MeasurementError("the output noise density is not real: the noise correlation is not Hermitian")
+        if np.any(density.real < 0):
+            raise MeasurementError("the output noise density is negative")
+        amplifier = density.real
         source = abs(row[:, 0]) ** 2 * 4 * BOLTZMANN * T0 / Z0
         return 10 * np.log10(1 + amplifier / source)
 
 
-def compose(cascode_y, cascode_c, passive_y, pad_y, wiring, frequency, temperature, gate_extra=None):
+def compose(cascode_y, cascode_c, passive_y, pad_y, wiring, frequency, temperature, gate_extra=None,
+            gate_extra_noise=None):
     """The whole amplifier: the cascode between g and d, each passive from its own run at the
     corner's temperature, the pads, the extracted wiring capacitance, and gate_extra (an
-    admittance added at the gate, such as the precharge short's, noiseless)."""
+    admittance added at the gate, such as the precharge short's) with gate_extra_noise, the noise
+    current density that it adds at the gate (A^2/Hz, none if not given)."""
     amplifier = Nodal(NODES, frequency)
     amplifier.add(("g", "d"), cascode_y, cascode_c)
     for name, nodes in SERIES.items():
@@ -154,7 +162,8 @@ def compose(cascode_y, cascode_c, passive_y, pad_y, wiring, frequency, temperatu
     for node in PADS:
         amplifier.add((node,), np.asarray(pad_y)[:, None, None])
     if gate_extra is not None:
-        amplifier.add(("g",), np.asarray(gate_extra)[:, None, None])
+        noise = None if gate_extra_noise is None else np.asarray(gate_extra_noise)[:, None, None]
+        amplifier.add(("g",), np.asarray(gate_extra)[:, None, None], noise)
     for (node_a, node_b), capacitance in wiring.items():
         amplifier.add_capacitor(node_a, node_b, capacitance)
     return amplifier
@@ -162,21 +171,35 @@ def compose(cascode_y, cascode_c, passive_y, pad_y, wiring, frequency, temperatu
 
 # WAKE ENVELOPE
 
-def gain_envelope(time, core_current, release, table_current, active_gain, precharge_gain):
-    """Tone amplitude against its settled value, quasi-static in the core current.
+def quasi_static(time, core_current, release, table_current, active, precharge):
+    """A figure of the bias points at each instant, quasi-static in the core current.
 
-    The gain at each instant is the model's |S21| at the tone, interpolated (monotone cubic) in
-    the table of bias points at the instant's core current, with the precharge table before the
-    release, over the gain at the last instant.
+    The figure is interpolated (monotone cubic) in the table of bias points at the instant's core
+    current, from the precharge table before the release and the active table after it.
     """
     time = np.asarray(time)
     order = np.argsort(table_current)
     table = np.asarray(table_current)[order]
     current = np.clip(core_current, table[0], table[-1])
-    active = PchipInterpolator(table, np.asarray(active_gain)[order])(current)
-    precharge = PchipInterpolator(table, np.asarray(precharge_gain)[order])(current)
-    gain = np.where(time < release, precharge, active)
-    return time, gain / gain[-1]
+    active = PchipInterpolator(table, np.asarray(active)[order])(current)
+    precharge = PchipInterpolator(table, np.asarray(precharge)[order])(current)
+    return np.where(time < release, precharge, active)
+
+
+def gain_envelope(time, core_current, release, table_current, active_gain, precharge_gain):
+    """Tone amplitude against its settled value, quasi-static in the core current.
+
+    The gain at each instant is the model's |S21| at the tone at the instant's core current
+    (quasi_static), over the gain at the last instant.
+    """
+    gain = quasi_static(time, core_current, release, table_current, active_gain, precharge_gain)
+    return np.asarray(time), gain / gain[-1]
+
+
+def noise_envelope(time, core_current, release, table_current, active_nf, precharge_nf):
+    """The amplifier's NF at the tone (dB) at each instant, quasi-static in the core current,
+    interpolated in dB from the NF of the bias points, in precharge before the release."""
+    return np.asarray(time), quasi_static(time, core_current, release, table_current, active_nf, precharge_nf)
 
 
 def wake_time(time, envelope, enable):
@@ -191,22 +214,41 @@ def sensitivity_loss_db(time, envelope, preamble_start, preamble_length, gain, n
                         next_noise_figure, points=4000):
     """Loss of the preamble's signal-to-noise energy against an amplifier that is always on.
 
-    With the amplitude envelope e(t), the cascade's noise factor follows Friis,
-    F(t) = F_lna + (F_next - 1) / (G e(t)^2), and the received SNR is proportional to 1 / F(t).
-    The loss is 10 log10 of the always-on integral T / F_on over the integral of 1 / F(t).
-    The envelope is zero before the first instant and holds its last value after the last.
+    With the amplitude envelope e(t) and the amplifier's noise factor F_lna(t), the cascade's
+    noise factor follows Friis, F(t) = F_lna(t) + (F_next - 1) / (G e(t)^2), and the received SNR
+    is proportional to 1 / F(t). The loss is 10 log10 of the always-on integral T / F_on over the
+    integral of 1 / F(t), where F_on has the settled NF and gain. noise_figure (dB) is one value
+    or one at each instant of time, whose last is the settled NF. The envelope is zero before the
+    first instant, and both hold their last value after the last.
     """
-    f_lna = 10 ** (noise_figure / 10)
+    time = np.asarray(time, float)
+    envelope = np.asarray(envelope, float)
+    noise_figure = np.broadcast_to(np.asarray(noise_figure, float), time.shape)
+    if len(time) < 2 or envelope.shape != time.shape:
+        raise MeasurementError("the envelope needs at least two instants, one value at each")
+    for name, values in (("time", time), ("envelope", envelope), ("noise figure", noise_figure),
+                         ("gain", gain), ("next noise figure", next_noise_figure)):
+        if not np.all(np.isfinite(values)):
+            raise MeasurementError(f"the {name} is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("the envelope's instants do not increase")
+    if np.any(envelope < 0) or gain <= 0:
+        raise MeasurementError("the envelope or the gain is negative")
+    if np.any(noise_figure < 0) or next_noise_figure < 0:
+        raise MeasurementError("a noise figure is under 0 dB")
+    if not (np.isfinite(preamble_start) and np.isfinite(preamble_length) and preamble_length > 0):
+        raise MeasurementError("the preamble has no finite length")
     f_next = 10 ** (next_noise_figure / 10)
     instants = preamble_start + (np.arange(points) + 0.5) * preamble_length / points
     e = np.interp(instants, time, envelope, left=0.0, right=envelope[-1])
+    f_lna = np.interp(instants, time, 10 ** (noise_figure / 10))
     power_gain = gain * e ** 2
-    with np.errstate(divide="ignore"):
+    with np.errstate(divide="ignore", invalid="ignore"):
         inverse = np.where(power_gain > 0, power_gain / (f_lna * power_gain + f_next - 1), 0.0)
-    on = gain / (f_lna * gain + f_next - 1)
+    on = gain / (10 ** (noise_figure[-1] / 10) * gain + f_next - 1)
     received = inverse.mean()
-    if received <= 0:
-        return np.inf
+    if not received > 0:
+        raise MeasurementError("no signal is received over the preamble")
     return 10 * np.log10(on / received)
 
 

@@ -10,24 +10,56 @@ import numpy as np
 
 from babuwb import MeasurementError
 from babuwb import model
+from babuwb.bursts import check_record
 from babuwb.figures import report
 from babuwb.netlist import core_cards, radio_figures
+from babuwb.noise import noise_figure_db
 from babuwb.raw import read_plot, read_raw
 
 DECKS = Path("benches/model")
 CORE_SCHEMATIC = Path("circuits/babuwb_core.sp")
 AMPLIFIER = Path("circuits/babuwb_rf.sp")
+SEQUENCER = Path("rtl/wake_seq.sv")
+SEQUENCER_WRAPPER = Path("rtl/wake_seq_cosim.v")
 BAND = (3.1e9, 5.0e9, 20)                                     # 0.1 GHz steps, so 4 GHz is a point
 CURRENTS = (0.0, 0.05e-3, 0.1e-3, 0.2e-3, 0.3e-3, 0.45e-3, 0.6e-3, 0.75e-3, 0.9e-3, 1.0e-3)
 NOMINAL = 1.0e-3                                              # reference current, A
-FIXTURES = ((50.0, 50.0), (10.0, 250.0), (250.0, 10.0))      # gate and drain resistors of the noise runs
+FIXTURES = ((50.0, 50.0), (10.0, 250.0))                    # gate and drain resistors of the noise runs
 CLOCK_PERIOD = 1 / 62.4e6
+ENABLE_PHASE = 0.5e-9                                         # enable after a rising clock edge, as in the wake bench
 ENABLE = 20e-9
 STOP = 420e-9
 SIGNAL_NETS = {"in": "in", "g": "g", "d": "d", "fb": "fb", "out": "out", "xamp_rf_mid": "mid"}
 
 
-def release_delay(precharge_cycles=3, phase=0.5e-9):
+def verilog_text(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from error
+    return re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+
+
+def precharge_cycles(root=Path(".")):
+    """PRECHARGE_CYCLES of the sequencer's RTL.
+
+    The wake bench simulates the d_cosim wrapper, which sets the parameter again. A wrapper that
+    disagrees with the RTL's default would simulate another sequencer than the one synthesised,
+    so it stops the bench.
+    """
+    root = Path(root)
+    found = re.findall(r"\bparameter\s+(?:int\s+)?PRECHARGE_CYCLES\s*=\s*([^,;)\s]+)",
+                       verilog_text(root / SEQUENCER))
+    if len(found) != 1 or not found[0].isdigit() or int(found[0]) < 1:
+        raise MeasurementError(f"{SEQUENCER}: no single whole PRECHARGE_CYCLES of at least 1 ({found})")
+    cycles = int(found[0])
+    for value in re.findall(r"\.PRECHARGE_CYCLES\s*\(\s*([^)]*?)\s*\)", verilog_text(root / SEQUENCER_WRAPPER)):
+        if value != str(cycles):
+            raise MeasurementError(f"{SEQUENCER_WRAPPER}: PRECHARGE_CYCLES set to {value} against {cycles} in {SEQUENCER}")
+    return cycles
+
+
+def release_delay(precharge_cycles, phase=ENABLE_PHASE):
     """Enable edge to the release: enable just after a rising clock edge, then the two synchroniser
     flops and the counter take one gated edge each."""
     first_edge = CLOCK_PERIOD - phase
@@ -128,7 +160,7 @@ def check_band(frequency, source):
 
 
 def bias_points(run):
-    run.simulate("bias", ["bias.raw", "bias_gate.raw"],
+    run.simulate("bias", ["bias.raw", "bias_gate.raw", "bias_gate_noise.raw"],
                  **{"@CURRENTS@": " ".join(f"{i:g}" for i in CURRENTS), "@NOMINAL@": f"{NOMINAL:g}"})
     plots = read_raw(run.folder / "bias.raw")
     if len(plots) != len(CURRENTS):
@@ -145,15 +177,30 @@ def bias_points(run):
     return points
 
 
-def precharge_admittance(run):
-    """What the precharge short adds at the gate: 1/Zg with Rbias shorted less 1/Zg without."""
-    plots = read_raw(run.folder / "bias_gate.raw")
+def gate_sweeps(run, name, vector):
+    """The active and the precharge sweep of one vector of the bias run's gate probe."""
+    plots = read_raw(run.folder / name)
     if len(plots) != 2:
-        raise MeasurementError(f"bias_gate.raw: {len(plots)} sweeps for 2")
+        raise MeasurementError(f"{name}: {len(plots)} sweeps for 2")
     for plot in plots:
-        check_band(plot.vector("frequency"), "bias_gate.raw")
-    active, precharge = (1 / plot.vector("v(g)") for plot in plots)
-    return precharge - active
+        check_band(plot.vector("frequency"), name)
+    return [plot.vector(vector) for plot in plots]
+
+
+def precharge_short(run):
+    """What the precharge short adds at the gate: its admittance, 1/Zg with Rbias shorted less 1/Zg
+    without, and its noise current density.
+
+    The short-circuit noise currents of elements in parallel at the gate add, so the short's is
+    the gate's noise voltage density over |Zg|^2 with Rbias shorted, less the same without.
+    """
+    impedance = gate_sweeps(run, "bias_gate.raw", "v(g)")
+    density = gate_sweeps(run, "bias_gate_noise.raw", "onoise_spectrum")
+    active, precharge = (np.real(v) ** 2 / abs(z) ** 2 for v, z in zip(density, impedance))
+    noise = precharge - active
+    if np.any(noise < -1e-3 * active):
+        raise MeasurementError("bias_gate_noise.raw: the gate has less noise with Rbias shorted than without")
+    return 1 / impedance[1] - 1 / impedance[0], np.maximum(noise, 0.0)
 
 
 def cascode_admittance(run, points):
@@ -182,34 +229,41 @@ def cascode_admittance(run, points):
     return tables
 
 
-def cascode_correlation(run, point, admittance, temperature):
+def cascode_correlations(run, points, admittances):
+    """Noise correlation of the cascode at each bias point, from three outputs in each of two fixtures
+    (six densities for four unknowns)."""
     control = []
-    for gate, drain in FIXTURES:
-        control += [f"alterparam vg = {point['gate']:.6g}", f"alterparam vd = {point['drain']:.6g}",
-                    f"alterparam vcas = {point['cascode_gate']:.6g}",
-                    f"alterparam rgate = {gate:g}", f"alterparam rdrain = {drain:g}", "reset"]
-        for output in ("v(g)", "v(d)", "v(g,d)"):
-            control += [f"noise {output} Vgate_ac lin {BAND[2]} {BAND[0]:g} {BAND[1]:g}",
-                        "setplot previous", "write cascode_noise.raw frequency onoise_spectrum"]
+    for point in points:
+        for gate, drain in FIXTURES:
+            control += [f"alterparam vg = {point['gate']:.6g}", f"alterparam vd = {point['drain']:.6g}",
+                        f"alterparam vcas = {point['cascode_gate']:.6g}",
+                        f"alterparam rgate = {gate:g}", f"alterparam rdrain = {drain:g}", "reset"]
+            for output in ("v(g)", "v(d)", "v(g,d)"):
+                control += [f"noise {output} Vgate_ac lin {BAND[2]} {BAND[0]:g} {BAND[1]:g}",
+                            "setplot previous", "write cascode_noise.raw frequency onoise_spectrum"]
     run.simulate("cascode_noise", ["cascode_noise.raw"],
                  **{"@CASCODE@": str(run.folder / "cascode.spice"), "@CONTROL@": "\n".join(control)})
     plots = read_raw(run.folder / "cascode_noise.raw")
-    if len(plots) != 3 * len(FIXTURES):
-        raise MeasurementError(f"cascode_noise.raw: {len(plots)} spectra for {3 * len(FIXTURES)}")
+    spectra = 3 * len(FIXTURES)
+    if len(plots) != spectra * len(points):
+        raise MeasurementError(f"cascode_noise.raw: {len(plots)} spectra for {spectra * len(points)}")
 
-    rows, densities = [], []
-    for number, (gate, drain) in enumerate(FIXTURES):
-        loaded = admittance + np.diag([1 / gate, 1 / drain])
-        impedance = np.linalg.inv(loaded)
-        outputs = (impedance[:, 0, :], impedance[:, 1, :], impedance[:, 0, :] - impedance[:, 1, :])
-        for offset, row in enumerate(outputs):
-            plot = plots[3 * number + offset]
-            check_band(plot.vector("frequency"), "cascode_noise.raw")
-            rows.append(row)
-            densities.append(np.real(plot.vector("onoise_spectrum")) ** 2)
-    rows = np.stack(rows, 1)
-    densities = np.stack(densities, 1)
-    return np.stack([model.correlation_from_outputs(rows[k], densities[k]) for k in range(len(rows))])
+    correlations = []
+    for index, admittance in enumerate(admittances):
+        rows, densities = [], []
+        for number, (gate, drain) in enumerate(FIXTURES):
+            impedance = np.linalg.inv(admittance + np.diag([1 / gate, 1 / drain]))
+            outputs = (impedance[:, 0, :], impedance[:, 1, :], impedance[:, 0, :] - impedance[:, 1, :])
+            for offset, row in enumerate(outputs):
+                plot = plots[spectra * index + 3 * number + offset]
+                check_band(plot.vector("frequency"), "cascode_noise.raw")
+                rows.append(row)
+                densities.append(np.real(plot.vector("onoise_spectrum")) ** 2)
+        rows = np.stack(rows, 1)
+        densities = np.stack(densities, 1)
+        correlations.append(np.stack([model.correlation_from_outputs(rows[k], densities[k])
+                                      for k in range(len(rows))]))
+    return correlations
 
 
 def passive_admittances(run):
@@ -227,8 +281,8 @@ def passive_admittances(run):
     return frequency, admittances, -plot.vector("i(vpad)")
 
 
-def wake_record(run, vdd):
-    release = ENABLE + release_delay()
+def wake_record(run, vdd, cycles):
+    release = ENABLE + release_delay(cycles)
     run.simulate("wake", ["wake_envelope.raw"],
                  **{"@ENABLE@": f"{ENABLE:g}", "@RELEASE@": f"{release:.6g}", "@STOP@": f"{STOP:g}"})
     plot = read_plot(run.folder / "wake_envelope.raw", ["time", "i(vload)"])
@@ -247,10 +301,21 @@ def whole_circuit(run, root):
     text = re.sub(r"^\.include\s+(\S+)", lambda m: f".include {root / AMPLIFIER.parent / m.group(1)}",
                   text, flags=re.M | re.I)
     (run.folder / "babuwb_rf.spice").write_text(text)
-    run.simulate("amplifier", ["amplifier.raw"], **{"@AMPLIFIER@": str(run.folder / "babuwb_rf.spice")})
+    tokens = {"@AMPLIFIER@": str(run.folder / "babuwb_rf.spice")}
+    run.simulate("amplifier", ["amplifier.raw"], **tokens)
     plot = read_plot(run.folder / "amplifier.raw", ["frequency", "s_2_1"])
-    frequency = check_band(plot.vector("frequency"), "amplifier.raw")
-    return frequency, plot.vector("s_2_1")
+    check_band(plot.vector("frequency"), "amplifier.raw")
+    s21 = plot.vector("s_2_1")
+
+    # NF on the same grid, active and in precharge, read as the noise bench reads its own
+    run.simulate("amplifier_noise", ["amplifier_noise.raw"], **tokens)
+    plots = read_raw(run.folder / "amplifier_noise.raw")
+    if len(plots) != 2:
+        raise MeasurementError(f"amplifier_noise.raw: {len(plots)} spectra for 2")
+    for plot in plots:
+        check_band(plot.vector("frequency"), "amplifier_noise.raw")
+    active, precharge = (noise_figure_db(np.real(plot.vector("inoise_spectrum"))) for plot in plots)
+    return s21, active, precharge
 
 
 # MODEL BENCH
@@ -260,6 +325,7 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     run = Run(folder, header, netlist, root)
     figures = radio_figures(netlist, root / CORE_SCHEMATIC)
     kelvin = model.kelvin(temperature)
+    cycles = precharge_cycles(root)
 
     subcircuit, shared, fingers = cascode_subcircuit(netlist)
     (run.folder / "cascode.spice").write_text(subcircuit)
@@ -268,27 +334,33 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     points = bias_points(run)
     frequency, passives, pads = passive_admittances(run)
     cascode = cascode_admittance(run, points)
+    correlations = cascode_correlations(run, points, cascode)
+    short, short_noise = precharge_short(run)
     nominal = CURRENTS.index(NOMINAL)
-    correlation = cascode_correlation(run, points[nominal], cascode[nominal], kelvin)
-
-    # Band gain and NF at the nominal bias
-    amplifier = model.compose(cascode[nominal], correlation, passives, pads, wiring, frequency, kelvin)
-    network = amplifier.network()
-    nf = amplifier.noise_figure_db()
     tone = int(np.argmin(abs(frequency - model.TONE)))
 
-    # Tone gain against core current, from every bias point, active and in precharge
-    short = precharge_admittance(run)
-    gains = {"active": [], "precharge": []}
-    for y in cascode:
-        for state, extra in (("active", None), ("precharge", short)):
-            composed = model.compose(y, correlation, passives, pads, wiring, frequency, kelvin, extra)
-            gains[state].append(abs(composed.network().s[tone, 1, 0]))
-    currents = np.array([point["core_current"] for point in points])
-    time, gate, core, power, release = wake_record(run, vdd)
-    time, envelope = model.gain_envelope(time, core, release, currents, gains["active"], gains["precharge"])
+    # Band gain and NF at the nominal bias
+    amplifier = model.compose(cascode[nominal], correlations[nominal], passives, pads, wiring, frequency, kelvin)
+    network = amplifier.network()
+    nf = amplifier.noise_figure_db()
+    nf_precharge = model.compose(cascode[nominal], correlations[nominal], passives, pads, wiring, frequency,
+                                 kelvin, short, short_noise).noise_figure_db()
 
-    _, circuit_s21 = whole_circuit(run, root)
+    # Tone gain and NF against core current, from every bias point, active and in precharge
+    tables = {name: [] for name in ("gain_active", "gain_precharge", "nf_active", "nf_precharge")}
+    for y, c in zip(cascode, correlations):
+        for state, extra, extra_noise in (("active", None, None), ("precharge", short, short_noise)):
+            composed = model.compose(y, c, passives, pads, wiring, frequency, kelvin, extra, extra_noise)
+            tables[f"gain_{state}"].append(float(abs(composed.network().s[tone, 1, 0])))
+            tables[f"nf_{state}"].append(float(composed.noise_figure_db()[tone]))
+    currents = np.array([point["core_current"] for point in points])
+    time, gate, core, power, release = wake_record(run, vdd, cycles)
+    time, envelope = model.gain_envelope(time, core, release, currents,
+                                         tables["gain_active"], tables["gain_precharge"])
+    _, nf_envelope = model.noise_envelope(time, core, release, currents,
+                                          tables["nf_active"], tables["nf_precharge"])
+
+    circuit_s21, circuit_nf, circuit_nf_precharge = whole_circuit(run, root)
     model_s21_db = 20 * np.log10(abs(network.s[tone, 1, 0]))
     circuit_s21_db = 20 * np.log10(abs(circuit_s21[tone]))
 
@@ -297,23 +369,31 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
         "corner": os.environ.get("SIGNOFF_CORNER", ""), "temperature": temperature, "vdd": vdd,
         "frequency": frequency.tolist(), "s21_db": (20 * np.log10(abs(network.s[:, 1, 0]))).tolist(),
         "s11_db": (20 * np.log10(abs(network.s[:, 0, 0]))).tolist(), "nf_db": nf.tolist(),
-        "circuit_s21_db": (20 * np.log10(abs(circuit_s21))).tolist(),
+        "circuit_s21_db": (20 * np.log10(abs(circuit_s21))).tolist(), "circuit_nf_db": circuit_nf.tolist(),
+        "nf_precharge_db": nf_precharge.tolist(), "circuit_nf_precharge_db": circuit_nf_precharge.tolist(),
         "tone_gain": float(abs(network.s[tone, 1, 0]) ** 2), "tone_nf_db": float(nf[tone]),
-        "time": time.tolist(), "envelope": envelope.tolist(), "supply_power": power.tolist(),
-        "gate_voltage": gate.tolist(), "core_current": core.tolist(),
-        "release": release, "sleep_power": float(np.mean(power[sleep])) if sleep.any() else None,
-        "bias": points, "fingers": fingers, "tone_gain_active": gains["active"],
-        "tone_gain_precharge": gains["precharge"],
+        "time": time.tolist(), "envelope": envelope.tolist(), "nf_envelope_db": nf_envelope.tolist(),
+        "supply_power": power.tolist(), "gate_voltage": gate.tolist(), "core_current": core.tolist(),
+        "precharge_cycles": cycles, "release": release,
+        "sleep_power": float(np.mean(power[sleep])) if sleep.any() else None,
+        "bias": points, "fingers": fingers, "tone_gain_active": tables["gain_active"],
+        "tone_gain_precharge": tables["gain_precharge"], "tone_nf_active_db": tables["nf_active"],
+        "tone_nf_precharge_db": tables["nf_precharge"],
     }
+    check_record(record, run.folder / "model.json")
     (run.folder / "model.json").write_text(json.dumps(record))
 
     return figures | {
         "s21_error_db": abs(model_s21_db - circuit_s21_db),
         "model_s21_db": model_s21_db,
         "circuit_s21_db": circuit_s21_db,
-        "model_s21_min_db": float(np.min(record["s21_db"])),
+        "nf_error_db": float(np.max(abs(nf - circuit_nf))),
         "model_nf_max_db": float(np.max(nf)),
+        "circuit_nf_max_db": float(np.max(circuit_nf)),
+        "nf_precharge_error_db": float(np.max(abs(nf_precharge - circuit_nf_precharge))),
+        "model_s21_min_db": float(np.min(record["s21_db"])),
         "model_wake_ns": 1e9 * model.wake_time(time, envelope, 0.0),
+        "model_release_ns": 1e9 * release,
         "model_p_active_mw": 1e3 * float(power[-1]),
     }
 

@@ -1,11 +1,13 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from babuwb import MeasurementError
 from babuwb import bursts, model
-from babuwb.model_bench import cascode_subcircuit, release_delay, wiring_capacitance
+from babuwb.model_bench import (CLOCK_PERIOD, cascode_subcircuit, precharge_cycles, release_delay,
+                                 wiring_capacitance)
 
 FREQUENCY = np.array([1e9, 4e9, 10e9])
 
@@ -83,6 +85,66 @@ def test_matched_3_db_pad_reads_3_db():
     assert network.noise_figure_db() == pytest.approx(np.full(3, 3.0), abs=0.05)
 
 
+def test_thermal_noise_of_a_lossy_element():
+    # 4kT Re(y) across the element, whatever its reactance
+    y = np.array([0.01 - 0.03j])
+    correlation = model.thermal_correlation(model.series_block(y), 350.0)[0] / (4 * model.BOLTZMANN * 350.0)
+    assert correlation == pytest.approx(0.01 * np.array([[1, -1], [-1, 1]]), rel=1e-12, abs=1e-15)
+
+
+def abcd_series(z):
+    return np.array([[1, z], [0, 1]], complex)
+
+
+def abcd_shunt(y):
+    return np.array([[1, 0], [y, 1]], complex)
+
+
+def reactive_ladder(frequency, temperature):
+    """A passive ladder with inner nodes and lossy reactive parts, as a Nodal network and as the
+    available gain from its ABCD matrix."""
+    w = 2 * np.pi * frequency
+    series_in = 8 + 1j * w * 3e-9            # lossy inductor
+    shunt_a = 2e-3 + 1j * w * 0.6e-12        # lossy capacitor
+    series_ab = 1 / (1j * w * 0.4e-12)       # lossless capacitor
+    shunt_b = 1 / (30 + 1j * w * 2e-9)       # lossy inductor
+    series_out = 20.0
+    network = model.Nodal(("in", "a", "b", "out"), frequency)
+    for nodes, z in ((("in", "a"), series_in), (("a", "b"), series_ab), (("b", "out"), series_out)):
+        network.add_passive(nodes, model.series_block(np.full(len(frequency), 1 / z, complex)), temperature)
+    for node, y in (("a", shunt_a), ("b", shunt_b)):
+        network.add_passive((node,), model.series_block(np.full(len(frequency), y, complex))[:, :1, :1],
+                            temperature)
+
+    gains = []
+    for k in range(len(frequency)):
+        pick = (lambda value: np.broadcast_to(value, frequency.shape)[k])
+        a, b, c, d = (abcd_series(pick(series_in)) @ abcd_shunt(pick(shunt_a)) @ abcd_series(pick(series_ab))
+                      @ abcd_shunt(pick(shunt_b)) @ abcd_series(pick(series_out))).ravel()
+        total = a + b / model.Z0 + c * model.Z0 + d
+        s21, s22 = 2 / total, (-a + b / model.Z0 - c * model.Z0 + d) / total
+        gains.append(abs(s21) ** 2 / (1 - abs(s22) ** 2))
+    return network, np.array(gains)
+
+
+@pytest.mark.parametrize("temperature", [model.T0, 400.0])
+def test_passive_reactive_network_reads_its_available_gain(temperature):
+    # A passive network at one temperature T has Te = T (1/GA - 1), so F = 1/GA at T0
+    frequency = np.array([1e9, 3.1e9, 4e9, 5e9, 10e9])
+    network, available_gain = reactive_ladder(frequency, temperature)
+    assert np.all(available_gain < 0.9)
+    expected = 10 * np.log10(1 + temperature / model.T0 * (1 / available_gain - 1))
+    assert network.noise_figure_db() == pytest.approx(expected, abs=1e-6)
+
+
+def test_non_hermitian_correlation_is_refused():
+    network = model.Nodal(("in", "out"), FREQUENCY)
+    pad_stage(("in", "out"), 3.0, 290.0, network)
+    network.correlation[:, 0, 1] += 1e-21j
+    with pytest.raises(MeasurementError, match="not Hermitian"):
+        network.noise_figure_db()
+
+
 def test_correlation_recovered_from_output_densities():
     known = np.array([[2e-22, 0.6e-22 - 0.4e-22j], [0.6e-22 + 0.4e-22j, 5e-22]])
     y = np.array([[0.002 + 0.01j, -0.0005j], [0.08 - 0.02j, 0.004 + 0.003j]])
@@ -123,6 +185,35 @@ def test_lead_past_the_wake_loses_nothing():
     assert loss == pytest.approx(0.0, abs=1e-9)
 
 
+def test_noise_rise_for_a_quarter_of_the_preamble():
+    # Settled gain throughout, and NF 6 dB in place of 3 dB for the first 100 ns of 400 ns
+    f_settled, f_waking, f_next, gain = 10 ** 0.3, 10 ** 0.6, 10.0, 20.0
+    noise_figure = np.where(TIME < 100e-9, 6.0, 3.0)
+    loss = model.sensitivity_loss_db(TIME, np.ones_like(TIME), 0.0, 400e-9, gain, noise_figure, 10.0)
+    on = 1 / (f_settled + (f_next - 1) / gain)
+    received = 0.25 / (f_waking + (f_next - 1) / gain) + 0.75 * on
+    assert loss == pytest.approx(10 * np.log10(on / received), abs=0.005)
+    # A constant NF given at every instant reads as the same NF given once
+    once = model.sensitivity_loss_db(TIME, np.full_like(TIME, 0.5), 0.0, 200e-9, gain, 3.0, 10.0)
+    assert model.sensitivity_loss_db(TIME, np.full_like(TIME, 0.5), 0.0, 200e-9, gain, np.full_like(TIME, 3.0),
+                                     10.0) == pytest.approx(once, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"envelope": np.where(TIME < 50e-9, np.nan, 1.0)},
+    {"envelope": np.where(TIME < 50e-9, -0.1, 1.0)},
+    {"noise_figure": np.where(TIME < 50e-9, np.inf, 3.0)},
+    {"noise_figure": -1.0},
+    {"gain": np.nan},
+    {"envelope": np.zeros_like(TIME)},
+])
+def test_loss_refuses_a_bad_record(change):
+    arguments = {"envelope": np.ones_like(TIME), "gain": 20.0, "noise_figure": 3.0} | change
+    with pytest.raises(MeasurementError):
+        model.sensitivity_loss_db(TIME, arguments["envelope"], 0.0, 1e-6, arguments["gain"],
+                                  arguments["noise_figure"], 10.0)
+
+
 def test_half_gain_costs_through_the_next_stage():
     # Amplitude 0.5 over the whole preamble: F = F1 + (F2 - 1) / (G / 4)
     f1, f2, gain = 2.0, 10.0, 20.0
@@ -147,6 +238,9 @@ def test_envelope_uses_the_precharge_table_before_release():
     time = np.array([0, 50e-9, 100e-9])
     _, envelope = model.gain_envelope(time, np.full(3, 0.014), 80e-9, current, active, precharge)
     assert envelope == pytest.approx([0.9, 0.9, 1.0])
+    _, noise = model.noise_envelope(time, np.array([0.007, 0.014, 0.014]), 80e-9, current,
+                                    [12.0, 3.0, 2.4], [12.5, 3.4, 2.8])
+    assert noise == pytest.approx([3.4, 2.8, 2.4])
 
 
 def test_burst_energy_adds_sleep():
@@ -158,17 +252,79 @@ def test_burst_energy_adds_sleep():
 
 
 def test_release_is_the_fifth_gated_edge():
-    assert release_delay() == pytest.approx(79.63e-9, abs=0.01e-9)
+    assert precharge_cycles() == 3
+    assert release_delay(3) == pytest.approx(79.63e-9, abs=0.01e-9)
+
+
+def sequencer_copy(folder, cycles, wrapper_cycles):
+    rtl = folder / "rtl"
+    rtl.mkdir(parents=True, exist_ok=True)
+    text = Path("rtl/wake_seq.sv").read_text()
+    (rtl / "wake_seq.sv").write_text(text.replace("PRECHARGE_CYCLES = 3", f"PRECHARGE_CYCLES = {cycles}"))
+    text = Path("rtl/wake_seq_cosim.v").read_text()
+    (rtl / "wake_seq_cosim.v").write_text(text.replace(".PRECHARGE_CYCLES(3)", f".PRECHARGE_CYCLES({wrapper_cycles})"))
+
+
+def test_release_follows_precharge_cycles(tmp_path):
+    sequencer_copy(tmp_path, 5, 5)
+    assert precharge_cycles(tmp_path) == 5
+    assert release_delay(precharge_cycles(tmp_path)) - release_delay(3) == pytest.approx(2 * CLOCK_PERIOD)
+
+
+@pytest.mark.parametrize("cycles, wrapper_cycles", [(5, 3), ("WIDTH", "WIDTH")])
+def test_unreadable_or_disagreeing_precharge_cycles_fail(tmp_path, cycles, wrapper_cycles):
+    sequencer_copy(tmp_path, cycles, wrapper_cycles)
+    with pytest.raises(MeasurementError, match="PRECHARGE_CYCLES"):
+        precharge_cycles(tmp_path)
+
+
+def test_missing_sequencer_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        precharge_cycles(tmp_path)
 
 
 # RECORDS AND NETLISTS
 
 def write_record(folder, **changes):
     record = {"time": list(np.linspace(-20e-9, 400e-9, 50)), "envelope": [1.0] * 50,
-              "supply_power": [0.018] * 50, "tone_gain": 20.0, "tone_nf_db": 2.7, "sleep_power": 2e-6}
+              "nf_envelope_db": [2.7] * 50, "supply_power": [0.018] * 50, "tone_gain": 20.0,
+              "tone_nf_db": 2.7, "sleep_power": 2e-6}
     record.update(changes)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "model.json").write_text(json.dumps(record))
+
+
+def test_bursts_of_good_records(tmp_path):
+    for corner in bursts.CORNERS:
+        write_record(tmp_path / corner)
+    assert bursts.main([str(tmp_path), str(tmp_path / "bursts.txt"), str(tmp_path / "lead.csv")]) == 0
+    assert "FAILED" not in (tmp_path / "bursts.txt").read_text()
+
+
+@pytest.mark.parametrize("change", [
+    {"envelope": [float("nan")] + [1.0] * 49},
+    {"envelope": [1.0] * 49 + [float("inf")]},
+    {"envelope": [-0.2] * 10 + [1.0] * 40},
+    {"envelope": [3.0] * 10 + [1.0] * 40},
+    {"nf_envelope_db": [float("nan")] * 50},
+    {"nf_envelope_db": [-1.0] * 50},
+    {"supply_power": [0.018] * 49 + [float("nan")]},
+    {"tone_gain": float("nan")},
+    {"tone_gain": 0.0},
+    {"tone_nf_db": -0.5},
+    {"sleep_power": None},
+    {"sleep_power": float("inf")},
+    {"time": list(np.linspace(400e-9, -20e-9, 50))},
+    {"envelope": [1.0] * 49},
+    {"nf_envelope_db": None},
+])
+def test_bursts_reject_a_bad_record(tmp_path, capsys, change):
+    for corner in bursts.CORNERS:
+        write_record(tmp_path / corner, **(change if corner == "tt" else {}))
+    assert bursts.main([str(tmp_path), str(tmp_path / "bursts.txt"), str(tmp_path / "lead.csv")]) == 1
+    failed = [line for line in (tmp_path / "bursts.txt").read_text().splitlines() if "FAILED" in line]
+    assert len(failed) == 1 and failed[0].startswith("tt")
+    assert "1 corner(s) failed" in capsys.readouterr().err
 
 
 def test_bursts_table_lists_a_failed_corner(tmp_path):

@@ -38,14 +38,20 @@ foreach current @CURRENTS@
   write bias.raw iset_a v(g) v(d) v(xcore.vcas) v(xcore.xamp_x) i(Vload) i(Vdd) i(Vref_out)
 end
 
-* Gate impedance at the nominal current, active and then with Rbias shorted
+* Gate impedance and noise at the nominal current, active and then with Rbias shorted
 alterparam iset = @NOMINAL@
 reset
 ac lin @POINTS@ @START@ @STOP@
 write bias_gate.raw v(g)
+noise v(g) Iprobe lin @POINTS@ @START@ @STOP@
+setplot previous
+write bias_gate_noise.raw frequency onoise_spectrum
 alterparam precharge_on = 1
 reset
 ac lin @POINTS@ @START@ @STOP@
 write bias_gate.raw v(g)
+noise v(g) Iprobe lin @POINTS@ @START@ @STOP@
+setplot previous
+write bias_gate_noise.raw frequency onoise_spectrum
 .endc
 .end
