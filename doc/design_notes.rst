@@ -584,29 +584,31 @@ of circuits/, so that a value changed in a netlist shows as a difference between
      - What the model takes
    * - bias
      - the extracted core with the model's inductors and the bench's reference mirror, at ten
-       reference currents from 0 to 1 mA, then an AC probe of the gate at 1 mA with and without the
-       precharge short
-     - gate, drain and vcas voltages and the core current at each point, and the admittance that the
-       short adds at the gate
+       reference currents from 0 to 1 mA, then an AC probe and a noise run of the gate at 1 mA with
+       and without the precharge short
+     - gate, drain and vcas voltages and the core current at each point, and the admittance and
+       noise current that the short adds at the gate
    * - cascode
      - M1's and M2's fingers taken from the extraction with the capacitance on their shared node and
        on vcas, fed through bias tees at each bias point, with the model's replica diode, its resistor
        and Cbyp on vcas
      - the two-port Y between g and d from two drives (I = Y V), 3.1 to 5.0 GHz
    * - cascode_noise
-     - the same at 1 mA, terminated by noiseless resistors of 50 and 50, 10 and 250, 250 and
-       10 ohm, with outputs v(g), v(d) and v(g,d)
-     - the noise current correlation C of the two-port, by least squares from the nine densities
+     - the same at each bias point, terminated by noiseless resistors of 50 and 50, and 10 and
+       250 ohm, with outputs v(g), v(d) and v(g,d)
+     - the noise current correlation C of the two-port, by least squares from the six densities
    * - passives
      - Rf, Cf, Rp, Rbias, Rsh, Cin, Cout, Lin, Ld and Lf each alone, and the bench's pad
      - the two-port Y of each
    * - wake
      - the extracted core driven through the kit buffers by the sequencer's edges (sleep_n with
-       enable, precharge until the release 79.6 ns later), with no tone
+       enable, precharge until the release, 79.6 ns later for the RTL's PRECHARGE_CYCLES of 3), with
+       no tone
      - gate voltage, core current and supply power against time from the enable edge
-   * - amplifier
-     - the whole circuit of circuits/babuwb_rf.sp with the extracted core
-     - S21 at 4 GHz, which the model is compared with
+   * - amplifier, amplifier_noise
+     - the whole circuit of circuits/babuwb_rf.sp with the extracted core, and its noise as in the
+       noise bench, active and with the precharge short
+     - S21 at 4 GHz and NF on the model's grid, which the model is compared with
 
 The composition reads like its equations (babuwb/model.py). The nodal admittance is
 Y = Ycascode(g, d) + the stamps of the passives + the pads + the extracted wiring capacitance between
@@ -616,7 +618,8 @@ same transfer), and S follows from Y. NF is ``1 + z C z^H / (|z_in|^2 4kT0/Z0)``
 of the loaded impedance matrix, with the source's noise at 290 K as in the noise bench. The wake
 envelope is quasi-static: the tone gain at each instant is the model's ``|S21|`` at 4 GHz interpolated
 at the instant's core current, from the precharge table before the release and the active table
-after it, over the settled gain. The tone's own settling through the DC blocks is not in it.
+after it, over the settled gain. The NF at 4 GHz at each instant is interpolated the same way. The
+tone's own settling through the DC blocks is not in it.
 
 The model bench run by ``make bursts`` on 2026-12-24 (``signoff sim signoff/babuwb.toml model -j 5``,
 the run behind runs/bursts.txt) took about 30 s of wall time and read the figures below. The bench
@@ -732,9 +735,10 @@ Burst schedules
 ``make bursts`` runs the model bench at every corner and evaluates a few schedules from its records
 (babuwb/bursts.py). A schedule has a burst period, an on time (enable high), the preamble to be
 received and the enable lead before it. The sensitivity loss against an amplifier that is always on
-follows Friis, F(t) = F_LNA + (F_next - 1) / (G e(t)^2), with the settled NF and gain of the model at
-4 GHz, a receiver after the LNA at 10 dB NF and the wake envelope e(t). The received signal-to-noise
-energy is the integral of 1/F(t) over the preamble. The supply energy is the wake run's supply power
+follows Friis, F(t) = F_LNA(t) + (F_next - 1) / (G e(t)^2), with the model's NF at 4 GHz at each
+instant, its settled gain, a receiver after the LNA at 10 dB NF and the wake envelope e(t). Up to
+the second release the settled NF stood for F_LNA(t) throughout (see "Noise while waking"). The
+received signal-to-noise energy is the integral of 1/F(t) over the preamble. The supply energy is the wake run's supply power
 over the on time, its last value after the run's end, and the sleep power of the analog core for the
 rest of the period. The sequencer's clocked current in sleep is not in it, so in the first release
 the model's 2.79 uA of sleep current at ff_hot read 0.47 uA under the sleep bench's 3.26 uA.
@@ -1681,3 +1685,131 @@ the damped core's runs to shift it. k_min barely follows it, and k at 28.5 GHz s
      - 419, 445, 507 mV
      - 1.139, 1.138, 1.137
      - 2.84, 2.84, 2.86
+
+Noise while waking
+------------------
+
+The model now gives the amplifier's NF at every bias point of the wake and in precharge, and the
+sensitivity loss takes the NF at each instant in place of the settled NF. The model's NF is compared
+with the whole circuit's at every corner, its release follows the sequencer's RTL, and a record that
+is not finite or out of range stops the burst table.
+
+Noise at each bias point
+   The cascode_noise run now covers all ten bias points. Two fixtures (50 and 50 ohm, 10 and
+   250 ohm) with three outputs each give six densities for the four unknowns of C. At tt they give
+   the same NF as the nine densities of three fixtures to within 1e-8 dB at every point and
+   frequency, and save a third of the noise runs, which take about 0.3 s each.
+
+Noise of the precharge short
+   The bias run adds a noise run of v(g) at 1 mA, active and with Rbias shorted, beside the AC probe
+   that already gave the short's admittance. The short-circuit noise currents of elements in
+   parallel at a node add, so the short's noise current is the gate's noise voltage density over
+   \|Zg\|^2 with Rbias shorted, less the same without. At 4 GHz at tt it is 3.6e-23 A^2/Hz, about 1.5
+   times 4kT Re(Y) of the short's admittance at 27 C, so it is not the thermal noise of a resistor. The model adds it at the gate with the admittance. Both come from the 1 mA point, so the
+   precharge table at lower currents keeps the short of the settled mirror.
+
+Whole-circuit NF
+   The amplifier block also runs amplifier_noise.sp, the noise bench's circuit and reading (noiseless
+   port resistors, NF from the input-referred density) on the model's grid of 20 points from 3.1 to
+   5.0 GHz, active and with Rbias shorted. The project rows model_nf and model_nf_precharge hold the
+   greatest difference over the band within 0.3 dB at every corner.
+
+Release from the RTL
+   The wake block releases the precharge 2 + PRECHARGE_CYCLES gated edges after the first clock edge
+   that follows enable, with PRECHARGE_CYCLES read from the sequencer's RTL. The clock period and the
+   0.5 ns from a rising edge to enable are those of the wake bench. The d_cosim wrapper sets the
+   parameter again, and the bench stops where the two differ, because the wake bench would then
+   simulate another sequencer than the one synthesised. The release is printed as model_release_ns
+   (79.63 ns for 3 cycles), and a copy of the RTL with 5 cycles moves it by two clock periods in
+   the tests.
+
+Records
+   The model bench checks its record before writing it, and babuwb/bursts.py checks it again on
+   reading. A time, envelope, NF or supply power that is not finite, a time that does not increase,
+   an envelope below 0 or more than 6 dB over its settled value, an NF under 0 dB, or a gain, settled
+   NF or sleep power that is not a finite positive number stops the corner with the field named. The
+   corner is written as FAILED and the command exits 1. Before, a NaN envelope gave a loss of inf and
+   exit 0. The loss function refuses the same inputs and stops where no signal is received over the
+   preamble. The supply power is only held finite, since the supply current reverses for a moment at
+   the enable edge.
+
+Noise path tests
+   Every earlier noise test had a purely resistive network, whose transfers are real. The new test
+   composes a ladder of lossy reactive parts with inner nodes at one temperature and compares its NF
+   with 1 + (T/T0)(1/GA - 1), GA from the ladder's ABCD matrix, at T0 and 400 K. A second test checks
+   2kT(Y + Y^H) of a lossy element alone, and noise_figure_db now refuses an output density with an
+   imaginary part (a correlation that is not Hermitian) or a negative one. Each slip below was made
+   in a scratch copy of babuwb/model.py under build/ and tests/test_model.py was run against it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Slip
+        - Tests that fail
+      * - conjugate dropped in T C T^H of the reduction
+        - the ladder at T0 and 400 K
+      * - conjugate dropped on the output row of z C z^H
+        - the ladder at T0 and 400 K
+      * - conjugate dropped in 2kT(Y + Y^H)
+        - the ladder (through the Hermitian check) and the lossy element
+      * - sign of the noise temperature
+        - the ladder, the lossy element, the 3 dB pad and the two pads by Friis
+      * - sign of the reduction's transfer
+        - the ladder, the lossless line and the two pads by Friis
+
+   With the Hermitian check taken out as well, the two slips in the transfer still fail the ladder by
+   value. The dropped conjugate in 2kT(Y + Y^H) then fails only the lossy element's test, because the
+   real part of z (Y + Y^T) z^H equals that of z (Y + Y^H) z^H.
+
+The runs below are ``signoff sim signoff/babuwb.toml model --samples 0 -j 2 --out build/try_model_all``
+on 2026-12-24. The loss before is that of the previous revision's babuwb/bursts.py (settled NF) on the
+same records. At tt it agrees with a run of the previous revision's bench (0.0359 dB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nf_error_db
+     - nf_precharge_error_db
+     - NF at 4 GHz, active / precharge, model / circuit (dB)
+     - Model NF at 4 GHz at 0.3 mA of reference (dB)
+     - Loss of a 1 us preamble with no lead, before / after (dB)
+   * - tt
+     - 0.025
+     - 0.021
+     - 2.43 / 2.76, 2.44 / 2.77
+     - 3.64
+     - 0.036 / 0.055
+   * - ss_cold
+     - 0.023
+     - 0.021
+     - 1.89 / 2.15, 1.90 / 2.16
+     - 2.84
+     - 0.043 / 0.058
+   * - ss_hot
+     - 0.030
+     - 0.025
+     - 3.21 / 3.52, 3.22 / 3.53
+     - 4.63
+     - 0.045 / 0.063
+   * - ff_cold
+     - 0.022
+     - 0.018
+     - 1.97 / 2.37, 1.98 / 2.38
+     - 2.99
+     - 0.035 / 0.057
+   * - ff_hot
+     - 0.027
+     - 0.019
+     - 3.28 / 3.84, 3.29 / 3.85
+     - 4.84
+     - 0.034 / 0.064
+
+The model's NF is 0.01 dB under the circuit's at 4 GHz and 0.02 to 0.03 dB under it at 5 GHz, in
+both states. The design review's estimate of about 0.06 dB at tt for the loss with the noise rise
+holds. A lead of 80 ns still removes the loss at every corner (under 0.0005 dB), and the 64 us
+preamble loses at most 0.0014 dB (ss_hot).
+
+The model bench took 47 s at tt before and 71 s after, alone, and 61 to 93 s a corner with two
+corners side by side, so its minutes went from 3 to 4. The noise runs of the cascode at every bias
+point take about 20 s of it.
