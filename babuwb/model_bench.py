@@ -187,20 +187,23 @@ def gate_sweeps(run, name, vector):
     return [plot.vector(vector) for plot in plots]
 
 
-def precharge_short(run):
-    """What the precharge short adds at the gate: its admittance, 1/Zg with Rbias shorted less 1/Zg
-    without, and its noise current density.
+def short_at_gate(impedance, density):
+    """Admittance and noise current density that the precharge short adds at the gate, from the gate
+    impedance and noise voltage density (V/sqrt(Hz)), active and then with Rbias shorted.
 
     The short-circuit noise currents of elements in parallel at the gate add, so the short's is
-    the gate's noise voltage density over |Zg|^2 with Rbias shorted, less the same without.
+    the density over |Zg|^2 with Rbias shorted, less the same without.
     """
-    impedance = gate_sweeps(run, "bias_gate.raw", "v(g)")
-    density = gate_sweeps(run, "bias_gate_noise.raw", "onoise_spectrum")
     active, precharge = (np.real(v) ** 2 / abs(z) ** 2 for v, z in zip(density, impedance))
     noise = precharge - active
     if np.any(noise < -1e-3 * active):
-        raise MeasurementError("bias_gate_noise.raw: the gate has less noise with Rbias shorted than without")
+        raise MeasurementError("the gate has less noise with Rbias shorted than without")
     return 1 / impedance[1] - 1 / impedance[0], np.maximum(noise, 0.0)
+
+
+def precharge_short(run):
+    return short_at_gate(gate_sweeps(run, "bias_gate.raw", "v(g)"),
+                         gate_sweeps(run, "bias_gate_noise.raw", "onoise_spectrum"))
 
 
 def cascode_admittance(run, points):

@@ -7,7 +7,7 @@ import pytest
 from babuwb import MeasurementError
 from babuwb import bursts, model
 from babuwb.model_bench import (CLOCK_PERIOD, cascode_subcircuit, precharge_cycles, release_delay,
-                                 wiring_capacitance)
+                                 short_at_gate, wiring_capacitance)
 
 FREQUENCY = np.array([1e9, 4e9, 10e9])
 
@@ -143,6 +143,20 @@ def test_non_hermitian_correlation_is_refused():
     network.correlation[:, 0, 1] += 1e-21j
     with pytest.raises(MeasurementError, match="not Hermitian"):
         network.noise_figure_db()
+
+
+def test_short_taken_from_the_gate_probe():
+    # The rest of the circuit at the gate, then Rbias alone or shorted, each with its own noise current
+    rest, rest_noise = np.array([0.004 + 0.02j]), np.array([3e-23])
+    bias = {"active": (np.array([5e-4 + 1e-5j]), np.array([0.8e-23])),
+            "precharge": (np.array([2e-3 + 2e-4j]), np.array([4.5e-23]))}
+    impedance = [1 / (rest + bias[state][0]) for state in ("active", "precharge")]
+    density = [np.sqrt(abs(z) ** 2 * (rest_noise + bias[state][1])) for z, state in zip(impedance, bias)]
+    admittance, noise = short_at_gate(impedance, density)
+    assert admittance == pytest.approx(bias["precharge"][0] - bias["active"][0], rel=1e-9)
+    assert noise == pytest.approx(bias["precharge"][1] - bias["active"][1], rel=1e-9)
+    with pytest.raises(MeasurementError):
+        short_at_gate(impedance[::-1], density[::-1])
 
 
 def test_correlation_recovered_from_output_densities():

@@ -103,8 +103,8 @@ signoff/babuwb.toml Lin written as 1.1 nH while the model keeps 2.2 nH fails mod
 cleared by rst_n alone fail the sequencer bench.
 
 The model (babuwb/model.py) composes the amplifier from block runs of the extracted core: the
-cascode's two-port and noise at its bias, each passive alone, the bias against the reference
-current and the bias envelope after enable. In the CI run, at every corner, its least band gain
+cascode's two-port and noise at each bias point, each passive alone, the bias against the reference
+current, the precharge short's admittance and noise at the gate, and the bias envelope after enable. In the CI run, at every corner, its least band gain
 lies within 0.06 dB of the sparams bench and its greatest NF within 0.01 dB of the noise bench. Its
 wake time reads 2 to 5 ns early at ss_cold, ss_hot and ff_cold (12.7 against 17.1 ns at ss_cold),
 because its envelope follows the core current alone, and the replica's vcas still settles after the
