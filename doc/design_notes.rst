@@ -1719,9 +1719,11 @@ Release from the RTL
    that follows enable, with PRECHARGE_CYCLES read from the sequencer's RTL. The clock period and the
    0.5 ns from a rising edge to enable are those of the wake bench. The d_cosim wrapper sets the
    parameter again, and the bench stops where the two differ, because the wake bench would then
-   simulate another sequencer than the one synthesised. The release is printed as model_release_ns
-   (79.63 ns for 3 cycles), and a copy of the RTL with 5 cycles moves it by two clock periods in
-   the tests.
+   simulate another sequencer than the one synthesised. The release is printed as model_release_ns.
+   A scratch copy of the project under build/ with 5 cycles in both files read model_release_ns and
+   model_wake_ns of 111.68 ns at ff_hot, against 79.63 ns with 3 (``signoff sim signoff/babuwb.toml
+   model --corner ff_hot --samples 0`` in the copy). With 5 in the RTL and 3 in the wrapper the bench
+   stopped before its first run and named both files.
 
 Records
    The model bench checks its record before writing it, and babuwb/bursts.py checks it again on
