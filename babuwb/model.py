@@ -233,7 +233,7 @@ def sensitivity_loss_db(time, envelope, preamble_start, preamble_length, gain, n
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("the envelope's instants do not increase")
     if np.any(envelope < 0) or gain <= 0:
-        raise MeasurementError("the envelope or the gain is negative")
+        raise MeasurementError("the envelope is negative or the gain is not positive")
     if np.any(noise_figure < 0) or next_noise_figure < 0:
         raise MeasurementError("a noise figure is under 0 dB")
     if not (np.isfinite(preamble_start) and np.isfinite(preamble_length) and preamble_length > 0):
