@@ -309,9 +309,10 @@ Duty cycling
 ------------
 
 The Python model (babuwb/model.py) composes the amplifier from block runs of the extracted core at
-each corner and agrees with the whole circuit's S21 at 4 GHz within 0.02 dB. For a burst
-schedule it gives the loss of sensitivity against an amplifier that is always on, with a receiver of
-10 dB NF after the LNA, and the supply energy. From runs/bursts.txt (``make bursts``, 2026-12-24):
+each corner and agrees with the whole circuit's S21 at 4 GHz within 0.02 dB and with its NF over
+the band within 0.03 dB, active and in precharge. For a burst schedule it gives the loss of
+sensitivity against an amplifier that is always on, with a receiver of 10 dB NF after the LNA and the
+amplifier's gain and NF at each instant of the wake, and the supply energy. From runs/bursts.txt (``make bursts``, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -328,39 +329,40 @@ schedule it gives the loss of sensitivity against an amplifier that is always on
      - 80 us
      - 64 us
      - 0 ns
-     - 0.001 dB (ss_cold)
-     - 1.42 mW, 1.56 mW (ff_hot)
+     - 0.001 dB (ss_hot)
+     - 1.42 mW, 1.57 mW (ff_hot)
    * - long preamble, 1 us lead
      - 1000 us
      - 80 us
      - 64 us
      - 1000 ns
      - 0.000 dB
-     - 1.42 mW, 1.56 mW (ff_hot)
+     - 1.42 mW, 1.57 mW (ff_hot)
    * - short preamble, no lead
      - 100 us
      - 10 us
      - 1 us
      - 0 ns
-     - 0.043 dB (ss_cold)
-     - 1.77 mW, 1.95 mW (ff_hot)
+     - 0.064 dB (ff_hot)
+     - 1.78 mW, 1.95 mW (ff_hot)
    * - short preamble, 100 ns lead
      - 100 us
      - 10 us
      - 1 us
      - 100 ns
      - 0.000 dB
-     - 1.77 mW, 1.95 mW (ff_hot)
+     - 1.78 mW, 1.95 mW (ff_hot)
    * - short preamble, 250 ns lead
      - 100 us
      - 10 us
      - 1 us
      - 250 ns
      - 0.000 dB
-     - 1.77 mW, 1.95 mW (ff_hot)
+     - 1.78 mW, 1.95 mW (ff_hot)
 
-A 1 us preamble that starts with the enable edge loses about 0.04 dB, and an enable lead of 80 ns or
-more removes the loss at every corner (runs/sensitivity_lead.csv). The model's wake envelope follows the core current alone and
+A 1 us preamble that starts with the enable edge loses 0.055 to 0.064 dB, of which 0.014 to 0.030 dB
+comes from the NF rise while the bias wakes and in precharge. An enable lead of 80 ns or more removes
+the loss at every corner (runs/sensitivity_lead.csv). The model's wake envelope follows the core current alone and
 settles 8 to 13 ns before the wake bench at tt and the slow corners, because the replica's vcas
 settles after the current, so these losses are somewhat low. In sleep the energy counts the analog core alone. The
 sequencer adds its clocked current, which the sleep current above includes.

@@ -738,18 +738,19 @@ received and the enable lead before it. The sensitivity loss against an amplifie
 follows Friis, F(t) = F_LNA(t) + (F_next - 1) / (G e(t)^2), with the model's NF at 4 GHz at each
 instant, its settled gain, a receiver after the LNA at 10 dB NF and the wake envelope e(t). Up to
 the second release the settled NF stood for F_LNA(t) throughout (see "Noise while waking"). The
-received signal-to-noise energy is the integral of 1/F(t) over the preamble. The supply energy is the wake run's supply power
-over the on time, its last value after the run's end, and the sleep power of the analog core for the
-rest of the period. The sequencer's clocked current in sleep is not in it, so in the first release
+received signal-to-noise energy is the integral of 1/F(t) over the preamble. The supply energy is the
+wake run's supply power over the on time, its last value after the run's end, and the sleep power of
+the analog core for the rest of the period. The sequencer's clocked current in sleep is not in it, so in the first release
 the model's 2.79 uA of sleep current at ff_hot read 0.47 uA under the sleep bench's 3.26 uA.
 
 The run of the first release gave a loss of 0.03 dB at every corner for a 1 us preamble that starts
-with the enable edge, and none from a lead of 100 ns. The run of the second release's core
-(runs/bursts.txt, 2026-12-24) gives 0.038 to 0.043 dB, and none from a lead of 80 ns. Its wake
+with the enable edge, and none from a lead of 100 ns. The run of the second release's core gave
+0.038 to 0.043 dB with the settled NF, and none from a lead of 80 ns. With the NF at each instant
+the headroom repair's core gives 0.055 to 0.064 dB (runs/bursts.txt, "Noise while waking"). Its wake
 envelope follows the core current alone, and reads the wake 8 to 13 ns earlier than the wake bench
 at tt, ss_cold and ss_hot (8.1 against 16.6 ns at tt), since the replica's vcas settles after the
-core current does. The loss is therefore somewhat low at those corners. The 64 us preamble loses less than
-0.001 dB with no lead. runs/sensitivity_lead.csv holds the loss against the lead from 0 to 300 ns
+core current does. The loss is therefore somewhat low at those corners. The 64 us preamble loses at most
+0.0014 dB with no lead. runs/sensitivity_lead.csv holds the loss against the lead from 0 to 300 ns
 for a 1 us preamble, which the datasheet plots.
 
 Crossings
@@ -1763,9 +1764,17 @@ Noise path tests
    value. The dropped conjugate in 2kT(Y + Y^H) then fails only the lossy element's test, because the
    real part of z (Y + Y^T) z^H equals that of z (Y + Y^H) z^H.
 
-The runs below are ``signoff sim signoff/babuwb.toml model --samples 0 -j 2 --out build/try_model_all``
-on 2026-12-24. The loss before is that of the previous revision's babuwb/bursts.py (settled NF) on the
-same records. At tt it agrees with a run of the previous revision's bench (0.0359 dB).
+The figures below are from the run behind runs/bursts.txt, the two steps of ``make bursts`` with two
+jobs in place of five, on 2026-12-24::
+
+   signoff sim signoff/babuwb.toml model -j 2 > build/bursts.log
+   build/venv/bin/python -m babuwb.bursts build/signoff/babuwb.sim.model/spec/model runs/bursts.txt runs/sensitivity_lead.csv
+
+An earlier run with ``--samples 0 -j 2 --out build/try_model_all`` gave the same figures. The loss
+before is that of the previous revision's babuwb/bursts.py, which takes the settled NF, on the same
+records (``git archive bfdd31f babuwb`` unpacked under build/before and run there with the same
+arguments). At tt it agrees with the previous revision's own bench and burst code
+(``signoff sim signoff/babuwb.toml model --corner tt --samples 0`` at bfdd31f, 0.0359 dB).
 
 .. list-table::
    :header-rows: 1
@@ -1808,9 +1817,14 @@ same records. At tt it agrees with a run of the previous revision's bench (0.035
      - 0.034 / 0.064
 
 The model's NF is 0.01 dB under the circuit's at 4 GHz and 0.02 to 0.03 dB under it at 5 GHz, in
-both states. The design review's estimate of about 0.06 dB at tt for the loss with the noise rise
-holds. A lead of 80 ns still removes the loss at every corner (under 0.0005 dB), and the 64 us
+both states. The noise rise adds 0.014 to 0.030 dB to the loss, and the design review's estimate of
+about 0.06 dB at tt holds. A lead of 80 ns still removes the loss at every corner (under 0.0005 dB), and the 64 us
 preamble loses at most 0.0014 dB (ss_hot).
+
+The datasheet's table of schedules follows runs/bursts.txt. Its sensitivity_loss.png was redrawn
+from runs/sensitivity_lead.csv with read_sensitivity, draw_sensitivity and save of
+babuwb/datasheet.py alone, because ``make datasheet-figures`` needs a whole signoff run folder. Its
+other figures keep the CI run of revision 482fdda.
 
 The model bench took 47 s at tt before and 71 s after, alone, and 61 to 93 s a corner with two
 corners side by side, so its minutes went from 3 to 4. The noise runs of the cascode at every bias
