@@ -4,6 +4,7 @@
 .include sequencer.inc
 .param tclk = '1/62.4e6'
 .param tenable = '2n + tclk + 0.5n'
+.param tone_delay = 0  ; moves the tone's phase against the release
 
 Vdd vdd 0 {vdd}
 Vref_diode ref_diode 0 {vdd}
@@ -23,7 +24,7 @@ Cready ready 0 20f
 
 * TONE
 * 20 mV of EMF is -30 dBm available from the 50 ohm source.
-Vtone source 0 dc 0 sin(0 0.02 4g {tenable + 100p})
+Vtone source 0 dc 0 sin(0 0.02 4g {tenable + 100p + tone_delay})
 Rsource source rfin 50
 Rload rfout 0 50
 Xpad1 rfin pad_port

@@ -6,7 +6,7 @@
 
 .subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge
 Xamp in g d fb vcas out vss lna_core
-Xmirror ref bias g vcas vss bias_mirror
+Xmirror ref bias bias_mid g vcas vss bias_mirror
 Xcascode top ref bias vcas vss cascode_bias
-Xswitches vdd vss sleep_n precharge iref ref bias top g vcas wake_switches
+Xswitches vdd vss sleep_n precharge iref ref bias bias_mid top g vcas wake_switches
 .ends babuwb_core

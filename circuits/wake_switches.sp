@@ -1,5 +1,5 @@
 * Power-down and fast-wake switches
-.subckt wake_switches vdd vss sleep_n precharge iref ref bias top g vcas
+.subckt wake_switches vdd vss sleep_n precharge iref ref bias bias_mid top g vcas
 
 * LOCAL INVERTERS
 XMsn sleep sleep_n vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -23,6 +23,6 @@ XMrp iref sleep ref vdd sg13_lv_pmos w=200u l=0.26u ng=25  ; 60 mV at 1 mA, room
 XMdp top sleep vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  ; 150 uA at under 10 mV; stacked with the replica's PMOS in sleep
 
 * RBIAS SHORT
-XMbn bias precharge g vss sg13_lv_nmos w=10u l=0.13u ng=2  ; precharge path for the 1 mA reference
-XMbp bias precharge_n g vdd sg13_lv_pmos w=20u l=0.13u ng=4
+XMbn bias precharge bias_mid vss sg13_lv_nmos w=10u l=0.13u ng=2  ; precharge path for the 1 mA reference
+XMbp bias precharge_n bias_mid vdd sg13_lv_pmos w=20u l=0.13u ng=4
 .ends wake_switches

@@ -421,7 +421,7 @@ for device in (mirror_right, right_column[0], right_column[-1]):
 
 # SWITCH ROW AND CHANNEL
 # Every net of the switches runs on its own Metal4 track; each terminal rises to it on Metal3.
-TRACKS = ["g", "bias", "vcas", "top", "iref", "ref", "ref_mid", "sleep", "sleep_n", "precharge", "precharge_n",
+TRACKS = ["g", "bias", "bias_mid", "vcas", "top", "iref", "ref", "ref_mid", "sleep", "sleep_n", "precharge", "precharge_n",
           "vdd"]
 track = {net: (-4.6 - 1.4 * n - 0.8, -4.6 - 1.4 * n) for n, net in enumerate(TRACKS)}
 track["vss"] = vss_bus
@@ -429,8 +429,8 @@ row_top = track[TRACKS[-1]][0] - 1.0
 
 SWITCHES = [  # kind, finger width, fingers, gate length, source strips, drain strips, gate, bulk
     ("rfnmos", 2, 1, 0.13, "vss", "g", "sleep", "vss"),                  # Mcg, g clamp
-    ("rfnmos", 5, 2, 0.13, "g", "bias", "precharge", "vss"),             # Mbn, Rbias short
-    ("rfpmos", 5, 4, 0.13, "g", "bias", "precharge_n", "vdd"),           # Mbp
+    ("rfnmos", 5, 2, 0.13, "bias_mid", "bias", "precharge", "vss"),      # Mbn, Rbias1 short
+    ("rfpmos", 5, 4, 0.13, "bias_mid", "bias", "precharge_n", "vdd"),    # Mbp
     ("rfnmos", 5, 12, 0.13, "ref_mid", "iref", "sleep_n", "vss"),        # Mrn1, reference switch
     ("rfnmos", 5, 12, 0.13, "ref", "ref_mid", "sleep_n", "vss"),         # Mrn2
     ("rfpmos", 8, 25, 0.26, "ref", "iref", "sleep", "vdd"),              # Mrp
@@ -462,8 +462,10 @@ mrc_x = replica_x + outline("rfnmos", *REPLICA_ROW[0])[1] + 0.5
 mrc_gate = (mrc_x + 9.0, mrc_x + 9.5)
 RS_X = -10.0  # Rs, left of the Rbias group
 rs_stub = (RS_X + 0.02, RS_X + 0.48)
-reserved = [bias_bus, g_bus, vcas_bus, replica_bias, replica_top, ref_stub, bias_stub, rs_stub, me_gate,
-            mrc_gate]
+RBIAS_X = -6.0
+mid_stub = (RBIAS_X + 0.02, RBIAS_X + 0.48)
+reserved = [bias_bus, g_bus, vcas_bus, replica_bias, replica_top, ref_stub, bias_stub, rs_stub, mid_stub,
+            me_gate, mrc_gate]
 
 
 def clear(ranges):
@@ -496,12 +498,23 @@ rise("ref", ref_stub[0], mirror_span[1], ref_stub[1])
 rise("bias", bias_stub[0], mirror_span[1], bias_stub[1])
 
 # BIAS RESISTOR
-# Rbias sits left of the buses, jogging on Metal2 to each.
-rbias, = resistor_group(0.5, 3.6, -7.5, 16.0, 1, 1.5)
-jog = rbias.jog("bottom", bias_bus[1])
+# Rbias1 and Rbias2 stand end to end left of the buses, between dummies their joint length. Rbias1's
+# lower head jogs on Metal2 to the bias bus and Rbias2's upper head to the g bus. The heads between
+# them are joined on Metal1 and drop to the bias_mid track on Metal3.
+RBIAS_Y = 16.0
+RBIAS1, RBIAS2 = 2.8, 0.6  # lengths (um)
+rbias2_y = RBIAS_Y + RBIAS1 + 1.2
+dummy_resistor(0.5, rbias2_y + RBIAS2 - RBIAS_Y, RBIAS_X - 1.5, RBIAS_Y)
+dummy_resistor(0.5, rbias2_y + RBIAS2 - RBIAS_Y, RBIAS_X + 1.5, RBIAS_Y)
+rbias1 = Resistor(0.5, RBIAS1, RBIAS_X, RBIAS_Y)
+rbias2 = Resistor(0.5, RBIAS2, RBIAS_X, rbias2_y)
+jog = rbias1.jog("bottom", bias_bus[1])
 cuts("Via2", bias_bus[0], jog[0], bias_bus[1], jog[1], inset_y=0.055)
-jog = rbias.jog("top", g_bus[1])
+jog = rbias2.jog("top", g_bus[1])
 cuts("Via2", g_bus[0], jog[0], g_bus[1], jog[1], inset_y=0.055)
+mid = (rbias1.head("top")[1], rbias2.head("bottom")[3])
+stack("Metal1", "Metal3", mid_stub[0], mid[0], mid_stub[1], mid[1])
+rise("bias_mid", mid_stub[0], mid[1], mid_stub[1])
 
 # DRAIN SHIFT RESISTOR
 # Rs stands left of Rbias. Its lower head drops to the ref track on Metal3, and its upper head
