@@ -1,13 +1,15 @@
 from pathlib import Path
 
 import numpy as np
+from scipy.ndimage import median_filter
 
 from babuwb import MeasurementError
 from babuwb.raw import read_plot
 from babuwb.transient import check_run, check_steps, check_window, first_rise, resample
 
 SAMPLES_PER_PERIOD = 32
-ENVELOPE_PERIODS = 4
+MEDIAN_PERIODS = 5
+ENVELOPE_PERIODS = MEDIAN_PERIODS + 1  # input span behind one envelope value
 SETTLED_WINDOW = 100e-9
 SETTLE_BAND_DB = 0.5
 TONE_GUARD = 100e6
@@ -30,12 +32,24 @@ def logic_edge(time, values, name):
 
 
 def envelope(grid, values, tone):
-    """Tone amplitude by I/Q demodulation, boxcar over whole periods, at each window centre."""
-    length = ENVELOPE_PERIODS * SAMPLES_PER_PERIOD
+    """Tone amplitude by I/Q demodulation over one whole period, then a running median over
+    MEDIAN_PERIODS periods, at each window centre."""
+    # I/Q OVER ONE PERIOD
     baseband = values * np.exp(-2j * np.pi * tone * grid)
-    mean = np.convolve(baseband, np.ones(length) / length, mode="valid")
-    centre = grid[:mean.size] + (length - 1) / (2 * SAMPLES_PER_PERIOD * tone)
-    return centre, 2 * abs(mean)
+    kernel = np.ones(SAMPLES_PER_PERIOD) / SAMPLES_PER_PERIOD
+    amplitude = 2 * abs(np.convolve(baseband, kernel, mode="valid"))
+    centre = grid[:amplitude.size] + (SAMPLES_PER_PERIOD - 1) / (2 * SAMPLES_PER_PERIOD * tone)
+
+    # RUNNING MEDIAN
+    # A disturbance shorter than a period (the kick of a switch) moves at most two periods' worth of
+    # the one-period means, and by an amount that depends on the tone's phase. The median over five
+    # periods drops it, while a monotonic settling passes unchanged.
+    width = MEDIAN_PERIODS * SAMPLES_PER_PERIOD + 1
+    if amplitude.size < width:
+        raise MeasurementError(f"{amplitude.size} samples of envelope, fewer than the median's {width}")
+    half = width // 2
+    median = median_filter(amplitude, size=width, mode="nearest")[half:amplitude.size - half]
+    return centre[half:amplitude.size - half], median
 
 
 def spur_dbc(values, rate, tone):

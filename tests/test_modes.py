@@ -104,7 +104,7 @@ def test_dip_at_the_end_of_the_precharge():
         return np.where((at >= READY_BACK_AT - 2e-9) & (at < notch_end), 0.8, rising(since))
 
     result = figures(*run(notched))
-    box = 1e-9  # four periods of the tone
+    box = 1 / TONE  # the I/Q mean's span; the median leaves a monotonic edge in place
     expected = notch_end + box / 2 - box * (1 - INSIDE_BELOW) / 0.2 - RELEASE_AT
     assert result["entry_ns"] == pytest.approx(FROM_DIP * 1e9, abs=0.05)
     assert result["recovery_ns"] == pytest.approx(expected * 1e9, abs=0.05)

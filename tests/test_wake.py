@@ -27,12 +27,15 @@ def logic(time, at):
     return np.clip((time - at) / 100e-12 + 0.5, 0, 1) * 1.2
 
 
-def run(shape, spur=0.0):
+def run(shape, spur=0.0, delay=0.0, kick=None):
+    """The tone delayed by delay from the enable edge; kick(time) adds a baseband disturbance."""
     time = time_grid()
     since = np.clip(time - ENABLE_AT, 0, None)
     amplitude = SETTLED * shape(since)
-    tone = np.sin(2 * np.pi * TONE * since) + spur * np.sin(2 * np.pi * 6.1e9 * time)
+    tone = np.sin(2 * np.pi * TONE * (since - delay)) + spur * np.sin(2 * np.pi * 6.1e9 * time)
     rfout = np.where(time >= ENABLE_AT, amplitude * tone, 0.0)
+    if kick is not None:
+        rfout = rfout + kick(time)
     return time, rfout, logic(time, ENABLE_AT), logic(time, READY_AT)
 
 
@@ -42,6 +45,25 @@ def rising(since):
 
 def falling(since):
     return 1 + 2 * np.exp(-since / TAU)
+
+
+# A short step at the release, 80 ns after the enable edge, long after rising() is settled
+RELEASE = 80e-9
+STEP = 200e-12  # shorter than the 250 ps period
+PHASES = [0.0, 62.5e-12, 125e-12, 187.5e-12]  # tone delays, a quarter period apart
+
+
+def in_step(since, length=STEP):
+    return (since >= RELEASE) & (since < RELEASE + length)
+
+
+def notched(since):
+    return np.where(in_step(since), 0.0, rising(since))
+
+
+def kicked(time):
+    """A 20 mV baseband pulse, twice the settled tone."""
+    return np.where(in_step(time - ENABLE_AT), 2 * SETTLED, 0.0)
 
 
 def figures(time, rfout, enable, ready, stop=STOP):
@@ -66,6 +88,28 @@ def test_envelope_settling_from_above():
 def test_envelope_already_settled_at_the_edge():
     result = figures(*run(lambda since: np.ones_like(since)))
     assert result["wake_ns"] < 1.0
+
+
+@pytest.mark.parametrize("delay", PHASES)
+def test_tone_notch_shorter_than_a_period_is_dropped(delay):
+    result = figures(*run(notched, delay=delay))
+    assert result["wake_ns"] == pytest.approx(-TAU * np.log(1 - INSIDE_BELOW) * 1e9, abs=0.05)
+
+
+@pytest.mark.parametrize("delay", PHASES)
+def test_baseband_kick_shorter_than_a_period_is_dropped(delay):
+    result = figures(*run(rising, delay=delay, kick=kicked))
+    assert result["wake_ns"] == pytest.approx(-TAU * np.log(1 - INSIDE_BELOW) * 1e9, abs=0.05)
+
+
+def test_dip_of_a_few_periods_is_kept():
+    # 2 ns at 0.8 of the settled tone: the envelope is back inside the band where the dip ends.
+    def dipped(since):
+        return np.where(in_step(since, 2e-9), 0.8, rising(since))
+
+    for delay in PHASES:
+        result = figures(*run(dipped, delay=delay))
+        assert result["wake_ns"] == pytest.approx((RELEASE + 2e-9) * 1e9, abs=0.2)
 
 
 def test_tone_gain_follows_the_amplitude():
