@@ -14,8 +14,9 @@ XMt bias vcas y vss sg13_lv_nmos w=10u l=0.13u ng=1 rfmode=1
 XRs ref bias vss rsil w=0.5u l=26u b=0  ; 0.38 kohm, +3100 ppm/K
 
 * RBIAS
-* Two pieces in series, 2 kohm in all as before. The precharge shorts only the upper one, so the
-* mirror never sits on the RF gate alone and the release moves no DC.
+* Two pieces in series, 2 kohm in all as before. The precharge shorts only Rbias1, on the mirror's
+* side, so the mirror never sits on the RF gate alone, and the release moves no DC since no DC
+* current flows into the gate.
 XRbias1 bias bias_mid vss rppd w=0.5u l=2.8u b=0  ; 1.54 kohm, shorted during precharge
 XRbias2 bias_mid g vss rppd w=0.5u l=0.6u b=0  ; 0.45 kohm, 5 ns with the 8 pF at the gate
 .ends bias_mirror

@@ -10,24 +10,24 @@ microamps and wakes to full gain within 200 ns of its enable edge. The supply is
        Lin     │       (28 fingers)    │    └─ Cout ── rfout ── Rsh ‖ (Rdamp ── Cdamp) ── vss
        │       └─ Lf‖Rp ─ fb ─ Cf ─ Rf ┘
       vss
- iref ── reference switch ── ref ── Rs ── bias = M3/M4 (cascoded replica, N = 14, Mt returns Rs's current) ── Rbias (shorted in precharge) ── g
+ iref ── reference switch ── ref ── Rs ── bias = M3/M4 (cascoded replica, N = 14, Mt returns Rs's current) ── Rbias1 (shorted in precharge) ── Rbias2 ── g
  vdd ── replica switch ── PMOS mirror of a 180 uA share of bias ── vcas (M2 gate, Cbyp) ── Mc (replica of M2) ── Rc (rhigh) ── Me (triode replica of M1) ── vss
  clk, rst_n, enable ── wake_seq (clock gate, synchroniser, counter) ── kit buffers ── sleep_n, precharge ; ready
 ```
 
 In sleep the switches ground both gates and open the reference input and the replica's supply. On the
-enable edge the bias starts at once, with Rbias shorted so that the 1 mA reference charges the
-input gate in a few nanoseconds. The sequencer releases the precharge after 4 to 6 periods of the
-62.4 MHz clock and asserts ready.
+enable edge the bias starts at once, with the larger part of Rbias shorted so that the 1 mA
+reference charges the input gate in a few nanoseconds through the 450 ohm left in place. The
+sequencer releases the precharge after 4 to 6 periods of the 62.4 MHz clock and asserts ready.
 
 ## Blocks
 
 | File | Block |
 |---|---|
 | circuits/lna_core.sp | M1, M2 finger by finger, Rf, Cf, Rp, Cin, Cout, Rsh, the output damper Rdamp and Cdamp |
-| circuits/bias_mirror.sp | M3, M4, the drain shift Rs with Mt, Rbias |
+| circuits/bias_mirror.sp | M3, M4, the drain shift Rs with Mt, Rbias in two pieces (Rbias1, Rbias2) |
 | circuits/cascode_bias.sp | replica of M2 (Mc) over Rc (rhigh) on a triode replica of M1 (Me), its current mirror, Cbyp |
-| circuits/wake_switches.sp | sleep clamps, reference, replica supply and Rbias switches, local inverters |
+| circuits/wake_switches.sp | sleep clamps, reference, replica supply and Rbias1 switches, local inverters |
 | circuits/babuwb_core.sp | the four blocks above, the drawn core |
 | circuits/inductor.sp | lumped inductor, Q of 10 at 4 GHz, substrate capacitance at each end |
 | circuits/babuwb_rf.sp | the core with Lin, Ld and Lf |
