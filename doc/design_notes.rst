@@ -1681,3 +1681,141 @@ the damped core's runs to shift it. k_min barely follows it, and k at 28.5 GHz s
      - 419, 445, 507 mV
      - 1.139, 1.138, 1.137
      - 2.84, 2.84, 2.86
+
+Partial precharge short (D5)
+----------------------------
+
+With all of Rbias shorted during the precharge the mirror's 1/gm sat on the RF gate, so the tone read
+0.3 to 0.8 dB low for the whole precharge and came back with a step under 1 ns long at the release.
+The depth of that step followed the tone's phase, and wake_ns read either 10 to 20 ns or the whole
+precharge (finding D5). The clean-clone CI run of 890f347 read wake_time 80.5 ns at tt, 17.1 ns at
+ss_cold, 17.2 ns at ss_hot, 8.9 ns at ff_cold and 79.5 ns at ff_hot. A separate precharge current
+was ruled out by finding H4, since it leaves a DC step at the release.
+
+What was built:
+
+- Rbias is two rppd pieces in series, both 0.5 um wide: Rbias1 (2.8 um, 1.54 kohm) on the mirror's
+  side and Rbias2 (0.6 um, 0.45 kohm) at the gate. With the kit's 260 ohm per square and 70 ohm a
+  head at this width, they add up to 1.99 kohm, as the single 3.6 um piece did.
+- Mbn and Mbp now short bias to the new node bias_mid, across Rbias1 alone. No DC current flows
+  into the gate, so both ends of Rbias2 sit at the same voltage with the switches open or closed,
+  and the release moves no DC. During the precharge the gate sees the mirror through 450 ohm.
+- In the layout Rbias1 and Rbias2 stand end to end where Rbias stood, between two dummies of their
+  joint length. Their inner heads are joined on Metal1 and drop on Metal3 to a new Metal4 track,
+  bias_mid, which the switches' source strips rise to. The extraction holds both resistors and the
+  switches on bias_mid, with 15.8 fF of wiring between bias and bias_mid.
+- The wake bench takes a tone_delay parameter (0 by default), and its envelope is the I/Q mean over
+  one whole period followed by a running median over five periods. A disturbance shorter than a
+  period reaches at most two periods' worth of the one-period means, so the median drops it, while a
+  monotonic settling passes unchanged. The re-wake and reset cases use the same envelope.
+
+Checks on the layout, each run once after the change:
+
+- ``signoff run signoff/babuwb_core.toml --only drc,lvs``: DRC and LVS pass.
+- ``make layout-rules``: exit status 0, the ring closed and tied, and the same two open figures as
+  before (0.142 and 0.158 ohm, listed in signoff/pending).
+- tests/cases/fault_layout_drain_parity.patch applies to a ``git archive`` copy of the branch
+  (``patch -p1 --dry-run``), and the layout built in that copy fails LVS as it should.
+
+The envelope's tests (tests/test_wake.py) put a 200 ps notch of the tone, and in a second case a
+20 mV baseband pulse of 200 ps, 80 ns after the enable edge on a tone that settles with a 20 ns time
+constant, at tone delays of 0, 62.5, 125 and 187.5 ps. Every case gives the wake time of the
+settling alone within 0.05 ns. A 2 ns dip to 0.8 of the tone is still read, at every delay. The
+previous envelope (a four-period boxcar) read 80.6 to 80.7 ns for the short cases.
+
+Runs of the wake bench on the extracted core, all at 1 thread a run:
+
+* A: ``signoff sim signoff/babuwb.toml wake --corner tt --samples 0 -j 1``, before the new rows were
+  written.
+* B: ``signoff sim signoff/babuwb.toml wake --corner ss_cold,ff_hot --samples 0 -j 2``. With the
+  four-phase row in place this also ran ss_cold at each tone delay; it was stopped after the delays
+  of 0 and 62.5 ps, which read 37.36 and 37.39 ns.
+* C: ``signoff sim build/scratch/wake_corners.toml wake --corner ss_hot,ff_cold --samples 0 -j 2``,
+  on a scratch copy of signoff/babuwb.toml without the four-phase row.
+
+The tone level during the precharge is the envelope's mean from 60 ns after enable to the release,
+and the step is the envelope's highest point in the 4 ns from the release on, both against the
+settled amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wake_ns, CI of 890f347
+     - wake_ns now
+     - Tone during the precharge
+     - Step at the release
+     - Tone gain
+     - Run
+   * - tt
+     - 80.5 ns
+     - 26.1 ns
+     - -0.09 dB
+     - +0.02 dB
+     - 12.83 dB
+     - A
+   * - ss_cold
+     - 17.1 ns
+     - 37.4 ns
+     - -0.09 dB
+     - +0.00 dB
+     - 13.39 dB
+     - B
+   * - ss_hot
+     - 17.2 ns
+     - 31.8 ns
+     - -0.09 dB
+     - +0.01 dB
+     - 11.92 dB
+     - C
+   * - ff_cold
+     - 8.9 ns
+     - 19.5 ns
+     - -0.12 dB
+     - +0.04 dB
+     - 13.02 dB
+     - C
+   * - ff_hot
+     - 79.5 ns
+     - 16.4 ns
+     - -0.15 dB
+     - +0.03 dB
+     - 11.74 dB
+     - B
+
+The precharge now costs at most 0.15 dB of tone (at ff_hot), and the release leaves no dip at any
+corner, so wake_ns no longer jumps to the end of the precharge. Every corner meets the new 40 ns row,
+but the slow corners wake 10 to 20 ns later than with the whole short, because the gate now settles
+through Rbias2 as well as the mirror. At ss_cold the envelope is still 1.0 dB low 30 ns after enable
+and 0.40 dB low at 40 ns, which leaves 2.6 ns of margin. A smaller Rbias2 would wake faster at the
+cost of more loading during the precharge. An rppd 0.5 um wide cannot go much below 400 ohm, since
+its two heads alone give 140 ohm, so a wider piece would be needed. This was not tried.
+
+Other rows on the same netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Before
+     - Now
+     - Command
+   * - S21 over the band, least
+     - 11.06 dB at ff_hot
+     - 11.03 dB at ff_hot (12.13 at tt, 11.17 at ss_hot)
+     - ``signoff sim signoff/babuwb.toml sparams --corner tt,ss_hot,ff_hot --samples 0 -j 2``
+   * - S11 over the band, greatest
+     - -8.21 dB at ss_hot
+     - -8.75 dB at ss_hot
+     - the same run
+   * - NF over the band, greatest
+     - 3.74 dB at ff_hot
+     - 3.76 dB at ff_hot (3.73 at ss_hot)
+     - ``signoff sim signoff/babuwb.toml noise --corner ss_hot,ff_hot --samples 0 -j 2``
+   * - Supply and reference pin in sleep
+     - 3.99 uA at ff_hot
+     - 3.985 uA at ff_hot (3.449 supply, 0.536 reference pin)
+     - ``signoff sim signoff/babuwb.toml sleep --corner ff_hot --samples 0 -j 1``
+
+The figures before are those of the clean-clone CI run of 890f347. S11 and k came from the same
+sparams runs and hold their rows (k_min 1.19 at tt, 1.228 at ss_hot, 1.227 at ff_hot).

@@ -58,10 +58,12 @@ vss, and the DC current density and resistance of the 14 mA path, run by `make t
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 890f347, whose circuits, benches
-and code this revision keeps, with an empty HOME and a system-only PATH (its tables are
-build/signoff/babuwb/spec/table.md and build/signoff/babuwb_core/spec/table.md), at the corners of
-signoff/babuwb.limits.toml.
+come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 890f347, with an empty HOME and a
+system-only PATH (its tables are build/signoff/babuwb/spec/table.md and
+build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limits.toml. The partial
+precharge short came after that run and changes the bias network, the layout and the wake envelope.
+It has not been through CI yet, and its own runs (wake at every corner, sparams, noise and sleep at
+the binding corners) are in doc/design_notes.rst, "Partial precharge short (D5)".
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
