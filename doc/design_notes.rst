@@ -1819,3 +1819,29 @@ Other rows on the same netlists:
 
 The figures before are those of the clean-clone CI run of 890f347. S11 and k came from the same
 sparams runs and hold their rows (k_min 1.19 at tt, 1.228 at ss_hot, 1.227 at ff_hot).
+
+The four-phase row at tt ran as ``signoff sim build/scratch/wake_phase.toml wake --corner tt --samples
+0 -j 2``, on a scratch copy whose row lists the delays of 62.5, 125 and 187.5 ps, with the plain tt
+run as the delay of 0 (the deck's default):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tone delay
+     - wake_ns
+   * - 0
+     - 26.10 ns
+   * - 62.5 ps
+     - 26.07 ns
+   * - 125 ps
+     - 26.09 ns
+   * - 187.5 ps
+     - 26.06 ns
+
+The readings lie within 0.04 ns of each other, against 10.2 to 74.8 ns for three phases before. Only
+tt and ss_cold (two phases, run B) were run at more than one phase.
+
+CI cost. Each wake run takes about 8 minutes on one thread (run A took 10 minutes of wall time with
+extraction, beside other jobs). The four-phase row adds four runs, about 31 CPU minutes, to the five
+corners' 38, so CI runs the wake bench nine times. Its budget was lowered from 15 to 12 minutes a
+run, so that two waves of it on 8 cores stay inside CI's 30 minutes. CI itself was not run here.
