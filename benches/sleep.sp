@@ -4,7 +4,8 @@
 .include ../build/seq/wake_seq_routed.sp
 .param tclk = '1/62.4e6'
 
-* The routed sequencer, its buffers and the amplifier share the macro supply
+* The supply pins vdd (amplifier) and vdd_seq (routed sequencer and its buffers) take the same
+* source here, so i(Vdd) is the whole supply current of the macro.
 Vdd vdd 0 {vdd}
 Vref_diode ref_diode 0 {vdd}
 Vref_out ref_out 0 {vdd}

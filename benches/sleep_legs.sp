@@ -4,7 +4,8 @@
 .include ../build/seq/wake_seq_routed.sp
 .param tclk = '1/62.4e6'
 
-* The routed sequencer and its buffers take a supply source of their own here, to be read apart
+* The routed sequencer and its buffers, on the macro's pin vdd_seq, take a supply source of their own
+* here, to be read apart
 Vdd vdd 0 {vdd}
 Vdd_logic vdd_logic 0 {vdd}
 Vref_diode ref_diode 0 {vdd}

@@ -1,15 +1,18 @@
-* babuwb clock spur at 3993.6 MHz, routed sequencer at transistor level on a bond-wire supply
+* babuwb clock spur at 3993.6 MHz, routed sequencer at transistor level on bond-wire supplies
 .include ../circuits/babuwb_rf.sp
 .include ports.inc
 .include ../build/seq/wake_seq_routed.sp
 .param tclk = '1/62.4e6'
 
 * SUPPLY
-* The amplifier, the routed sequencer and its buffers all sit behind the bond wire. The
-* reference source stays off the macro, and vss is ideal.
+* One board supply feeds both supply pins, each through its own bond wire: vdd to the amplifier's
+* core and Ld, vdd_seq to the routed sequencer and its three buffers. The reference source stays
+* off the macro, and vss is ideal.
 Vsupply supply 0 {vdd}
 Rbond supply bond 0.5
 Lbond bond vdd 1n
+Rbond_seq supply bond_seq 0.5
+Lbond_seq bond_seq vdd_seq 1n
 Vref_diode ref_diode 0 {vdd}
 Vref_out ref_out 0 {vdd}
 Xref iref ref_diode ref_out reference_mirror
@@ -24,10 +27,10 @@ Rrst rst_source rst_n 50
 Venable enable_source 0 dc {vdd}
 Renable enable_source enable 50
 
-Xseq clk rst_n enable sleep_n_logic precharge_seq ready_logic vdd 0 wake_seq_routed
-Xbuf_sleep sleep_n sleep_n_logic vdd 0 sg13g2_buf_4
-Xbuf_precharge precharge precharge_logic vdd 0 sg13g2_buf_4
-Xbuf_ready ready ready_logic vdd 0 sg13g2_buf_4
+Xseq clk rst_n enable sleep_n_logic precharge_seq ready_logic vdd_seq 0 wake_seq_routed
+Xbuf_sleep sleep_n sleep_n_logic vdd_seq 0 sg13g2_buf_4
+Xbuf_precharge precharge precharge_logic vdd_seq 0 sg13g2_buf_4
+Xbuf_ready ready ready_logic vdd_seq 0 sg13g2_buf_4
 Cready ready 0 20f
 
 * READY STATE FOR THE SMALL-SIGNAL RUN

@@ -28,9 +28,16 @@ Pins
    * - rfout
      - output
      - RF output, 0 V DC, into a grounded 50 ohm load
-   * - vdd, vss
+   * - vdd
      - supply
-     - 1.14 to 1.26 V, shared by the amplifier and the sequencer
+     - 1.14 to 1.26 V, the amplifier's core and Ld
+   * - vdd_seq
+     - supply
+     - 1.14 to 1.26 V, the sequencer and its switch buffers, bonded apart from vdd so that no
+       current of the logic flows in the amplifier's bond wire
+   * - vss
+     - supply
+     - ground, shared by the amplifier and the sequencer
    * - iref
      - input
      - reference current sink, 1 mA, from the chip's bias generator

@@ -1708,6 +1708,8 @@ sg13g2_buf_4 switch drivers, every kit cell extracted from its layout. The metho
 
 - The amplifier, the sequencer and the buffers share one vdd node, fed from an ideal source through
   0.5 ohm and 1 nH of bond wire. vss is ideal, and the reference mirror sits on ideal supplies.
+  (Since the mend at the end of this section the sequencer and its buffers sit on vdd_seq, behind a
+  bond wire of their own.)
 - rst_n and enable are high after a reset pulse from 1 to 10 ns, and the 62.4 MHz clock has 100 ps
   edges from 2 ns on. rfin has a 50 ohm source with no tone and rfout a 50 ohm load, each with
   the pad model of the other benches.
@@ -1832,11 +1834,70 @@ decap_8 and 5 decap_4 with the same slack and no route violations. The runs read
 
 The decaps meet the spur row with 13.6 dB to spare, but they leak 1.46 uA at ff_hot and take the
 sleep total over its 5 uA, and the extra devices nearly triple both benches' run time. The sleep
-run with decaps needed ``minutes = 5``. The decaps were therefore not kept, and the row spur_in
-stands in signoff/pending at -98.09 dBm. A mend is still due in the design. Candidates are a MIM
-capacitor between vdd and vss in the core, which adds no leakage but changes the core's layout, a
-partial decap fill, whose leakage would scale with its count, or a separate supply pin for the
-sequencer. None of them was run.
+run with decaps needed ``minutes = 5``. The decaps were therefore not kept.
+
+Second attempt, a partial decap fill. flow/decap_taps.tcl, run as the flow's TAPCELL_TCL, placed an
+sg13g2_decap_8 at every 7 um of each row in a checkerboard, 81 cells in all, with the plain fill
+kept and an extracted [[cell]] entry for the decap. ``make build`` read setup slack 15.006 and
+15.598 ns, hold slack 0.291 and 0.122 ns and no route violations. ``signoff sim signoff/babuwb.toml
+spur --corner tt --samples 0`` read spur_in_dbm -99.13 dBm (spur_out_dbm -86.50, S21 12.63 dB) in
+12.4 minutes, and the sleep bench at ff_hot read i_sleep_total_ua 4.40 (idd_sleep_ua 3.87). A
+third of the full fill's capacitance bought 1.0 dB, not the third of 15.5 dB that a capacitive
+supply impedance would give, so it was not kept either.
+
+Third attempt, the size of a decap in the core. The reason for the small return shows in a scratch
+copy of the spur bench with an ideal capacitor cdec from vdd to vss (benches/scratch_spur_c.sp and
+build/scratch/spurc.toml, a copy of signoff/babuwb.toml with ``at = {cdec = [...]}`` on spur_in,
+run with ``signoff sim build/scratch/spurc.toml spur --corner tt --samples 0 -j 3``, both files
+deleted after the run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cdec
+     - spur_in_dbm
+     - spur_out_dbm
+     - S21 at 3993.6 MHz (dB)
+   * - none (the run above the first attempt)
+     - -98.09
+     - -85.49
+     - 12.60
+   * - 2 pF
+     - -92.60
+     - -80.91
+     - 11.70
+   * - 5 pF
+     - -106.88
+     - -94.06
+     - 12.82
+   * - 10 pF
+     - -114.35
+     - -101.50
+     - 12.85
+
+The bond wire's 1 nH resonates with the chip's supply capacitance, and 2 pF more moves the
+resonance onto the band: the spur rises by 5.5 dB and S21 drops by 0.9 dB, since Ld returns to the
+same node. A small added capacitance first moves the resonance toward the band before a large one
+pulls the impedance down, which is why a third of the fill bought so little. Meeting the row with
+margin takes 5 pF or more, a MIM of at least 58 by 58 um (the size of Cin). The largest free corner
+of the drawn core is about 60 by 33 um, read off doc/figures/layout.png, so the core would grow, and
+the capacitor would put a supply resonance near 2.2 GHz. A MIM decap was therefore not drawn.
+
+The mend: a supply pin of the sequencer's own. The routed sequencer and its three switch buffers now
+take their supply from a macro pin vdd_seq, bonded apart from vdd; vss stays shared. This departs
+from the plan's macro pins, which give one supply for analog and logic. With no current of the
+logic in the amplifier's bond wire, only the buffers' static outputs and the shared (ideal) vss
+couple the clock to the amplifier. The same scratch way (benches/scratch_spur_sep.sp, both bond wires
+of 1 nH and 0.5 ohm from one board supply) read spur_in_dbm -135.78 dBm, spur_out_dbm -123.11 and
+S21 12.67 dB, and benches/spur.sp now holds that circuit. Its own run, ``signoff sim
+signoff/babuwb.toml spur --corner tt --samples 0``, read the same figures to the last digit printed,
+so the row spur_in is met and leaves signoff/pending. The benches with an ideal supply (sleep,
+model) feed vdd_seq from the vdd source, so the sleep bench's i(Vdd) is still the whole macro's
+supply current, and the sleep-legs bench already had a source of its own for the logic.
+
+The bench's vss is ideal, as in every bench of the project, so the figure leaves out the ground
+bounce of a shared vss bond and coupling through the substrate. It is the figure of the vdd path
+alone.
 
 Noise while waking
 ------------------

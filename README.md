@@ -12,13 +12,15 @@ microamps and wakes to full gain within 200 ns of its enable edge. The supply is
       vss
  iref ── reference switch ── ref ── Rs ── bias = M3/M4 (cascoded replica, N = 14, Mt returns Rs's current) ── Rbias1 (shorted in precharge) ── Rbias2 ── g
  vdd ── replica switch ── PMOS mirror of a 180 uA share of bias ── vcas (M2 gate, Cbyp) ── Mc (replica of M2) ── Rc (rhigh) ── Me (triode replica of M1) ── vss
- clk, rst_n, enable ── wake_seq (clock gate, synchroniser, counter) ── kit buffers ── sleep_n, precharge ; ready
+ clk, rst_n, enable ── wake_seq (clock gate, synchroniser, counter) ── kit buffers ── sleep_n, precharge ; ready   (supply vdd_seq)
 ```
 
 In sleep the switches ground both gates and open the reference input and the replica's supply. On the
 enable edge the bias starts at once, with the larger part of Rbias shorted so that the 1 mA
 reference charges the input gate in a few nanoseconds through the 450 ohm left in place. The
-sequencer releases the precharge after 4 to 6 periods of the 62.4 MHz clock and asserts ready.
+sequencer releases the precharge after 4 to 6 periods of the 62.4 MHz clock, asserts ready and stops
+its clock until enable falls. The sequencer and its buffers take their own supply pin, vdd_seq, so
+that the clock's current pulses stay out of the amplifier's bond wire.
 
 ## Blocks
 
