@@ -879,6 +879,15 @@ periods) as before. The tone was first within 0.5 dB at 16.7 and 18.2 ns and las
 and 18.2 ns, with a lowest tone of -48.9 and -53.3 dB and a settled gain of 12.99 dB. The two ran
 side by side, in 386 and 381 s.
 
+The wake-and-clock work (the partial precharge short, the clock stopped in ready and the sequencer
+on vdd_seq) was run again with ``make rewake`` and ``make reset-case`` side by side on 2026-12-24, at
+revision d6e5beb, in 458 and 435 s, and runs/rewake.txt and runs/reset_case.txt now hold those runs.
+Ready fell at 0.34 ns and returned at 74.5 ns (4.65 periods) and 80.0 ns (4.99 periods) as before.
+The tone was last outside 0.5 dB at 21.0 and 26.8 ns, against 74.4 and 11.9 ns in the headroom
+repair's runs: the re-wake no longer reads the step at the release, and both now follow the gate's
+charge through the 450 ohm left in place, as the wake bench does at tt. The lowest tone was -30.3 and
+-29.7 dB and the settled gain 12.83 dB. The table below keeps the first release's runs.
+
 .. list-table::
    :header-rows: 1
 
