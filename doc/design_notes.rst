@@ -2051,6 +2051,70 @@ The model bench took 47 s at tt before and 71 s after, alone, and 61 to 93 s a c
 corners side by side, so its minutes went from 3 to 4. The noise runs of the cascode at every bias
 point take about 20 s of it.
 
+Rbias in two pieces in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI run of 12903af, the first with both the model's noise and the partial precharge
+short, read the model 0.07 to 0.12 dB off the circuit's NF and 0.026 to 0.070 dB off its S21, against
+0.02 to 0.03 dB and at most 0.02 dB on the core with one Rbias. The rows held (0.3 and 0.5 dB), but
+the model still had Rbias as one 2 kohm piece from the gate to AC ground. In the drawn core the
+precharge switches and the bias_mid track hang on the node between the two pieces: the extraction at
+tt holds 31.6 fF of wiring from bias_mid to nets that are AC ground (15.8 fF of it to bias), and the
+five switches add their drains and overlaps. At 4 GHz some 56 fF is about 700 ohm, so it shunts much
+of Rbias1, and the gate sees roughly 1.2 kohm of real part in place of 2 kohm.
+
+element_rbias in benches/model/elements.inc is now the two drawn pieces with Cmid of 56 fF across
+Rbias1's far end (the 31.6 fF of wiring and a hand estimate of about 24 fF for the switches, from
+their drawn areas). ``signoff sim signoff/babuwb.toml model --corner tt --samples 0`` first tried it
+with the file changed in place (nf_error_db 0.090 to 0.016 dB, s21_error_db 0.046 to 0.034 dB at
+tt), and the run at every corner (``signoff sim signoff/babuwb.toml model --samples 0 -j 5``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - s21_error_db, CI of 12903af / now
+     - nf_error_db, CI of 12903af / now
+     - nf_precharge_error_db, CI of 12903af / now
+     - model_wake_ns now
+   * - tt
+     - 0.046 / 0.034
+     - 0.090 / 0.016
+     - 0.087 / 0.017
+     - 27.3
+   * - ss_cold
+     - 0.058 / 0.027
+     - 0.082 / 0.012
+     - 0.080 / 0.012
+     - 39.5
+   * - ss_hot
+     - 0.070 / 0.021
+     - 0.118 / 0.018
+     - 0.114 / 0.019
+     - 33.2
+   * - ff_cold
+     - 0.026 / 0.045
+     - 0.071 / 0.012
+     - 0.068 / 0.013
+     - 20.4
+   * - ff_hot
+     - 0.037 / 0.040
+     - 0.100 / 0.021
+     - 0.094 / 0.023
+     - 16.6
+
+The same cause costs the circuit itself a little: the partial short's runs read 0.03 dB less S21 and
+0.02 dB more NF at ff_hot than the single Rbias (see the next section). Smaller switches would leave
+less on bias_mid, but they also set how fast the precharge charges the gate. This was not tried.
+
+``make bursts`` was then run again on the partial short's core with this model (runs/bursts.txt and
+runs/sensitivity_lead.csv, 2026-12-24). A 1 us preamble that starts with the enable edge now loses
+0.039 dB (ff_hot) to 0.080 dB (ss_cold), against 0.055 to 0.064 dB on the core with the whole short:
+the fast corners lose less, since the tone no longer sits 0.8 dB low through the precharge, and the
+slow ones more, since the gate now settles through Rbias2 (the model's wake reads 39.5 ns at
+ss_cold). A lead of 80 ns still removes the loss at every corner (under 0.0005 dB at 80 ns and above),
+and the 64 us preamble loses at most 0.001 dB.
+
 Partial precharge short (D5)
 ----------------------------
 

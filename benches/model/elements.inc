@@ -16,8 +16,14 @@ X a b 0 rppd w=4u l=0.5u b=0
 .ends element_rp
 
 * BIAS AND OUTPUT SHUNT
+* Rbias in its two drawn pieces, a at the gate. Cmid stands for what hangs on the node between them,
+* bias_mid: 31.6 fF of wiring to nets that are AC ground, read from the extraction at tt, and about
+* 24 fF of the five precharge switches' drains and overlaps, a hand estimate from their drawn areas.
+* At 4 GHz it shunts much of Rbias1, which a single 2 kohm piece leaves out.
 .subckt element_rbias a b
-X a b 0 rppd w=0.5u l=3.6u b=0
+X2 a mid 0 rppd w=0.5u l=0.6u b=0
+X1 mid b 0 rppd w=0.5u l=2.8u b=0
+Cmid mid b 56f
 .ends element_rbias
 
 .subckt element_rsh a b
