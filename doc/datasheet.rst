@@ -71,23 +71,60 @@ Modes
        the sequencer cleared and its clock gated off
    * - Precharge
      - rise of enable (with rst_n high), at once
-     - bias on, Rbias shorted so that the 1 mA reference charges the input gate, ready low
+     - bias on, Rbias1 shorted so that the 1 mA reference charges the input gate through the 450 ohm
+       of Rbias2, ready low
    * - Active
      - the fifth gated clock edge after enable, between 4 and 5 clock periods (64 to 80 ns) after it
-     - Rbias in place, ready high, the sequencer's clock gated off
+     - Rbias in place, ready high, the clock gate closed at the edge that raised ready, so no flop or
+       gated clock buffer toggles while the amplifier receives; only the clock gate's own clock pin
+       does
 
 Every fall of enable, however short, clears the sequencer, so each rise of enable runs a full
-precharge. The tone gain sits 0.3 to 0.8 dB under its settled value during the precharge, because
-the shorted Rbias puts the mirror on the gate. The release leaves a step under 1 ns long whose depth
-follows the tone's phase, up to about 0.7 dB, so the wake time can read the release itself: in the
-run below it does at tt and ff_hot.
-The wake time below is the last instant at which the output tone lies outside 0.5 dB of its settled
-amplitude, with enable raised just after a rising clock edge, the longest case.
+precharge. During the precharge the tone sits at most 0.15 dB under its settled value (ff_hot), since
+the mirror reaches the gate only through Rbias2, and the release leaves no step (doc/design_notes.rst,
+"Partial precharge short (D5)"). The wake time is the last instant at which the output tone lies
+outside 0.5 dB of its settled amplitude, read from an I/Q envelope over whole tone periods, with
+enable raised just after a rising clock edge, the longest case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Timing, from the rise of enable
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Tone within 0.5 dB (wake time)
+     - 26.1 ns
+     - 37.4 ns
+     - 31.8 ns
+     - 19.5 ns
+     - 16.4 ns
+
+The precharge ends and ready rises at the fifth gated clock edge after enable (the Active row above),
+80 ns after it in the benches, so the tone is within 0.5 dB well before ready at every corner.
+At tt the wake time reads 26.06 to 26.10 ns with the tone delayed by 0, 62.5, 125 and 187.5 ps.
+A 5 ns drop of enable after ready and a 20 ns pulse of rst_n both run a full precharge again, with
+the tone back within 0.5 dB after 21.0 and 26.8 ns at tt (runs/rewake.txt, runs/reset_case.txt).
+
+Clock spur
+~~~~~~~~~~
+
+The sequencer and its switch buffers take their supply from vdd_seq, bonded apart from vdd, and the
+clock gate stays closed while ready is high. With each supply pin behind 1 nH and 0.5 ohm of bond
+wire and the routed sequencer simulated from the kit cells' layouts, the clock's 64th harmonic
+(3993.6 MHz) at the output reads -123.11 dBm in ready at tt, -135.78 dBm referred to the input by
+S21 at that frequency, against a project limit of -100 dBm, 13 dB under the thermal noise of a
+500 MHz channel. The bench's vss is ideal, so the figure leaves out a shared ground bond and the
+substrate. With the clock gate open in ready and one shared vdd the same bench read -82.64 dBm, and
+with the gate closed and one shared vdd -98.09 dBm (doc/design_notes.rst, "Clock spur in reception
+(D4)").
 
 Characteristics
 ---------------
 
-The figures are from the clean-clone CI run of revision 890f347 on 2026-12-24 (``.ci/run``, its tables
+The figures are from the clean-clone CI run of revision 109433f on 2026-12-24 (``.ci/run``, its tables
 build/signoff/babuwb/spec/values.csv and build/signoff/babuwb_core/spec/values.csv), at the corners
 below. Transistor figures are from the extracted core, simulated finger by finger with the kit's RF
 model, with the off-core inductors as lumped models of Q 10 at 4 GHz and 100 fF of pad capacitance at
@@ -138,55 +175,55 @@ each port.
      - Bench of the run
    * - S21 over 3.1 to 5.0 GHz
      - at least 9 dB
-     - 11.06 dB
+     - 11.03 dB
      - ff_hot
      - extraction
      - sparams
    * - S11 over 3.1 to 5.0 GHz
      - at most -7 dB
-     - -8.21 dB
+     - -8.75 dB
      - ss_hot
      - extraction
      - sparams
    * - NF over 3.1 to 5.0 GHz, .noise
      - at most 5 dB
-     - 3.74 dB
+     - 3.76 dB
      - ff_hot
      - extraction
      - noise
    * - Rollet k, 0.1 to 20 GHz
      - above 1
-     - 1.157
+     - 1.172
      - ss_cold
      - extraction
      - sparams
    * - \|Delta\|, 0.1 to 20 GHz
      - below 1
-     - 0.891
+     - 0.880
      - ff_cold
      - extraction
      - sparams
    * - Tone gain at 4 GHz, whole circuit with the sequencer, tt
      - at least 9 dB
-     - 12.87 dB
+     - 12.83 dB
      - tt
      - extraction
      - wake
    * - Tone gain at 4 GHz, every corner
      - at least 9 dB
-     - 11.78 dB
+     - 11.74 dB
      - ff_hot
      - extraction
      - wake
    * - Wake time
      - at most 200 ns
-     - 80.5 ns
-     - tt
+     - 37.4 ns
+     - ss_cold
      - extraction
      - wake
    * - Sleep current
      - at most 5 uA
-     - 3.45 uA
+     - 3.43 uA
      - ff_hot
      - extraction, routed sequencer, kit cells from their layouts
      - sleep
@@ -198,19 +235,19 @@ each port.
      - wake
    * - S21, 20 mismatch samples
      - at least 9 dB
-     - 11.97 dB
+     - 12.05 dB
      - tt
      - extraction
      - sparams
    * - Mirror current, sigma over mean, 20 samples
      - at most 0.033
-     - 0.0210
+     - 0.0185
      - tt
      - extraction
      - sparams
    * - Model S21 at 4 GHz against the whole circuit
      - at most 0.5 dB
-     - 0.020 dB
+     - 0.045 dB
      - ff_cold
      - model against the extraction
      - model
@@ -228,13 +265,13 @@ each port.
      - sequencer_reset
    * - Setup slack, slow / fast
      - at least 0 ns
-     - 15.03 / 15.60 ns
+     - 15.03 / 15.61 ns
      - slow / fast Liberty
      - routed sequencer, 5 % derate
      - flow
    * - Hold slack, slow / fast
      - at least 0 ns
-     - 0.289 / 0.122 ns
+     - 0.284 / 0.120 ns
      - slow / fast Liberty
      - routed sequencer, 5 % derate
      - flow
@@ -246,19 +283,19 @@ each port.
      - flow
    * - S21 of babuwb_core's own configuration
      - at least 9 dB
-     - 11.06 dB
+     - 11.03 dB
      - ff_hot
      - extraction
      - babuwb_core sparams
    * - Flatness (stretch)
      - at most 1 dB
-     - 0.82 dB
+     - 0.81 dB
      - tt
      - extraction
      - sparams
    * - IIP3 (stretch)
      - at least -10 dBm
-     - +1.83 dBm
+     - +1.87 dBm
      - tt
      - extraction
      - iip3
@@ -270,22 +307,52 @@ each port.
      - sparams
    * - Rollet k, 0.1 to 40 GHz (project row)
      - above 1
-     - 1.157
+     - 1.172
      - ss_cold
      - extraction
      - sparams_wide
    * - \|Delta\|, 0.1 to 40 GHz (project row)
      - below 1
-     - 0.923
-     - ff_hot
+     - 0.915
+     - ff_cold
      - extraction
      - sparams_wide
    * - Sleep current of the supply and the reference pin together (project row)
      - at most 5 uA
-     - 3.99 uA
+     - 3.97 uA
      - ff_hot
      - extraction, routed sequencer, kit cells from their layouts
      - sleep
+   * - Wake time, partial precharge short (project row)
+     - at most 40 ns
+     - 37.4 ns
+     - ss_cold
+     - extraction
+     - wake
+   * - Wake time at tone delays of 0, 62.5, 125 and 187.5 ps (project row)
+     - at most 40 ns
+     - 26.10 ns
+     - tt, delay 0
+     - extraction
+     - wake
+   * - Clock spur at 3993.6 MHz in ready, referred to the input (project row)
+     - at most -100 dBm
+     - -135.78 dBm
+     - tt
+     - extraction, routed sequencer on vdd_seq, each supply pin behind 1 nH and 0.5 ohm
+     - spur
+   * - Model NF against the noise bench, active (project row)
+     - within 0.3 dB
+     - 0.021 dB
+     - ff_hot
+     - model against the extraction
+     - model
+   * - Model NF against the noise bench, in precharge (project row)
+     - within 0.3 dB
+     - 0.023 dB
+     - ff_hot
+     - model against the extraction
+     - model
 
 Curves
 ------
@@ -316,11 +383,11 @@ Duty cycling
 ------------
 
 The Python model (babuwb/model.py) composes the amplifier from block runs of the extracted core at
-each corner and agrees with the whole circuit's S21 at 4 GHz within 0.02 dB and with its NF over
-the band within 0.03 dB, active and in precharge. For a burst schedule it gives the loss of
+each corner and agrees with the whole circuit's S21 at 4 GHz within 0.045 dB and with its NF over
+the band within 0.023 dB, active and in precharge, in the CI run above. For a burst schedule it gives the loss of
 sensitivity against an amplifier that is always on, with a receiver of 10 dB NF after the LNA and the
 amplifier's gain and NF at each instant of the wake, and the supply energy. From runs/bursts.txt
-(``make bursts`` on revision bfdd31f with the model of the wake-and-clock work, 2026-12-24):
+(``make bursts`` on the circuits and model of revision 109433f, 2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -337,21 +404,21 @@ amplifier's gain and NF at each instant of the wake, and the supply energy. From
      - 80 us
      - 64 us
      - 0 ns
-     - 0.001 dB (ss_hot)
-     - 1.42 mW, 1.57 mW (ff_hot)
+     - 0.001 dB (tt, ss_cold, ss_hot)
+     - 1.42 mW, 1.56 mW (ff_hot)
    * - long preamble, 1 us lead
      - 1000 us
      - 80 us
      - 64 us
      - 1000 ns
      - 0.000 dB
-     - 1.42 mW, 1.57 mW (ff_hot)
+     - 1.42 mW, 1.56 mW (ff_hot)
    * - short preamble, no lead
      - 100 us
      - 10 us
      - 1 us
      - 0 ns
-     - 0.064 dB (ff_hot)
+     - 0.080 dB (ss_cold)
      - 1.78 mW, 1.95 mW (ff_hot)
    * - short preamble, 100 ns lead
      - 100 us
@@ -368,12 +435,12 @@ amplifier's gain and NF at each instant of the wake, and the supply energy. From
      - 0.000 dB
      - 1.78 mW, 1.95 mW (ff_hot)
 
-A 1 us preamble that starts with the enable edge loses 0.055 to 0.064 dB, of which 0.014 to 0.030 dB
-comes from the NF rise while the bias wakes and in precharge (finding D7). An enable lead of 80 ns or
-more removes the loss at every corner (runs/sensitivity_lead.csv). The model's wake envelope follows
-the core current alone and settles 2 to 5 ns before the wake bench at ss_cold, ss_hot and ff_cold,
-because the replica's vcas settles after the current, so these losses are somewhat low. In sleep the energy counts the analog core alone. The
-sequencer adds its clocked current, which the sleep current above includes.
+A 1 us preamble that starts with the enable edge loses 0.039 dB (ff_hot) to 0.080 dB (ss_cold), with
+the NF rise while the bias wakes and in precharge counted (finding D7). An enable lead of 80 ns or
+more removes the loss at every corner (runs/sensitivity_lead.csv). The model's wake reads 0.2 to 2.1 ns
+later than the wake bench (27.3 against 26.1 ns at tt, 39.5 against 37.4 ns at ss_cold). In sleep
+the energy counts the analog core alone. The sequencer adds its clocked current, which the sleep
+current above includes.
 
 Notes
 -----

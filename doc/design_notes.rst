@@ -2278,3 +2278,6 @@ CI cost. Each wake run takes about 8 minutes on one thread (run A took 10 minute
 extraction, beside other jobs). The four-phase row adds four runs, about 31 CPU minutes, to the five
 corners' 38, so CI runs the wake bench nine times. Its budget was lowered from 15 to 12 minutes a
 run, so that two waves of it on 8 cores stay inside CI's 30 minutes. CI itself was not run here.
+The clean-clone CI run of 109433f, after the merge, read wake_time 26.1, 37.4, 31.8, 19.5 and 16.4 ns
+at tt, ss_cold, ss_hot, ff_cold and ff_hot and 26.06 to 26.10 ns at the four delays, with each wake
+run taking 434 to 510 s and the whole CI 1312 s.

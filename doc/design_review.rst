@@ -7,8 +7,8 @@ The table keeps each fault found, the fix taken into the design, and the test or
 it, with what that run showed. Runs are of the extracted core, at the corners of the locked rows,
 from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) for the rows up to E3,
 from that of revision 482fdda on the same day for the rows D1 to D9, and from that of revision
-890f347 on the same day for the rows C1 to C3 and the headroom plan's B1 and B2, unless another run
-is named. The headroom plan's B1 and B2 are findings of the review of the headroom plan, apart from
+890f347 on the same day for the rows C1 to C3 and the headroom plan's B1 and B2, and from that of
+revision 109433f on the same day for the rows D4, D5, D7, D8 and H4, unless another run is named. The headroom plan's B1 and B2 are findings of the review of the headroom plan, apart from
 the rows B1 and B2 above them. The figures of rows R1 to E3 are those of the first release.
 
 .. list-table::
@@ -183,6 +183,36 @@ the rows B1 and B2 above them. The figures of rows R1 to E3 are those of the fir
      - M1's drain in a window 75 to 125 mV above vdss rather than as high as the supply allows
      - m1_margin_mv and m4_margin_mv of ``make headroom``; the crossing bars of ``make crossings``
      - M1's margin 78 to 124 mV, M4's at least 52 mV; S21 10.54 dB and NF 3.89 dB at ss_hot_bcs, against the plan's 10.3 dB and 4.0 dB
+   * - D4
+     - the clock gate stayed open while ready was high, so the flops and clock tree toggled at 62.4 MHz in reception; the 64th harmonic, 3993.6 MHz, lies in the band, and the sequencer shared vdd with the amplifier
+     - in-band spur
+     - the gate's enable is awake and not done, so it closes at the edge that raises ready; the sequencer and its switch buffers on a supply pin of their own, vdd_seq, after two decap attempts (a full decap fill over the sleep row, 81 decaps 1 dB short of the row)
+     - the sequencer bench's count of gated edges while ready (gated_edges_in_ready); project row spur_in on the spur bench (whole macro at transistor level, each supply pin behind 1 nH and 0.5 ohm) at tt; sleep_current_total at ff_hot
+     - no gated edge in ready (5751 with the earlier RTL, in a scratch copy); the spur at the input -135.78 dBm against -100 (-82.64 dBm with the gate open and -98.09 dBm with it closed on a shared vdd, design notes); sleep sum 3.97 uA; the bench's vss is ideal, so a shared ground bond and the substrate are not in the figure
+   * - D5
+     - with all of Rbias shorted the mirror's 1/gm sat on the RF gate, the tone read 0.3 to 0.8 dB low through the precharge, and the release left a step under 1 ns long whose depth followed the tone's phase, so wake_time read 80.5 ns at tt and 79.5 ns at ff_hot
+     - wake figure
+     - Rbias in two pieces, the precharge shorting only Rbias1 (1.54 kohm) and leaving Rbias2 (0.45 kohm) at the gate; the wake envelope as I/Q over one tone period with a running median over five
+     - project rows wake_time_fast (at most 40 ns, every corner) and wake_time_phase (tt, tone delays of 0, 62.5, 125 and 187.5 ps); tests of the envelope with a step shorter than a period at four phases; ``make rewake`` and ``make reset-case``
+     - wake 26.1 (tt), 37.4 (ss_cold), 31.8 (ss_hot), 19.5 (ff_cold) and 16.4 ns (ff_hot); 26.06 to 26.10 ns at the four delays; the tone at most 0.15 dB low during the precharge and no step at the release (design notes, runs of the branch); re-wake and reset back within 0.5 dB at 21.0 and 26.8 ns (runs/rewake.txt, runs/reset_case.txt)
+   * - D7
+     - the sensitivity loss kept the settled NF through the wake
+     - loss figure (about 0.03 dB at tt)
+     - NF at each bias point and in precharge from block runs of the extracted core, carried through the loss at each instant
+     - ``make bursts`` (runs/bursts.txt, runs/sensitivity_lead.csv); test_noise_rise_for_a_quarter_of_the_preamble in tests/test_model.py, a raised NF over a quarter of the preamble against its loss by hand
+     - a 1 us preamble with no lead loses 0.039 (ff_hot) to 0.080 dB (ss_cold); an 80 ns lead removes it at every corner; on the core with the whole short the NF rise had added 0.014 to 0.030 dB (design notes)
+   * - D8
+     - a dropped conjugate or a flipped noise temperature passed all model tests; the model's NF was compared with nothing; its release was a constant; a NaN record gave a loss of inf and exit 0
+     - model trust
+     - a lossy reactive ladder tested against F = 1 + (T/T0)(1/GA - 1) and a lossy element against 2kT(Y + Y^H); the model's NF against the noise bench's circuit on the model's grid; the release from PRECHARGE_CYCLES in the RTL; every non-finite or out-of-range record refused with exit 1; Rbias in the model as its two drawn pieces with the capacitance between them
+     - tests/test_model.py; project rows model_nf and model_nf_precharge at every corner; a scratch copy with five precharge cycles
+     - each slip in a scratch copy of the model fails the ladder test (design notes, "Noise path tests"); model NF within 0.021 dB active and 0.023 dB in precharge against 0.3; five cycles moved the model's release from 79.63 to 111.68 ns at ff_hot
+   * - H4
+     - a separate precharge current leaves a DC step of I times Rbias at the release, so it cannot meet the 0.5 dB envelope within 40 ns
+     - wake figure
+     - no precharge current; the partial short of D5, whose release moves no DC since no DC current flows in Rbias2
+     - wake_time_fast at every corner and wake_time_phase at tt
+     - as D5: 37.4 ns at worst (ss_cold), the slow corners 10 to 20 ns later than with the whole short since the gate settles through Rbias2
 
 Lesser points
 -------------

@@ -60,82 +60,91 @@ vss, and the DC current density and resistance of the 14 mA path, run by `make t
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 890f347, with an empty HOME and a
+come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 109433f, with an empty HOME and a
 system-only PATH (its tables are build/signoff/babuwb/spec/table.md and
-build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limits.toml. The partial
-precharge short came after that run and changes the bias network, the layout and the wake envelope.
-It has not been through CI yet, and its own runs (wake at every corner, sparams, noise and sleep at
-the binding corners) are in doc/design_notes.rst, "Partial precharge short (D5)".
+build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limits.toml.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 over 3.1 to 5.0 GHz | at least 9 dB | 11.06 dB | ff_hot | extraction |
-| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.21 dB | ss_hot | extraction |
-| NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.74 dB | ff_hot | extraction |
-| Rollet k, 0.1 to 20 GHz | above 1 | 1.157 | ss_cold | extraction |
-| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.891 | ff_cold | extraction |
-| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.87 dB | tt | extraction |
-| Tone gain at 4 GHz, every corner | at least 9 dB | 11.78 dB | ff_hot | extraction |
-| Wake time | at most 200 ns | 80.5 ns | tt | extraction |
-| Sleep current | at most 5 uA | 3.45 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
+| S21 over 3.1 to 5.0 GHz | at least 9 dB | 11.03 dB | ff_hot | extraction |
+| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.75 dB | ss_hot | extraction |
+| NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.76 dB | ff_hot | extraction |
+| Rollet k, 0.1 to 20 GHz | above 1 | 1.172 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.880 | ff_cold | extraction |
+| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.83 dB | tt | extraction |
+| Tone gain at 4 GHz, every corner | at least 9 dB | 11.74 dB | ff_hot | extraction |
+| Wake time | at most 200 ns | 37.4 ns | ss_cold | extraction |
+| Sleep current | at most 5 uA | 3.43 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
 | Active power, supply and reference | at most 24 mW | 17.82 mW | tt | extraction |
-| S21, 20 mismatch samples | at least 9 dB | 11.97 dB | tt | extraction |
-| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0210 | tt | extraction |
-| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.020 dB | ff_cold | model against the extraction |
+| S21, 20 mismatch samples | at least 9 dB | 12.05 dB | tt | extraction |
+| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0185 | tt | extraction |
+| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.045 dB | ff_cold | model against the extraction |
 | Sequencer testbench failures | 0 | 0 | RTL | Verilator testbench of the RTL |
 | Sequencer outputs unknown in and after reset | 0 | 0 | RTL and netlist | Icarus, RTL and kit-cell netlist |
-| Setup slack, slow / fast | at least 0 ns | 15.03 / 15.60 ns | slow / fast Liberty | routed sequencer, 5 % derate |
-| Hold slack, slow / fast | at least 0 ns | 0.289 / 0.122 ns | slow / fast Liberty | routed sequencer, 5 % derate |
+| Setup slack, slow / fast | at least 0 ns | 15.03 / 15.61 ns | slow / fast Liberty | routed sequencer, 5 % derate |
+| Hold slack, slow / fast | at least 0 ns | 0.284 / 0.120 ns | slow / fast Liberty | routed sequencer, 5 % derate |
 | Violations after detailed routing | 0 | 0 | routed | routed sequencer |
-| S21 of babuwb_core's own configuration | at least 9 dB | 11.06 dB | ff_hot | extraction |
-| Flatness (stretch) | at most 1 dB | 0.82 dB | tt | extraction |
-| IIP3 (stretch) | at least -10 dBm | +1.83 dBm | tt | extraction |
+| S21 of babuwb_core's own configuration | at least 9 dB | 11.03 dB | ff_hot | extraction |
+| Flatness (stretch) | at most 1 dB | 0.81 dB | tt | extraction |
+| IIP3 (stretch) | at least -10 dBm | +1.87 dBm | tt | extraction |
 | Core current against 14 times the reference (project row) | within 1.5 % | +0.83 % | ff_hot | extraction |
-| Rollet k, 0.1 to 40 GHz (project row) | above 1 | 1.157 | ss_cold | extraction |
-| \|Delta\|, 0.1 to 40 GHz (project row) | below 1 | 0.923 | ff_hot | extraction |
-| Sleep current of the supply and the reference pin together (project row) | at most 5 uA | 3.99 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
+| Rollet k, 0.1 to 40 GHz (project row) | above 1 | 1.172 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 40 GHz (project row) | below 1 | 0.915 | ff_cold | extraction |
+| Wake time, partial precharge short (project row) | at most 40 ns | 37.4 ns | ss_cold | extraction |
+| Wake time at tone delays of 0, 62.5, 125 and 187.5 ps (project row) | at most 40 ns | 26.10 ns | tt, delay 0 | extraction |
+| Sleep current of the supply and the reference pin together (project row) | at most 5 uA | 3.97 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
+| Clock spur at 3993.6 MHz in ready, referred to the input (project row) | at most -100 dBm | -135.78 dBm | tt | extraction, routed sequencer on vdd_seq, each supply pin behind 1 nH and 0.5 ohm |
+| Model NF against the noise bench, active (project row) | within 0.3 dB | 0.021 dB | ff_hot | model against the extraction |
+| Model NF against the noise bench, in precharge (project row) | within 0.3 dB | 0.023 dB | ff_hot | model against the extraction |
 
-The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (45 devices once
-netgen has merged parallel fingers, 25 nets, ten ports). `make layout-rules` finds the tie ring closed
-and tied to vss with via stacks at most 7.49 um apart, and the 14 mA path within its DC densities.
-Counted with the ITF's cut resistance, M1's source path reads 0.142 ohm and M2's drain path
-0.158 ohm against the own gate of 0.1 ohm (0.048 and 0.050 ohm in metal alone); both stand open in
-signoff/pending after three recorded attempts (doc/design_notes.rst, "Path resistance with the cuts
-(C3)"). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain bars of
-M2 tapped onto the source strips fail LVS, and Ld written as 36 nH fails s21_band. In
+The wake time at each corner is 26.1 ns at tt, 37.4 ns at ss_cold, 31.8 ns at ss_hot, 19.5 ns at
+ff_cold and 16.4 ns at ff_hot, and the four tone delays at tt read 26.06 to 26.10 ns. The sequencer
+bench counts no edge of the gated clock while ready is high (gated_edges_in_ready = 0).
+
+The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (46 devices once
+netgen has merged parallel fingers, 26 nets, ten ports), on 30092 um2. `make layout-rules` finds the
+tie ring closed and tied to vss with via stacks at most 7.49 um apart, and the 14 mA path within its
+DC densities. Counted with the ITF's cut resistance, M1's source path reads 0.142 ohm and M2's drain
+path 0.158 ohm against the own gate of 0.1 ohm (0.048 and 0.050 ohm in metal alone); both stand open
+in signoff/pending after three recorded attempts (doc/design_notes.rst, "Path resistance with the
+cuts (C3)"). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain
+bars of M2 tapped onto the source strips fail LVS, and Ld written as 36 nH fails s21_band. In
 signoff/babuwb.toml Lin written as 1.1 nH while the model keeps 2.2 nH fails model_s21, and flops
 cleared by rst_n alone fail the sequencer bench.
 
 The model (babuwb/model.py) composes the amplifier from block runs of the extracted core: the
-cascode's two-port and noise at each bias point, each passive alone, the bias against the reference
-current, the precharge short's admittance and noise at the gate, and the bias envelope after enable. In the CI run, at every corner, its least band gain
-lies within 0.06 dB of the sparams bench and its greatest NF within 0.01 dB of the noise bench. Its
-wake time reads 2 to 5 ns early at ss_cold, ss_hot and ff_cold (12.7 against 17.1 ns at ss_cold),
-because its envelope follows the core current alone, and the replica's vcas still settles after the
-current has. At ff_hot both read the release near 79.5 ns, and at tt the bench reads the release
-(80.5 ns) where the model reads 8.0 ns, since the depth of the step at the release follows the
-tone's phase (finding D5, which the wake-and-clock work mends). `make bursts` gives the loss of
-sensitivity over burst schedules (runs/bursts.txt).
+cascode's two-port and noise at each bias point, each passive alone (Rbias as its two drawn pieces
+with the capacitance of the node between them), the bias against the reference current, the
+precharge short's admittance and noise at the gate, and the bias envelope after enable with the
+release taken from the sequencer's RTL. In the CI run its NF lies within 0.021 dB of the noise
+bench active and within 0.023 dB in precharge at every corner. Its wake time reads 0.2 to 2.1 ns
+later than the wake bench (27.3 against 26.1 ns at tt, 39.5 against 37.4 ns at ss_cold). `make
+bursts` gives the loss of sensitivity over burst schedules with the NF at each instant of the wake
+(runs/bursts.txt): a 1 us preamble that starts with the enable edge loses 0.039 to 0.080 dB, and an
+enable lead of 80 ns removes the loss.
 
-The crossings of the ranges that the locked corners leave out were run once on the extracted core
-(`make crossings`, runs/crossings.txt), with the 40 GHz sweep. Every binding row and every project
-row is met there. The least S21 is 10.54 dB and the greatest NF 3.89 dB, both with ss transistors
-and bcs passives at 125 C and 1.14 V, against the bias headroom's bars of 10.3 dB and 4.0 dB there
-(9.40 dB and 4.29 dB before the repair). The least k to 40 GHz is 1.153, with ff transistors and wcs
-passives at -40 C. `make headroom` puts M1's drain 78 to 124 mV above the model's vdss at the five
+The crossings of the ranges that the locked corners leave out were run once on the headroom repair's
+extracted core, before the wake-and-clock work (`make crossings`, runs/crossings.txt), with the 40 GHz
+sweep. Every binding row and every project row is met there. The least S21 is 10.54 dB and the
+greatest NF 3.89 dB, both with ss transistors and bcs passives at 125 C and 1.14 V, against the bias
+headroom's bars of 10.3 dB and 4.0 dB there. The least k to 40 GHz is 1.153, with ff transistors and
+wcs passives at -40 C. `make headroom` puts M1's drain 78 to 124 mV above the model's vdss at the five
 corners and six crossings, M4 at least 52 mV above its own and the reference pin at least 30 mV under
 vdd less 0.25 V (runs/headroom.txt). The mode cases with the sequencer, a 5 ns drop of enable after
-ready (`make rewake`) and a pulse of rst_n (`make reset-case`), are recorded in runs/rewake.txt and
-runs/reset_case.txt. In both, ready returns only after a full precharge.
+ready (`make rewake`) and a pulse of rst_n (`make reset-case`), were run on the wake-and-clock work
+and are recorded in runs/rewake.txt and runs/reset_case.txt. In both, ready returns only after a full
+precharge, and the tone is back within 0.5 dB at 21.0 and 26.8 ns.
 
 signoff/pending holds the two path resistances, which `make layout-rules` prints as open, and both
 configurations read SIGNOFF PASS in that run.
 
-That CI run took 739 s of wall time and 57 CPU minutes on 8 cores, with `make test` (the sequencer's
-flow and routed netlist, 202 pytest cases, the sequencer self-check and the own layout rules) and
-both configurations, faults included. Its longest single runs were the wake benches, about 460 s
-each. The run before it, on revision 88536e8, gave the same figures but failed the planted layout
-fault, whose patch no longer applied to the redrawn bars; 890f347 moved the patch's hunk.
+That CI run took 1312 s of wall time and 103 CPU minutes on 8 cores, with `make test` (the
+sequencer's flow and routed netlist, 254 pytest cases, the sequencer self-check and the own layout
+rules) and both configurations, faults included. Its longest single runs were the nine wake runs
+(five corners and the four tone delays of wake_time_phase) and the spur bench, 434 to 510 s each on
+one thread. The run before it, on revision 12903af, read the same figures but for the
+model's, which still had Rbias as one piece (doc/design_notes.rst, "Rbias in two pieces in the
+model"); it took 1414 s.
 
 ## Running
 
