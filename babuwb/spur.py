@@ -5,7 +5,7 @@ import numpy as np
 
 from babuwb import MeasurementError
 from babuwb.raw import read_plot
-from babuwb.transient import check_run, check_steps, check_window, resample
+from babuwb.transient import check_run, check_steps, check_window, resample, tone_amplitude
 from babuwb.wake import logic_edge
 
 LOAD = 50.0
@@ -33,7 +33,7 @@ def hann_amplitude(grid, values, frequency):
     over whole periods would, and also keeps out the slow settling of the bias, which a plain sum
     lets through at -110 dBm from a 2 mV drift."""
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(grid.size) / grid.size)
-    return 2 * abs(np.sum(window * values * np.exp(-2j * np.pi * frequency * grid))) / np.sum(window)
+    return tone_amplitude(grid, window * values, frequency) / np.mean(window)
 
 
 def spur_figures(time, rfout, ready, s21, stop, clock, harmonic, periods, label="spur run"):
