@@ -189,15 +189,15 @@ def gate_sweeps(run, name, vector):
 
 def short_at_gate(impedance, density):
     """Admittance and noise current density that the precharge short adds at the gate, from the gate
-    impedance and noise voltage density (V/sqrt(Hz)), active and then with Rbias shorted.
+    impedance and noise voltage density (V/sqrt(Hz)), active and then with Rbias1 shorted.
 
     The short-circuit noise currents of elements in parallel at the gate add, so the short's is
-    the density over |Zg|^2 with Rbias shorted, less the same without.
+    the density over |Zg|^2 with Rbias1 shorted, less the same without.
     """
     active, precharge = (np.real(v) ** 2 / abs(z) ** 2 for v, z in zip(density, impedance))
     noise = precharge - active
     if np.any(noise < -1e-3 * active):
-        raise MeasurementError("the gate has less noise with Rbias shorted than without")
+        raise MeasurementError("the gate has less noise with Rbias1 shorted than without")
     return 1 / impedance[1] - 1 / impedance[0], np.maximum(noise, 0.0)
 
 

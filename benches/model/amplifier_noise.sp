@@ -21,7 +21,7 @@ Xpad1 rfin pad_port
 Xpad2 rfout pad_port
 Xdut rfin rfout vdd 0 iref sleep_n precharge babuwb_rf
 
-* Active, then in precharge with Rbias shorted
+* Active, then in precharge with Rbias1 shorted
 .control
 set num_threads=1
 set appendwrite

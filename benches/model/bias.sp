@@ -38,7 +38,7 @@ foreach current @CURRENTS@
   write bias.raw iset_a v(g) v(d) v(xcore.vcas) v(xcore.xamp_x) i(Vload) i(Vdd) i(Vref_out)
 end
 
-* Gate impedance and noise at the nominal current, active and then with Rbias shorted
+* Gate impedance and noise at the nominal current, active and then with Rbias1 shorted
 alterparam iset = @NOMINAL@
 reset
 ac lin @POINTS@ @START@ @STOP@
