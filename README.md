@@ -135,8 +135,9 @@ ready (`make rewake`) and a pulse of rst_n (`make reset-case`), were run on the 
 and are recorded in runs/rewake.txt and runs/reset_case.txt. In both, ready returns only after a full
 precharge, and the tone is back within 0.5 dB at 21.0 and 26.8 ns.
 
-signoff/pending holds the two path resistances, which `make layout-rules` prints as open, and both
-configurations read SIGNOFF PASS in that run.
+signoff/pending holds the two path resistances, which `make layout-rules` prints as open, and the
+high-band setting, the specification's later work, as a part not built yet. Both configurations read
+SIGNOFF PASS in that run.
 
 That CI run took 1312 s of wall time and 103 CPU minutes on 8 cores, with `make test` (the
 sequencer's flow and routed netlist, 254 pytest cases, the sequencer self-check and the own layout
@@ -144,7 +145,10 @@ rules) and both configurations, faults included. Its longest single runs were th
 (five corners and the four tone delays of wake_time_phase) and the spur bench, 434 to 510 s each on
 one thread. The run before it, on revision 12903af, read the same figures but for the
 model's, which still had Rbias as one piece (doc/design_notes.rst, "Rbias in two pieces in the
-model"); it took 1414 s.
+model"); it took 1414 s. The run after it, on revision 427dddc (the spur post's amplitude through
+the shared tone_amplitude, comments, and the pending row above), read every figure of
+build/signoff/babuwb/spec/values.csv the same, ended in SIGNOFF PASS for both configurations and
+took 1171 s.
 
 ## Running
 
