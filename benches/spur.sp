@@ -48,7 +48,7 @@ Rsource source rfin 50
 Rload rfout 0 50
 Xpad1 rfin pad_port
 Xpad2 rfout pad_port
-Xdut rfin rfout vdd 0 iref sleep_n precharge babuwb_rf
+Xdut rfin rfout vdd 0 iref sleep_n precharge 0 babuwb_rf
 
 .control
 set num_threads=1

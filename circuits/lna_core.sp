@@ -1,5 +1,5 @@
 * Cascode shunt-series feedback core
-.subckt lna_core in g d fb vcas out vss
+.subckt lna_core in g d fb vcas out vss rf_mid
 
 * INPUT AND CASCODE
 * M1 and M2 are written finger by finger, as extraction gives them, because the kit's

@@ -15,7 +15,7 @@ V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 Xpad1 rfin pad_port
 Xpad2 rfout pad_port
-Xdut rfin rfout vdd 0 iref sleep_n precharge babuwb_rf
+Xdut rfin rfout vdd 0 iref sleep_n precharge 0 babuwb_rf
 
 .control
 set num_threads=1

@@ -19,7 +19,7 @@ Rsource source rfin 50 noisy=0
 Rload rfout 0 50 noisy=0
 Xpad1 rfin pad_port
 Xpad2 rfout pad_port
-Xdut rfin rfout vdd 0 iref sleep_n precharge babuwb_rf
+Xdut rfin rfout vdd 0 iref sleep_n precharge 0 babuwb_rf
 
 * Active, then in precharge with Rbias1 shorted
 .control
