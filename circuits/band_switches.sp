@@ -11,10 +11,10 @@ XMdp2 band_on band_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * d sits near the supply, so the switch works at 0 V behind the MIM. Off, the NMOS leaves about
 * 0.27 pF on the branch, which the low setting's match is tuned with.
 XCsd d_hi sw cap_cmim w=44.7u l=44.7u  ; 3 pF, 5 ohm at 10 GHz
-XMsd sw band_on vss vss sg13_lv_nmos w=400u l=0.13u ng=40  ; 400 um, 0.25 dB more high-band S21 at ss_hot than 200 um
+XMsd sw band_on vss vss sg13_lv_nmos w=400u l=0.13u ng=40  ; 2.1 ohm on at ss_hot, in series with Ld2's own 5 ohm
 XRhold sw vss vss rppd w=0.5u l=19.4u b=0  ; 10 kohm holds the node at vss while the switch is off
 
 * SECOND FEEDBACK LEG
-XMfb d band_n rf2 vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; on the drain side, where the source sits near vdd
-XRf2 rf2 rf_mid vss rppd w=1u l=9.45u b=0  ; 2.5 kohm, 322 ohm with Rf, about 1 dB of high-band S11
+XMfb d band_n rf2 vdd sg13_lv_pmos w=10u l=0.13u ng=2  ; on the drain side, where the source sits near vdd; 0.27 kohm on at ss_hot
+XRf2 rf2 rf_mid vss rppd w=1u l=9.45u b=0  ; 2.5 kohm
 .ends band_switches
