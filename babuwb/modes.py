@@ -9,7 +9,7 @@ from babuwb.figures import report
 from babuwb.raw import read_plot
 from babuwb.transient import check_run, check_steps, check_window, resample
 from babuwb.wake import (ENVELOPE_PERIODS, LOGIC_HIGH_MIN, SAMPLES_PER_PERIOD, SETTLE_BAND_DB,
-                         SETTLED_WINDOW, envelope)
+                         SETTLED_WINDOW, envelope, last_outside, tone_envelope)
 
 BEFORE_WINDOW = 20e-9
 PINS = {"rewake": "v(enable)", "reset": "v(rst_n)"}
@@ -111,6 +111,58 @@ def mode_figures(time, rfout, pin, ready, precharge, stop, emf, tone, clock,
     }
 
 
+def band_figures(time, rfout, band, ready, stop, emf, tone, label="band run"):
+    time = np.asarray(time)
+    band, ready = np.asarray(band), np.asarray(ready)
+    check_run(time, stop, label)
+
+    # BAND EDGE
+    # The pin must change once, in either direction, while ready is high.
+    swing = np.max(band) - np.min(band)
+    if swing < LOGIC_HIGH_MIN:
+        raise MeasurementError(f"v(band) swings {swing:.3g} V, so it never changes")
+    rises, falls = crossings(time, band, np.min(band) + swing / 2)
+    if rises.size + falls.size != 1:
+        raise MeasurementError(f"v(band) changes {rises.size + falls.size} times, not once")
+    edge = rises[0] if rises.size else falls[0]
+    if np.interp(edge, time, ready) < LOGIC_HIGH_MIN:
+        raise MeasurementError(f"v(ready) is low when v(band) changes at {edge * 1e9:.6g} ns")
+
+    # WINDOWS
+    settled_start = stop - SETTLED_WINDOW
+    if settled_start < edge:
+        raise MeasurementError(f"{label}: settled window starts at {settled_start * 1e9:.6g} ns, "
+                               f"before the band change at {edge * 1e9:.6g} ns")
+    start = edge - BEFORE_WINDOW
+    check_window(time, start, stop, label)
+    check_steps(time, start, stop, tone, label)
+
+    # ENVELOPE
+    grid, output, centre, settled, level_db = tone_envelope(time, rfout, start, stop, tone, label)
+    half_box = ENVELOPE_PERIODS / (2 * tone)
+    before = (centre >= start + half_box) & (centre <= edge - half_box)
+    inside = (centre >= edge) & (abs(level_db) <= SETTLE_BAND_DB)
+    if not np.any(inside):
+        raise MeasurementError(f"{label}: the envelope never comes within {SETTLE_BAND_DB} dB "
+                               f"of its settled value after the band change")
+
+    return {
+        "rising": float(rises.size),
+        "level_before_db": float(np.mean(level_db[before])),
+        "entry_ns": (centre[np.argmax(inside)] - edge) * 1e9,
+        "recovery_ns": last_outside(centre, level_db, edge) * 1e9,
+        "tone_gain_db": 20 * np.log10(2 * settled / emf),
+    }
+
+
+def read_band_figures(folder, stop, emf, tone):
+    path = Path(folder) / "band_change.raw"
+    names = ["time", "v(rfout)", "v(band)", "v(ready)"]
+    plot = read_plot(path, names)
+    vectors = [plot.vector(name) for name in names]
+    return band_figures(*vectors, stop=stop, emf=emf, tone=tone, label=str(path))
+
+
 def read_mode_figures(case, folder, stop, emf, tone, clock):
     path = Path(folder) / f"{case}.raw"
     names = ["time", "v(rfout)", PINS[case], "v(ready)", "v(precharge)"]
@@ -125,20 +177,26 @@ def read_mode_figures(case, folder, stop, emf, tone, clock):
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m babuwb.modes",
                                      description="Print a mode case's figures as 'name = number'.")
-    parser.add_argument("case", choices=sorted(PINS), help="rewake reads rewake.raw, reset reads reset.raw")
+    parser.add_argument("case", choices=sorted(PINS) + ["band"],
+                        help="rewake reads rewake.raw, reset reads reset.raw, band reads band_change.raw")
     parser.add_argument("folder")
     parser.add_argument("--stop", type=float, required=True, help="transient stop time (s)")
     parser.add_argument("--emf", type=float, required=True, help="source EMF amplitude (V)")
     parser.add_argument("--tone", type=float, required=True, help="tone frequency (Hz)")
-    parser.add_argument("--clock", type=float, required=True, help="sequencer clock (Hz)")
+    parser.add_argument("--clock", type=float, help="sequencer clock (Hz), for rewake and reset")
     return parser
 
 
 def main(argv=None):
     args = _parser().parse_args(argv)
     try:
-        results = read_mode_figures(args.case, args.folder, args.stop, args.emf, args.tone,
-                                    args.clock)
+        if args.case == "band":
+            results = read_band_figures(args.folder, args.stop, args.emf, args.tone)
+        elif args.clock is None:
+            raise MeasurementError("--clock is needed for the rewake and reset cases")
+        else:
+            results = read_mode_figures(args.case, args.folder, args.stop, args.emf, args.tone,
+                                        args.clock)
     except (MeasurementError, OSError) as error:
         print(f"babuwb.modes {args.case}: error: {error}", file=sys.stderr)
         return 1

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from babuwb import MeasurementError
-from babuwb.modes import main, mode_figures
+from babuwb.modes import band_figures, main, mode_figures
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -271,3 +271,68 @@ def test_reset_case_needs_its_own_pin(attenuator_rewake, tmp_path):
 
 def test_missing_file_fails(tmp_path):
     fails("reset", tmp_path, *OPTIONS, match="reset.raw: no such file")
+
+
+# BAND CHANGE
+
+BAND_AT = 150e-9
+BAND_TONE = 8e9
+BEFORE_SCALE = 0.5  # tone scale in the old setting, 6.02 dB under the settled level
+
+
+def band_run(shape=rising, downward=False):
+    time = time_grid()
+    scale = np.full_like(time, BEFORE_SCALE)
+    after = time >= BAND_AT
+    scale[after] = shape(time[after] - BAND_AT)
+    rfout = np.where(time >= ENABLE_AT, SETTLED * scale * np.sin(2 * np.pi * BAND_TONE * time), 0.0)
+    band = pulses(time, BAND_AT)
+    if downward:
+        band = 1.2 - band
+    ready = pulses(time, READY_AT)
+    return time, rfout, band, ready
+
+
+def band_result(time, rfout, band, ready, stop=STOP):
+    return band_figures(time, rfout, band, ready, stop=stop, emf=EMF, tone=BAND_TONE)
+
+
+def test_band_recovery_from_the_band_edge():
+    result = band_result(*band_run(shape=lambda since: 1 - 0.5 * np.exp(-since / TAU)))
+    assert result["recovery_ns"] == pytest.approx(TAU * np.log(0.5 / (1 - INSIDE_BELOW)) * 1e9, abs=0.3)
+    assert result["level_before_db"] == pytest.approx(20 * np.log10(BEFORE_SCALE), abs=0.05)
+    assert result["tone_gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert result["rising"] == 1.0
+
+
+def test_band_change_either_way():
+    shape = lambda since: 1 + np.exp(-since / TAU)
+    up = band_result(*band_run(shape=shape))
+    down = band_result(*band_run(shape=shape, downward=True))
+    assert down["rising"] == 0.0
+    assert down["recovery_ns"] == pytest.approx(up["recovery_ns"], abs=0.05)
+    assert up["recovery_ns"] == pytest.approx(TAU * np.log(1 / (INSIDE_ABOVE - 1)) * 1e9, abs=0.3)
+
+
+def test_band_pin_that_never_changes_fails():
+    time, rfout, band, ready = band_run()
+    with pytest.raises(MeasurementError, match="never changes"):
+        band_result(time, rfout, np.zeros_like(band), ready)
+
+
+def test_band_change_before_ready_fails():
+    time, rfout, band, ready = band_run()
+    with pytest.raises(MeasurementError, match="v\\(ready\\) is low"):
+        band_result(time, rfout, band, pulses(time, BAND_AT + 10e-9))
+
+
+def test_band_run_cut_short_fails():
+    time, rfout, band, ready = band_run()
+    keep = time < 300e-9
+    with pytest.raises(MeasurementError, match="truncated"):
+        band_result(time[keep], rfout[keep], band[keep], ready[keep])
+
+
+def test_band_case_without_its_raw_file_fails(tmp_path, capsys):
+    assert main(["band", str(tmp_path), "--stop", "340e-9", "--emf", "0.02", "--tone", "8e9"]) == 1
+    assert "band_change.raw" in capsys.readouterr().err
