@@ -12,24 +12,28 @@ Z0 = 50.0
 TONE = 4e9
 
 # TOPOLOGY
-# Nodes of the amplifier. The supply, vcas and the mirror's bias node are AC ground.
-NODES = ("in", "g", "d", "fb", "mid", "out")
-SERIES = {            # element: (node a, node b)
-    "rf": ("d", "mid"),
-    "cf": ("mid", "fb"),
+# Nodes of the amplifier in the low band, named as in babuwb_rf and the core. The supply, vcas and
+# the mirror's bias node are AC ground (None).
+NODES = ("rfin", "mid", "in", "g", "d", "d_hi", "fb", "rf_mid", "out", "rfout")
+PASSIVES = {             # element: its two nodes, in the order of its block run
+    "cm": ("rfin", None),
+    "ls": ("rfin", "mid"),
+    "lin": ("mid", None),
+    "lg": ("mid", "in"),
+    "cin": ("in", "g"),
+    "rbias": ("g", None),
     "rp": ("fb", "g"),
     "lf": ("fb", "g"),
-    "cin": ("in", "g"),
+    "cf": ("rf_mid", "fb"),
+    "rf": ("d", "rf_mid"),
+    "ld": ("d", None),
+    "ld2": ("d", "d_hi"),
     "cout": ("d", "out"),
+    "rsh": ("out", None),
+    "lo": ("out", "rfout"),
 }
-SHUNT = {             # element: node, the other end at AC ground
-    "rbias": "g",
-    "rsh": "out",
-    "lin": "in",
-    "ld": "d",
-}
-PADS = ("in", "out")
-PASSIVES = tuple(SERIES) + tuple(SHUNT)
+BAND_SWITCHES = ("d", "d_hi", "rf_mid")  # off in the low band, a passive three-port
+PADS = ("rfin", "rfout")
 
 
 def kelvin(celsius):
@@ -84,8 +88,9 @@ class Nodal:
     2kT (Y + Y^H) at its temperature.
     """
 
-    def __init__(self, nodes, frequency):
+    def __init__(self, nodes, frequency, ports=("in", "out")):
         self.nodes = tuple(nodes)
+        self.ports = tuple(ports)
         self.frequency = np.asarray(frequency, float)
         size = (len(self.frequency), len(self.nodes), len(self.nodes))
         self.admittance = np.zeros(size, complex)
@@ -123,18 +128,18 @@ class Nodal:
         t = np.concatenate([np.broadcast_to(np.eye(count), ypp.shape), transfer], axis=2)
         return ypp + transfer @ yip, t @ c @ np.conj(np.swapaxes(t, 1, 2))
 
-    def network(self, ports=("in", "out")):
-        y, _ = self.reduced(ports)
+    def network(self):
+        y, _ = self.reduced(self.ports)
         return skrf.Network(frequency=skrf.Frequency.from_f(self.frequency, unit="hz"),
                             s=skrf.network.y2s(y, z0=Z0), z0=Z0)
 
-    def noise_figure_db(self, ports=("in", "out")):
+    def noise_figure_db(self):
         """NF between 50 ohm terminations, the source's noise taken at 290 K.
 
         With the terminations added, Z = Y^-1, the output density is z C z^H for the output's
         row z of Z, and the source's share is |z_in|^2 4kT0/Z0.
         """
-        y, c = self.reduced(ports)
+        y, c = self.reduced(self.ports)
         row = np.linalg.inv(y + np.eye(2) / Z0)[:, 1, :]
         density = np.einsum("fi,fij,fj->f", row, c, np.conj(row))
         # A Hermitian C gives a real density; an imaginary part is a slip in C or its transfer
@@ -147,18 +152,17 @@ class Nodal:
         return 10 * np.log10(1 + amplifier / source)
 
 
-def compose(cascode_y, cascode_c, passive_y, pad_y, wiring, frequency, temperature, gate_extra=None,
+def compose(cascode_y, cascode_c, passive_y, band_y, pad_y, wiring, frequency, temperature, gate_extra=None,
             gate_extra_noise=None):
-    """The whole amplifier: the cascode between g and d, each passive from its own run at the
-    corner's temperature, the pads, the extracted wiring capacitance, and gate_extra (an
-    admittance added at the gate, such as the precharge short's) with gate_extra_noise, the noise
-    current density that it adds at the gate (A^2/Hz, none if not given)."""
-    amplifier = Nodal(NODES, frequency)
+    """The whole amplifier: the cascode between g and d, each passive and the off band switches from
+    their own runs at the corner's temperature, the pads, the extracted wiring capacitance, and
+    gate_extra (an admittance added at the gate, such as the precharge short's) with
+    gate_extra_noise, the noise current density that it adds at the gate (A^2/Hz, none if not given)."""
+    amplifier = Nodal(NODES, frequency, PADS)
     amplifier.add(("g", "d"), cascode_y, cascode_c)
-    for name, nodes in SERIES.items():
+    for name, nodes in PASSIVES.items():
         amplifier.add_passive(nodes, passive_y[name], temperature)
-    for name, node in SHUNT.items():
-        amplifier.add_passive((node,), passive_y[name][:, :1, :1], temperature)
+    amplifier.add_passive(BAND_SWITCHES, band_y, temperature)
     for node in PADS:
         amplifier.add((node,), np.asarray(pad_y)[:, None, None])
     if gate_extra is not None:

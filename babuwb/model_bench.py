@@ -12,7 +12,7 @@ from babuwb import MeasurementError
 from babuwb import model
 from babuwb.bursts import check_record
 from babuwb.figures import report
-from babuwb.netlist import core_cards, radio_figures
+from babuwb.netlist import flat_core_cards, radio_figures
 from babuwb.noise import noise_figure_db
 from babuwb.raw import read_plot, read_raw
 
@@ -29,7 +29,7 @@ CLOCK_PERIOD = 1 / 62.4e6
 ENABLE_PHASE = 0.5e-9                                         # enable after a rising clock edge, as in the wake bench
 ENABLE = 20e-9
 STOP = 420e-9
-SIGNAL_NETS = {"in": "in", "g": "g", "d": "d", "fb": "fb", "out": "out", "xamp_rf_mid": "mid"}
+SIGNAL_NETS = {"in": "in", "g": "g", "d": "d", "d_hi": "d_hi", "fb": "fb", "rf_mid": "rf_mid", "out": "out"}
 
 
 def verilog_text(path):
@@ -66,15 +66,15 @@ def release_delay(precharge_cycles, phase=ENABLE_PHASE):
     return first_edge + (2 + precharge_cycles - 1) * CLOCK_PERIOD
 
 
-# NETLIST OF THE EXTRACTED CORE
+# NETLIST OF THE CORE
 
 def cascode_subcircuit(netlist):
-    """M1, M2 and the capacitance on their shared node, taken from the extracted core.
+    """M1, M2 and the capacitance on their shared node, taken from the core.
 
     M1's fingers have their gate on g and one side on vss, M2's their gate on vcas and one side
     on d. Capacitance from the shared node or vcas to a net outside the cascode is returned to vss.
     """
-    cards = core_cards(netlist)
+    cards = flat_core_cards(netlist)
     mos = [card for card in cards if re.search(r"\bsg13_lv_nmos\b", card)]
     first = [card.split() for card in mos if card.split()[2] == "g"]
     shared = {net for words in first for net in (words[1], words[3])} - {"vss"}
@@ -102,7 +102,7 @@ def cascode_subcircuit(netlist):
 def wiring_capacitance(netlist, shared):
     """Extracted capacitance between the amplifier's signal nets and to AC ground."""
     wiring = {}
-    for card in core_cards(netlist):
+    for card in flat_core_cards(netlist):
         words = card.split()
         if card[0] not in "Cc" or {shared, "vcas"} & set(words[1:3]):
             continue
@@ -284,6 +284,18 @@ def passive_admittances(run):
     return frequency, admittances, -plot.vector("i(vpad)")
 
 
+def band_admittance(run, drain):
+    """Three-port Y of the off band switches between d, d_hi and rf_mid, at the drain's voltage."""
+    run.simulate("band", ["band.raw"], **{"@DRAIN@": f"{drain:.6g}"})
+    plot = read_plot(run.folder / "band.raw", ["frequency", "i(vband_d1)"])
+    frequency = check_band(plot.vector("frequency"), "band.raw")
+    y = np.empty((len(frequency), 3, 3), complex)
+    for column in range(3):
+        for row, terminal in enumerate("dhm"):
+            y[:, row, column] = -plot.vector(f"i(vband_{terminal}{column + 1})")
+    return y
+
+
 def wake_record(run, vdd, cycles):
     release = ENABLE + release_delay(cycles)
     run.simulate("wake", ["wake_envelope.raw"],
@@ -326,7 +338,6 @@ def whole_circuit(run, root):
 def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     root = Path(root).resolve()
     run = Run(folder, header, netlist, root)
-    figures = radio_figures(netlist, root / CORE_SCHEMATIC)
     kelvin = model.kelvin(temperature)
     cycles = precharge_cycles(root)
 
@@ -335,25 +346,27 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     wiring = wiring_capacitance(netlist, shared)
 
     points = bias_points(run)
+    nominal = CURRENTS.index(NOMINAL)
     frequency, passives, pads = passive_admittances(run)
+    band = band_admittance(run, points[nominal]["drain"])
     cascode = cascode_admittance(run, points)
     correlations = cascode_correlations(run, points, cascode)
     short, short_noise = precharge_short(run)
-    nominal = CURRENTS.index(NOMINAL)
     tone = int(np.argmin(abs(frequency - model.TONE)))
 
     # Band gain and NF at the nominal bias
-    amplifier = model.compose(cascode[nominal], correlations[nominal], passives, pads, wiring, frequency, kelvin)
+    amplifier = model.compose(cascode[nominal], correlations[nominal], passives, band, pads, wiring, frequency,
+                              kelvin)
     network = amplifier.network()
     nf = amplifier.noise_figure_db()
-    nf_precharge = model.compose(cascode[nominal], correlations[nominal], passives, pads, wiring, frequency,
-                                 kelvin, short, short_noise).noise_figure_db()
+    nf_precharge = model.compose(cascode[nominal], correlations[nominal], passives, band, pads, wiring,
+                                 frequency, kelvin, short, short_noise).noise_figure_db()
 
     # Tone gain and NF against core current, from every bias point, active and in precharge
     tables = {name: [] for name in ("gain_active", "gain_precharge", "nf_active", "nf_precharge")}
     for y, c in zip(cascode, correlations):
         for state, extra, extra_noise in (("active", None, None), ("precharge", short, short_noise)):
-            composed = model.compose(y, c, passives, pads, wiring, frequency, kelvin, extra, extra_noise)
+            composed = model.compose(y, c, passives, band, pads, wiring, frequency, kelvin, extra, extra_noise)
             tables[f"gain_{state}"].append(float(abs(composed.network().s[tone, 1, 0])))
             tables[f"nf_{state}"].append(float(composed.noise_figure_db()[tone]))
     currents = np.array([point["core_current"] for point in points])
@@ -386,7 +399,7 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     check_record(record, run.folder / "model.json")
     (run.folder / "model.json").write_text(json.dumps(record))
 
-    return figures | {
+    return {
         "s21_error_db": abs(model_s21_db - circuit_s21_db),
         "model_s21_db": model_s21_db,
         "circuit_s21_db": circuit_s21_db,
@@ -401,14 +414,30 @@ def bench(folder, header, netlist, temperature, vdd, root=Path(".")):
     }
 
 
+def extraction_figures(netlist, results):
+    """The core's finger count joined to the results, or an error on a core that is not the extraction.
+
+    The check comes after the runs, so that a run on the schematic (signoff sim --schematic) shows
+    the model's figures in its log while it still fails.
+    """
+    try:
+        return radio_figures(netlist, CORE_SCHEMATIC) | results
+    except MeasurementError:
+        print("model: figures on a core that is not the extraction, not for sign-off:", file=sys.stderr)
+        print("\n".join(f"  {name} = {float(value):.6g}" for name, value in results.items()), file=sys.stderr)
+        raise
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m babuwb.model_bench",
                                      description="Block runs, the model and the whole circuit at one corner.")
     parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        results = bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        results = bench(folder, os.environ["SIGNOFF_HEADER"], netlist,
                         float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        results = extraction_figures(netlist, results)
     except KeyError as error:
         print(f"model: error: {error.args[0]} is not set", file=sys.stderr)
         return 1

@@ -60,6 +60,61 @@ def core_cards(path, name=CORE):
     raise MeasurementError(f"{path}: no subcircuit {name}")
 
 
+def _node_count(card):
+    if card[0] in "CcRrLl":
+        return 2
+    return len([word for word in card.split()[1:] if "=" not in word]) - 1
+
+
+def flat_core_cards(path, name=CORE):
+    """The element cards of one subcircuit with the subcircuits it calls from the same netlist
+    expanded, as the schematic core calls its blocks.
+
+    An inner net takes the instance's name as a prefix (xamp_rf_mid for rf_mid of Xamp), as the
+    extraction names it, and an inner element the instance's name without its X (Xamp_M1_01).
+    """
+    blocks, inside = {}, None
+    for card in _cards(path):
+        words = card.split()
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower()
+            blocks[inside] = (words[2:], [])
+        elif words[0].lower() == ".ends":
+            inside = None
+        elif inside is not None:
+            blocks[inside][1].append(card)
+
+    def expand(cards, calls):
+        flat = []
+        for card in cards:
+            words = card.split()
+            block = _model(card) if card[0] in "Xx" else None
+            if block not in blocks:
+                flat.append(card)
+                continue
+            if block in calls:
+                raise MeasurementError(f"{path}: {block} calls itself")
+            ports, inner = blocks[block]
+            # Parameters would need their expressions evaluated, which the core's blocks never need
+            if any("=" in word for word in words + ports):
+                raise MeasurementError(f"{path}: {words[0]} calls {block} with parameters")
+            if _node_count(card) != len(ports):
+                raise MeasurementError(f"{path}: {words[0]} joins {_node_count(card)} nets to the "
+                                       f"{len(ports)} ports of {block}")
+            prefix = words[0].lower()
+            nets = dict(zip(ports, words[1:]))
+            for inner_card in expand(inner, calls | {block}):
+                inner_words = inner_card.split()
+                count = _node_count(inner_card)
+                renamed = [net if net == "0" else nets.get(net, f"{prefix}_{net}")
+                           for net in inner_words[1:1 + count]]
+                flat.append(" ".join([f"{inner_words[0][0]}{prefix[1:]}_{inner_words[0][1:]}"] + renamed
+                                     + inner_words[1 + count:]))
+        return flat
+
+    return expand(core_cards(path, name), {name})
+
+
 def _model(card):
     return [word for word in card.split()[1:] if "=" not in word][-1].lower()
 

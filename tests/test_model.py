@@ -1,4 +1,5 @@
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -360,7 +361,7 @@ def test_bursts_on_a_missing_corner(tmp_path):
 def test_cascode_taken_from_the_extraction(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("""* extracted
-.subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge
+.subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge band d_hi
 X1 x g vss vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
 X2 vss g x vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
 X3 d vcas x vss sg13_lv_nmos w=12u l=0.13u pre_layout=0 rfmode=1
@@ -373,6 +374,8 @@ C4 g in 3e-15
 C5 d vss 1.5e-14
 C6 g bias 1.6e-14
 C7 bias vdd 1e-15
+C8 rf_mid fb 2e-15
+C9 d_hi xband_sw 4e-15
 .ends babuwb_core
 """)
     text, shared, fingers = cascode_subcircuit(netlist)
@@ -380,12 +383,55 @@ C7 bias vdd 1e-15
     assert "X5" not in text
     assert "C2 x vss 1e-15" in text and "C3 d vcas 7e-15" in text
     wiring = wiring_capacitance(netlist, shared)
-    assert wiring == {("g", "in"): 3e-15, ("d", None): 1.5e-14, ("g", None): 1.6e-14}
+    assert wiring == {("g", "in"): 3e-15, ("d", None): 1.5e-14, ("g", None): 1.6e-14, ("rf_mid", "fb"): 2e-15,
+                      ("d_hi", None): 4e-15}
+
+
+def test_cascode_taken_from_the_schematic_blocks(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(""".subckt lna_core in g d fb vcas out vss rf_mid
+XM1_01 x g vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
+XM1_02 x g vss vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
+XM2_01 d vcas x vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
+XM2_02 d vcas x vss sg13_lv_nmos w=12u l=0.13u ng=1 rfmode=1
+XRf d rf_mid vss rppd w=4u l=5.5u b=0
+.ends lna_core
+.subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge band d_hi
+Xamp in g d fb vcas out vss rf_mid lna_core
+.ends babuwb_core
+""")
+    text, shared, fingers = cascode_subcircuit(netlist)
+    assert shared == "xamp_x" and fingers == 2
+    assert "Xamp_M1_01 xamp_x g vss vss sg13_lv_nmos" in text and "XRf" not in text
+    assert wiring_capacitance(netlist, shared) == {}
+
+
+def test_off_core_elements_follow_the_circuit():
+    # Each inductor and the MIM of circuits/babuwb_rf.sp, by name, in the model and in its decks
+    circuit = {line.split()[0][1:].lower() for line in Path("circuits/babuwb_rf.sp").read_text().splitlines()
+               if re.match(r"X(L|C)\w*\s", line)}
+    assert circuit == {"cm", "ls", "lin", "lg", "ld", "ld2", "lf", "lo"}
+    assert circuit <= set(model.PASSIVES)
+    passives = Path("benches/model/passives.sp").read_text()
+    for name in model.PASSIVES:
+        assert f"X{name}1 {name}1_a {name}1_b element_{name}\n" in passives
+        assert f"X{name}2 {name}2_a {name}2_b element_{name}\n" in passives
+    for deck in ("bias", "wake"):
+        text = Path(f"benches/model/{deck}.sp").read_text()
+        built = set(re.findall(r"^X(\w+) \S+ \S+ element_(\w+)$", text, re.M))
+        assert {name for name, element in built if name == element} == circuit
+        assert "Xcore in g d fb out vdd 0 iref sleep_n precharge 0 d_hi babuwb_core" in text
+
+
+def test_every_node_of_the_model_is_joined():
+    joined = {node for nodes in model.PASSIVES.values() for node in nodes} | set(model.BAND_SWITCHES)
+    assert joined - {None} == set(model.NODES)
+    assert set(model.PADS) <= set(model.NODES)
 
 
 def test_cascode_with_unequal_fingers_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(""".subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge
+    netlist.write_text(""".subckt babuwb_core in g d fb out vdd vss iref sleep_n precharge band d_hi
 X1 x g vss vss sg13_lv_nmos w=12u l=0.13u
 X3 d vcas x vss sg13_lv_nmos w=12u l=0.13u
 X4 x vcas d vss sg13_lv_nmos w=12u l=0.13u
@@ -418,6 +464,18 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     run = model_bench.Run(tmp_path, "header.spice", "cells.spice", tmp_path)
     with pytest.raises(MeasurementError):
         run.simulate("broken", ["broken.raw"])
+
+
+def test_figures_on_the_schematic_go_to_the_log_and_fail(monkeypatch, capsys):
+    from babuwb import model_bench
+    cases = Path("tests/cases")
+    monkeypatch.setattr(model_bench, "CORE_SCHEMATIC", cases / "radio_top.sp")
+    with pytest.raises(MeasurementError, match="so it is the schematic"):
+        model_bench.extraction_figures(cases / "radio_schematic.spice", {"s21_error_db": 0.0125})
+    output = capsys.readouterr()
+    assert output.out == "" and "s21_error_db = 0.0125" in output.err
+    assert model_bench.extraction_figures(cases / "radio_extracted.spice", {"s21_error_db": 0.0125}) == {
+        "rf_fingers": 4, "rf_fingers_without_rfmode": 0, "s21_error_db": 0.0125}
 
 
 def test_bench_without_its_environment_exits_non_zero(monkeypatch, capsys):

@@ -15,14 +15,21 @@ Vsleep_n sleep_n 0 {vdd}
 Vprecharge precharge 0 {precharge_on*vdd}
 Xref iref ref_diode ref_out reference_mirror iset={iset}
 
-Rsource in 0 50
-Rload out 0 50
-Xpad_in in pad_port
-Xpad_out out pad_port
-Xcore in g d fb out vdd 0 iref sleep_n precharge babuwb_core
-Xlin in 0 element_lin
+Rsource rfin 0 50
+Rload rfout 0 50
+Xpad_in rfin pad_port
+Xpad_out rfout pad_port
+Xcore in g d fb out vdd 0 iref sleep_n precharge 0 d_hi babuwb_core
+
+* OFF-CORE ELEMENTS, LOW BAND
+Xcm rfin 0 element_cm
+Xls rfin mid element_ls
+Xlin mid 0 element_lin
+Xlg mid in element_lg
 Xld load_supply d element_ld
+Xld2 d d_hi element_ld2
 Xlf fb g element_lf
+Xlo out rfout element_lo
 
 * AC probe of the gate, idle at DC
 Iprobe 0 g dc 0 ac 1
@@ -35,7 +42,7 @@ foreach current @CURRENTS@
   reset
   op
   let iset_a = $current
-  write bias.raw iset_a v(g) v(d) v(xcore.vcas) v(xcore.xamp_x) i(Vload) i(Vdd) i(Vref_out)
+  write bias.raw iset_a v(g) v(d) v(xcore.vcas) i(Vload) i(Vdd) i(Vref_out)
 end
 
 * Gate impedance and noise at the nominal current, active and then with Rbias1 shorted

@@ -39,18 +39,55 @@ X a b cap_cmim w=57.7u l=57.7u
 X a b cap_cmim w=57.7u l=57.7u
 .ends element_cout
 
-* INDUCTORS
+* INPUT LADDER
+.subckt element_cm a b
+X a b cap_cmim w=13.9u l=13.9u
+.ends element_cm
+
+.subckt element_ls a b
+X a b inductor l=0.48n
+.ends element_ls
+
 .subckt element_lin a b
-X a b inductor l=2.2n
+X a b inductor l=1.65n
 .ends element_lin
 
+.subckt element_lg a b
+X a b inductor l=0.33n
+.ends element_lg
+
+* LOADS AND FEEDBACK
 .subckt element_ld a b
 X a b inductor l=3.6n
 .ends element_ld
 
+.subckt element_ld2 a b
+X a b inductor l=2.1n
+.ends element_ld2
+
 .subckt element_lf a b
-X a b inductor l=2.5n
+X a b inductor l=1.5n
 .ends element_lf
+
+.subckt element_lo a b
+X a b inductor l=0.63n
+.ends element_lo
+
+* BAND SWITCHES, LOW BAND
+* The band pin is tied to vss, so both switches are off and the drivers hold their gates. The
+* drivers stay in, because the 400 um switch's gate is held through a 0.5 um device alone and so
+* is not AC ground at 4 GHz.
+.subckt element_band d d_hi rf_mid vdd vss
+XMdn1 band_n vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp1 band_n vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMdn2 band_on band_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMdp2 band_on band_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XCsd d_hi sw cap_cmim w=44.7u l=44.7u
+XMsd sw band_on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
+XRhold sw vss vss rppd w=0.5u l=19.4u b=0
+XMfb d band_n rf2 vdd sg13_lv_pmos w=10u l=0.13u ng=2
+XRf2 rf2 rf_mid vss rppd w=1u l=9.45u b=0
+.ends element_band
 
 * CASCODE GATE
 * The replica's diode and resistor load vcas; its PMOS source is left out as an open.

@@ -76,12 +76,47 @@ Vlf_a2 lf2_a 0 dc 0 ac 0
 Vlf_b2 lf2_b 0 dc 0 ac 1
 Xlf2 lf2_a lf2_b element_lf
 
+Vcm_a1 cm1_a 0 dc 0 ac 1
+Vcm_b1 cm1_b 0 dc 0 ac 0
+Xcm1 cm1_a cm1_b element_cm
+Vcm_a2 cm2_a 0 dc 0 ac 0
+Vcm_b2 cm2_b 0 dc 0 ac 1
+Xcm2 cm2_a cm2_b element_cm
+
+Vls_a1 ls1_a 0 dc 0 ac 1
+Vls_b1 ls1_b 0 dc 0 ac 0
+Xls1 ls1_a ls1_b element_ls
+Vls_a2 ls2_a 0 dc 0 ac 0
+Vls_b2 ls2_b 0 dc 0 ac 1
+Xls2 ls2_a ls2_b element_ls
+
+Vlg_a1 lg1_a 0 dc 0 ac 1
+Vlg_b1 lg1_b 0 dc 0 ac 0
+Xlg1 lg1_a lg1_b element_lg
+Vlg_a2 lg2_a 0 dc 0 ac 0
+Vlg_b2 lg2_b 0 dc 0 ac 1
+Xlg2 lg2_a lg2_b element_lg
+
+Vld2_a1 ld21_a 0 dc 0 ac 1
+Vld2_b1 ld21_b 0 dc 0 ac 0
+Xld21 ld21_a ld21_b element_ld2
+Vld2_a2 ld22_a 0 dc 0 ac 0
+Vld2_b2 ld22_b 0 dc 0 ac 1
+Xld22 ld22_a ld22_b element_ld2
+
+Vlo_a1 lo1_a 0 dc 0 ac 1
+Vlo_b1 lo1_b 0 dc 0 ac 0
+Xlo1 lo1_a lo1_b element_lo
+Vlo_a2 lo2_a 0 dc 0 ac 0
+Vlo_b2 lo2_b 0 dc 0 ac 1
+Xlo2 lo2_a lo2_b element_lo
+
 Vpad pad 0 dc 0 ac 1
 Xpad pad pad_port
 
 .control
 set num_threads=1
 ac lin @POINTS@ @START@ @STOP@
-write passives.raw frequency i(Vrf_a1) i(Vrf_b1) i(Vrf_a2) i(Vrf_b2) i(Vcf_a1) i(Vcf_b1) i(Vcf_a2) i(Vcf_b2) i(Vrp_a1) i(Vrp_b1) i(Vrp_a2) i(Vrp_b2) i(Vrbias_a1) i(Vrbias_b1) i(Vrbias_a2) i(Vrbias_b2) i(Vrsh_a1) i(Vrsh_b1) i(Vrsh_a2) i(Vrsh_b2) i(Vcin_a1) i(Vcin_b1) i(Vcin_a2) i(Vcin_b2) i(Vcout_a1) i(Vcout_b1) i(Vcout_a2) i(Vcout_b2) i(Vlin_a1) i(Vlin_b1) i(Vlin_a2) i(Vlin_b2) i(Vld_a1) i(Vld_b1) i(Vld_a2) i(Vld_b2) i(Vlf_a1) i(Vlf_b1) i(Vlf_a2) i(Vlf_b2) i(Vpad)
+write passives.raw frequency i(Vrf_a1) i(Vrf_b1) i(Vrf_a2) i(Vrf_b2) i(Vcf_a1) i(Vcf_b1) i(Vcf_a2) i(Vcf_b2) i(Vrp_a1) i(Vrp_b1) i(Vrp_a2) i(Vrp_b2) i(Vrbias_a1) i(Vrbias_b1) i(Vrbias_a2) i(Vrbias_b2) i(Vrsh_a1) i(Vrsh_b1) i(Vrsh_a2) i(Vrsh_b2) i(Vcin_a1) i(Vcin_b1) i(Vcin_a2) i(Vcin_b2) i(Vcout_a1) i(Vcout_b1) i(Vcout_a2) i(Vcout_b2) i(Vlin_a1) i(Vlin_b1) i(Vlin_a2) i(Vlin_b2) i(Vld_a1) i(Vld_b1) i(Vld_a2) i(Vld_b2) i(Vlf_a1) i(Vlf_b1) i(Vlf_a2) i(Vlf_b2) i(Vcm_a1) i(Vcm_b1) i(Vcm_a2) i(Vcm_b2) i(Vls_a1) i(Vls_b1) i(Vls_a2) i(Vls_b2) i(Vlg_a1) i(Vlg_b1) i(Vlg_a2) i(Vlg_b2) i(Vld2_a1) i(Vld2_b1) i(Vld2_a2) i(Vld2_b2) i(Vlo_a1) i(Vlo_b1) i(Vlo_a2) i(Vlo_b2) i(Vpad)
 .endc
 .end

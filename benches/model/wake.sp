@@ -20,14 +20,21 @@ Vprecharge_logic precharge_logic 0 pwl(0 0 {tenable} 0 {tenable + tedge} {vdd} {
 Xbuf_sleep sleep_n sleep_logic vdd 0 sg13g2_buf_4
 Xbuf_precharge precharge precharge_logic vdd 0 sg13g2_buf_4
 
-Rsource in 0 50
-Rload out 0 50
-Xpad_in in pad_port
-Xpad_out out pad_port
-Xcore in g d fb out vdd 0 iref sleep_n precharge babuwb_core
-Xlin in 0 element_lin
+Rsource rfin 0 50
+Rload rfout 0 50
+Xpad_in rfin pad_port
+Xpad_out rfout pad_port
+Xcore in g d fb out vdd 0 iref sleep_n precharge 0 d_hi babuwb_core
+
+* OFF-CORE ELEMENTS, LOW BAND
+Xcm rfin 0 element_cm
+Xls rfin mid element_ls
+Xlin mid 0 element_lin
+Xlg mid in element_lg
 Xld load_supply d element_ld
+Xld2 d d_hi element_ld2
 Xlf fb g element_lf
+Xlo out rfout element_lo
 
 .control
 set num_threads=1
