@@ -583,9 +583,9 @@ of circuits/, so that a value changed in a netlist shows as a difference between
      - What is simulated
      - What the model takes
    * - bias
-     - the extracted core with the model's inductors and the bench's reference mirror, at ten
-       reference currents from 0 to 1 mA, then an AC probe and a noise run of the gate at 1 mA with
-       and without the precharge short
+     - the extracted core with the model's off-core elements (band tied to vss, d_hi through Ld2)
+       and the bench's reference mirror, at ten reference currents from 0 to 1 mA, then an AC probe
+       and a noise run of the gate at 1 mA with and without the precharge short
      - gate, drain and vcas voltages and the core current at each point, and the admittance and
        noise current that the short adds at the gate
    * - cascode
@@ -598,8 +598,13 @@ of circuits/, so that a value changed in a netlist shows as a difference between
        250 ohm, with outputs v(g), v(d) and v(g,d)
      - the noise current correlation C of the two-port, by least squares from the six densities
    * - passives
-     - Rf, Cf, Rp, Rbias, Rsh, Cin, Cout, Lin, Ld and Lf each alone, and the bench's pad
+     - Rf, Cf, Rp, Rbias, Rsh, Cin, Cout, Cm, Ls, Lin, Lg, Ld, Ld2, Lf and Lo each alone, and the
+       bench's pad
      - the two-port Y of each
+   * - band
+     - the model's copy of the band switches with band tied to vss, drivers included, with d, d_hi
+       and rf_mid at the drain voltage of the 1 mA bias point
+     - the three-port Y between d, d_hi and rf_mid
    * - wake
      - the extracted core driven through the kit buffers by the sequencer's edges (sleep_n with
        enable, precharge until the release, 79.6 ns later for the RTL's PRECHARGE_CYCLES of 3), with
@@ -611,9 +616,9 @@ of circuits/, so that a value changed in a netlist shows as a difference between
      - S21 at 4 GHz and NF on the model's grid, which the model is compared with
 
 The composition reads like its equations (babuwb/model.py). The nodal admittance is
-Y = Ycascode(g, d) + the stamps of the passives + the pads + the extracted wiring capacitance between
-the signal nets, and the noise correlation is C = Ccascode + 2kT (Y + Y^H) of each passive at the
-corner's temperature. Both are reduced onto the ports (Kron reduction, with C carried through the
+Y = Ycascode(g, d) + the stamps of the passives + the off band switches' three-port + the pads + the
+extracted wiring capacitance between the signal nets, and the noise correlation is
+C = Ccascode + 2kT (Y + Y^H) of each passive and of the band switches at the corner's temperature. Both are reduced onto the ports (Kron reduction, with C carried through the
 same transfer), and S follows from Y. NF is ``1 + z C z^H / (|z_in|^2 4kT0/Z0)`` for the output's row z
 of the loaded impedance matrix, with the source's noise at 290 K as in the noise bench. The wake
 envelope is quasi-static: the tone gain at each instant is the model's ``|S21|`` at 4 GHz interpolated
@@ -728,6 +733,58 @@ Slips of the off-core inductors against model_s21
       * - Lin and Lf values swapped
         - 13.15
         - 0.01
+
+Low band of the high-band circuit
+   Revision 155965c gave the core the ports band and d_hi, added the band switches on d and rf_mid,
+   and replaced the off-core inductors by the input ladder (Cm, Ls, Lin, Lg), Ld2 from d to d_hi, Lf
+   of 1.5 nH and Lo before rfout. The model now has the nodes of babuwb_rf (rfin, mid, in, g, d,
+   d_hi, fb, rf_mid, out, rfout) with its ports at rfin and rfout, each new element as its own copy in
+   elements.inc, and the band switches from the band run. The switches are off, so they are taken as
+   a passive three-port at the corner's temperature. The bias and wake decks tie band to vss and
+   carry the same off-core elements.
+
+   Until the new layout is drawn the extraction lacks the two ports, so the model was run on the
+   schematic. The model bench expands the schematic core's blocks for this, prints its figures to the
+   run's log and still fails, because the rows are judged on the extraction. The runs below are
+   ``signoff sim signoff/babuwb.toml model --schematic`` at each corner, on the circuits of 155965c
+   and the model of this change (2026-12-24).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - S21 at 4 GHz, model / circuit (dB)
+        - s21_error_db
+        - nf_error_db
+        - nf_precharge_error_db
+      * - tt
+        - 11.662 / 11.708
+        - 0.046
+        - 0.065
+        - 0.064
+      * - ss_hot
+        - 10.713 / 10.740
+        - 0.027
+        - 0.078
+        - 0.076
+      * - ff_hot
+        - 10.519 / 10.571
+        - 0.053
+        - 0.075
+        - 0.074
+
+   Most of the error is Cmid in element_rbias, whose 56 fF include 31.6 fF of the old extraction's
+   wiring that the schematic does not have. A rerun of the tt and ss_hot passives decks with Cmid at
+   24 fF, composed with the other block files of the same runs, read s21_error_db of 0.010 and 0.035
+   dB and nf_error_db of 0.006 and 0.008 dB. Cmid stays at 56 fF until the new extraction gives the
+   node's wiring. Taken out of the composition of the same runs, the band switches raise the model's
+   S21 at 4 GHz by 0.22 dB at tt and 0.28 dB at ss_hot, so the off branch cannot be left out. The
+   output damper (Rdamp, Cdamp) stays out of the model as before. Added as an ideal 50 ohm and 51 fF,
+   it lowers the model's S21 at 4 GHz by 0.05 dB at tt and 0.06 dB at ss_hot.
+
+   The planted fault now writes Lin as 0.83 nH in place of 1.65 nH. On the schematic at tt it read
+   s21_error_db of 1.92 dB (circuit S21 9.74 dB against 11.71 dB), from the model bench run on a copy
+   of the project with Lin so written. The other corners were not run with the fault.
 
 Burst schedules
 ---------------

@@ -114,7 +114,8 @@ cleared by rst_n alone fail the sequencer bench.
 
 The model (babuwb/model.py) composes the amplifier from block runs of the extracted core: the
 cascode's two-port and noise at each bias point, each passive alone (Rbias as its two drawn pieces
-with the capacitance of the node between them), the bias against the reference current, the
+with the capacitance of the node between them), the band switches, off in the low band, as a
+three-port between d, d_hi and rf_mid, the bias against the reference current, the
 precharge short's admittance and noise at the gate, and the bias envelope after enable with the
 release taken from the sequencer's RTL. In the CI run its NF lies within 0.021 dB of the noise
 bench active and within 0.023 dB in precharge at every corner. Its wake time reads 0.2 to 2.1 ns
