@@ -15,7 +15,7 @@ XLin mid vss inductor l=2.6n
 XLg mid in inductor l=0.36n
 
 * LOADS AND FEEDBACK
-XLd vdd d inductor l=3.6n  ; drain resonance near 4.5 GHz with the off high-band branch on d
+XLd vdd d inductor l=3.6n  ; tunes the low band's drain with the off high-band branch on it
 XLd2 d d_hi inductor l=2.1n  ; with Ld, through Sd's MIM, tunes the drain for 6.0 to 10.6 GHz
 XLf fb g inductor l=1.5n
 XLo out rfout inductor l=0.75n  ; peaks the output against the pad's capacitance in the high band

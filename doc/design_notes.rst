@@ -782,9 +782,11 @@ Low band of the high-band circuit
    output damper (Rdamp, Cdamp) stays out of the model as before. Added as an ideal 50 ohm and 51 fF,
    it lowers the model's S21 at 4 GHz by 0.05 dB at tt and 0.06 dB at ss_hot.
 
-   The planted fault now writes Lin as 0.83 nH in place of 1.65 nH. On the schematic at tt it read
-   s21_error_db of 1.92 dB (circuit S21 9.74 dB against 11.71 dB), from the model bench run on a copy
-   of the project with Lin so written. The other corners were not run with the fault.
+   The planted fault was first written for a ladder with Lin of 1.65 nH and read s21_error_db of
+   1.92 dB at tt on the schematic. The ladder was refitted for the low band's NF afterwards (Lin
+   2.6 nH, see "High-band setting"), and the fault now writes Lin as 1.3 nH. On the scratch harness
+   of that section it moves S21 at 4 GHz from 12.42 to 11.50 dB at tt. The model bench was not run
+   with this fault outside CI.
 
 Burst schedules
 ---------------

@@ -41,7 +41,7 @@ X a b cap_cmim w=57.7u l=57.7u
 
 * INPUT LADDER
 .subckt element_cm a b
-X a b cap_cmim w=13.9u l=13.9u
+X a b cap_cmim w=10.5u l=10.5u
 .ends element_cm
 
 .subckt element_ls a b
@@ -49,11 +49,11 @@ X a b inductor l=0.48n
 .ends element_ls
 
 .subckt element_lin a b
-X a b inductor l=1.65n
+X a b inductor l=2.6n
 .ends element_lin
 
 .subckt element_lg a b
-X a b inductor l=0.33n
+X a b inductor l=0.36n
 .ends element_lg
 
 * LOADS AND FEEDBACK
@@ -70,7 +70,7 @@ X a b inductor l=1.5n
 .ends element_lf
 
 .subckt element_lo a b
-X a b inductor l=0.63n
+X a b inductor l=0.75n
 .ends element_lo
 
 * BAND SWITCHES, LOW BAND
