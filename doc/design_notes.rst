@@ -283,6 +283,90 @@ Coupling from d to x after the stacked bars
         - -10.35, -8.39, -11.61
         - 1.153, 1.189, 1.147
 
+Band switches drawn
+   The high-band block (circuits/band_switches.sp) stands in two places. Csd stands right of Cout
+   with its top edge at Cout's, and its top plate (d_hi) crosses the ring's right side on TopMetal1
+   to the core's edge, where d_hi is labelled. Msd stands in two halves of 20 fingers of 10 um, which
+   share a guard ring column, between Cbyp and Csd: its source bars fall on Metal5 onto Cbyp's lower
+   plate, which now also meets the ring's right side on Metal5, and its drain bars rise onto Csd's
+   lower plate. sw thus has no wire beyond the bars, and Msd's RF path runs through the bars and
+   Cbyp's plate. Rhold stands right of Cbyp, from Csd's lower plate to the ring. Rdamp and Cdamp
+   moved up Cout's right edge to make room, Cdamp now meeting the ring's top side, and the core grew
+   by 1.44 um in x, to 30304 um2 from 30092. Mfb, Rf2 and the two inverters stand in the gap between
+   Cf and Cout above Rf. Rf2's lower pad lies on Rf's upper pad (rf_mid). Mfb's middle strip (d)
+   reaches Cout's upper plate through a stack to TopMetal1. The inverters stand in two rows around
+   Metal4 tracks, as in the switch row, and band comes in from the top edge on TopMetal1. vdd rises
+   from its track beside Rc and runs along Cout's foot into the gap, and band_on runs back beside it
+   to Msd's gate. ``signoff extract signoff/babuwb_core.toml babuwb_core``, with the wiring
+   capacitors summed, reads the following against the core before the block. d: 157.9 fF, against
+   153.6. rf_mid: 12.4 fF, against 11.8. d_hi: 10.6 fF, of which 9.3 fF is the MIM's own (Csd
+   extracted alone). sw: 86.3 fF, of which 23.1 fF is the MIM's own.
+
+Msd's strips on sw
+   The low setting is tuned with Msd's off capacitance alone (0.27 pF, circuits/band_switches.sp),
+   and the wiring on sw detunes it at the top of the band. From the MIM's own 23 fF on, s21 at
+   5 GHz falls about 0.25 dB for each further 10 fF at tt. Msd first had the core's strips, doubled
+   in Metal2. That put 166 fF of wiring on sw, 154 fF of it to vss. The cause is the coupling
+   between interleaved source and drain strips over the 400 um of finger, as for M2's d to x.
+   Beyond the MIM's own, it comes to 0.36 fF per um of finger with Metal2 strips, 0.21 with
+   Metal1 alone and 0.16 with the narrowed strips below. One 20-finger half, extracted alone,
+   read 36.7 fF, and 34.0 fF with its bars cut to Metal2. The kit's plain nmos PCell, whose
+   contact columns carry Metal1 only 0.16 um wide, read 21.6 fF for 20 fingers of 10 um, against
+   31.2 fF for the RF PCell joined the same way. Msd's strips now keep Metal1 alone, narrowed to
+   their contact row (0.16 um, 0.36 um apart) and widened again only under the bars' Via1. That
+   keeps the RF PCell's guard ring and gate ring. Each row below is the extracted core in the tt
+   sparams deck, or that deck's netlist edited, run by hand with ngspice.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Core
+        - Wiring on sw (fF)
+        - s21_min_db tt
+        - s11_max_db tt
+      * - Schematic core
+        - none
+        - 11.02
+        - -9.97
+      * - Extraction less the wiring on the block's nets
+        - none
+        - 11.18
+        - -9.25
+      * - Msd's strips doubled in Metal2
+        - 165.8
+        - 6.75
+        - -6.49
+      * - Metal1 strips alone
+        - 107.1
+        - 9.18
+        - -7.48
+      * - Metal1 strips narrowed (committed)
+        - 86.3
+        - 9.82
+        - -7.91
+
+   This is left open. What remains, the MIM's 23 fF and 63 fF nearly all in Msd's strips, bars and
+   gate, comes with any 400 um switch. At ss_hot the committed layout reads 8.06 dB. The
+   schematic core reads 9.94 dB and the extraction less the block's wiring 10.24 dB. At ff_hot
+   the layout reads 8.80 dB and the schematic 9.83 dB. At both corners the layout fails
+   s21_band's 9 dB and the schematic meets it. Scaling the wiring on sw at ss_hot, 9 dB is
+   crossed near 55 fF, and the MIM's own 23 fF alone reads 9.65 dB. The low setting's match needs
+   retuning to the extracted sw, which is Msd's off capacitance and about 85 fF more. The
+   retuning belongs to the circuit, so circuits/ is unchanged here.
+
+A PMOS on d taken for a finger of M2
+   The first ``make layout-rules`` on the new layout stopped with "the drains of M1 and the sources
+   of M2 are not one net". vcas has no label in the core, so the script's finger search took any
+   finger with one side on d and its gate off g for one of M2's. Mfb's two fingers, from d to rf2,
+   joined M2's 28. The search now leaves out fingers in an NWell, since M1 and M2 are NMOS, and
+   tests/test_layout_rules.py holds the case. The path figures read as before, 0.142 and 0.158 ohm.
+
+Metal2 area of the drivers' strips
+   KLayout's deck reported M2.d (6) on the drivers' 0.5 um NMOS. Its strips are 0.4 by 0.2 um of
+   Metal2, and the ring pads under its stubs were 0.4 um wide. The strips now run on over the side
+   without the gate tap, and the pads are 0.2 um wider. The same PCell draws its second strip 10 nm
+   lower than a wider finger does, so Transistor now reads the strips from the PCell's metal.
+
 Changes to the starting sizes
 -----------------------------
 

@@ -96,17 +96,33 @@ def outline(kind, ws, ng, l=0.13):
 class Transistor:
     """An RF MOS PCell with gate ring and guard ring; strips run along x and alternate source and drain."""
 
-    def __init__(self, kind, ws, ng, x, y, gaps=(), l=0.13):
+    def __init__(self, kind, ws, ng, x, y, gaps=(), l=0.13, met2=True, narrow=False):
         self.x, self.y, self.ws, self.ng, self.pitch = x, y, ws, ng, STRIP_PITCH[l]
+        self.met2 = met2  # strips doubled in Metal2 (tapped by Via2), else Metal1 alone (tapped by Via1)
+        # Narrow: Metal1 strips cut to their contact row (0.16 um, 0.36 um apart in place of 0.28 and
+        # 0.24), and widened again only under the taps' Via1. It cuts the coupling between source and
+        # drain strips by about a third.
+        self.narrow = narrow
         params = dict(w=f"{ws * ng:g}u", ws=f"{ws:g}u", l=f"{l:g}u", ng=ng,
-                      cnt_rows=1, Met2Cont="Yes", gat_ring="Yes", guard_ring="Yes")
+                      cnt_rows=1, Met2Cont="Yes" if met2 else "No", gat_ring="Yes", guard_ring="Yes")
         self.edge, self.width, self.height, (left, right) = outline(kind, ws, ng, l)
         self.left, self.right = x + left, x + right
-        cell = self.split(kind, params, gaps) if gaps else pcell(kind, x, y, **params)
+        cell = self.split(kind, params, gaps) if gaps or narrow else pcell(kind, x, y, **params)
         box = cell.dbbox()
-        if abs(box.width() - self.width) > 1e-6 or abs(box.height() - self.height) > 1e-6:
+        # A finger under 1 um draws its second strip and the ring 10 nm low, so the strips are read
+        # from the PCell's strip metal and the height from its box.
+        if abs(box.width() - self.width) > 1e-6 or abs(box.height() - self.height) > 0.011:
             raise ValueError(f"{kind} {ws}/{ng}/{l}: PCell is {box.width()} x {box.height()}, "
                              f"outline gives {self.width} x {self.height}")
+        self.height = box.height()
+        metal = cell.begin_shapes_rec(layout.layer(*LAYERS["Metal2" if met2 else "Metal1"]))
+        boxes = [strip.bbox().to_dtype(layout.dbu) for strip in pya.Region(metal).each()]
+        self.rows = sorted({(round(box.bottom, 3), round(box.top, 3)) for box in boxes
+                            if abs(box.left - left) < 1e-6 and abs(box.right - right) < 1e-6})
+        if len(self.rows) != ng + 1:
+            raise ValueError(f"{kind} {ws}/{ng}/{l}: {len(self.rows)} strips, not {ng + 1}")
+        if narrow:  # the strips as the PCell drew them, 0.28 um, where the taps widen them again
+            self.rows = [(round((a + b) / 2 - 0.14, 3), round((a + b) / 2 + 0.14, 3)) for a, b in self.rows]
 
     def split(self, kind, params, gaps):
         """The PCell flattened into a cell of its own, with its gate ring cut above each finger in gaps."""
@@ -135,18 +151,30 @@ class Transistor:
         for shape in list(shapes.each()):
             if not contacts.interacting(pya.Region(shape.bbox())).is_empty():
                 shapes.erase(shape)
+        if self.narrow:
+            left, right = self.left - self.x, self.right - self.x
+            shapes = cell.shapes(layout.layer(*LAYERS["Metal1"]))
+            for shape in list(shapes.each()):
+                box = shape.dbbox()
+                if (abs(box.left - left) < 1e-6 and abs(box.right - right) < 1e-6
+                        and abs(box.height() - 0.28) < 1e-6):
+                    middle = box.center().y
+                    shapes.replace(shape, pya.DBox(box.left, middle - 0.08, box.right, middle + 0.08))
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(um(self.x), um(self.y))))
         return cell
 
     def strip(self, index):
-        bottom = self.y + 1.30 + self.edge + self.pitch * index
-        return self.left, bottom, self.right, bottom + 0.2
+        bottom, top_edge = self.rows[index]
+        return self.left, self.y + bottom, self.right, self.y + top_edge
 
     def tap_strip(self, index, x1, x2, space=None):
-        """Via2 from one strip to a Metal3 bar over x1..x2."""
+        """Via2 from one strip to a Metal3 bar over x1..x2 (Via1 to a Metal2 bar on Metal1 strips)."""
         _, bottom, _, top_edge = self.strip(index)
-        cuts("Via2", max(x1, self.left), bottom, min(x2, self.right), top_edge, inset_x=0.05, inset_y=0.005,
-             space=space)
+        cut = "Via2" if self.met2 else "Via1"
+        cuts(cut, max(x1, self.left), bottom, min(x2, self.right), top_edge, inset_x=0.05,
+             inset_y=(top_edge - bottom - CUT_RULES[cut][0]) / 2, space=space)
+        if self.narrow:
+            rect("Metal1", max(x1, self.left), bottom, min(x2, self.right), top_edge)
 
     def tap_strips(self, parity, x1, x2, skip=(), space=None):
         """Via2 from the source (parity 0) or drain (1) strips to a Metal3 bar over x1..x2."""
@@ -701,16 +729,163 @@ stack("Metal1", "Metal5", x1, y1 + 0.5, x2, y2)
 rect("Metal5", cout.x2, y1 + 0.5, x2, y2)
 
 # OUTPUT DAMPER
-# Rdamp and Cdamp stand right of Cout, above Rsh. Rdamp's lower head reaches Cout's lower plate (out)
-# on Metal5, its upper head Cdamp's top plate on TopMetal1. Cdamp's lower plate meets the tie ring.
-rdamp, = resistor_group(4.0, 0.5, 80.0, 62.0, 1, 5.2)
-cdamp = Mim(CDAMP, 97.0, 61.0)
+# Rdamp and Cdamp stand right of Cout at its top, Cdamp above Rdamp, which leaves the room above Cbyp
+# to the band switches. Rdamp's lower head reaches Cout's lower plate (out) on Metal5, its upper head
+# Cdamp's top plate on TopMetal1. Cdamp's lower plate meets the tie ring above it.
+rdamp, = resistor_group(4.0, 0.5, cout.x2 + 1.2, cout.y2 - 9.7, 1, 5.2)
+cdamp = Mim(CDAMP, rdamp.x + rdamp.w / 2 - CDAMP / 2, cout.y2 - CDAMP)
 x1, y1, x2, y2 = rdamp.pad("bottom", 2.0)
 stack("Metal1", "Metal5", x1, y1, x2, y1 + 1.0)
 rect("Metal5", cout.x2, y1, x2, y1 + 1.0)
-x1, y1, x2, y2 = rdamp.pad("top", 2.5)
+x1, y1, x2, y2 = rdamp.pad("top", 2.0)
 stack("Metal1", "TopMetal1", x1, y2 - 2.0, x2, y2)
-rect("TopMetal1", x1, y2 - 2.0, cdamp.x1 + 0.5, y2)
+rect("TopMetal1", x1, y2 - 2.0, x2, cdamp.y1 + 1.0)
+
+# BAND SWITCHES
+# Csd stands right of the damper with its top edge at Cout's, and its top plate (d_hi) reaches the
+# core's right edge on TopMetal1. Msd stands in two halves of 20 fingers between Cbyp and Csd: its
+# source bars fall on Metal5 onto Cbyp's lower plate (vss) and its drain bar rises onto Csd's lower
+# plate (sw), so that sw has no wire of its own and the RF path from d_hi to vss is a few um long.
+# The wiring on sw detunes the low setting (design notes, "Msd's strips on sw"), so Msd's strips
+# are Metal1 alone and narrowed, tapped by Via1 under bars of Metal2 to Metal5 over 0.8 um at each
+# bar's middle. Rhold stands in the strip right of Cbyp, between Csd's lower plate and the ring.
+CSD = 44.7
+MSD_HALF = 20                                        # fingers in each half of Msd
+MSD_BARS = {"vss": [(1.24, 3.64), (8.64, 11.04)], "sw": [(5.34, 6.94)]}
+csd = Mim(CSD, rdamp.x + rdamp.w + 6.2, cout.y2 - CSD)
+msd = [Transistor("rfnmos", 10.0, MSD_HALF, rsh.x + 2.85, cbyp.y2 + 1.3, met2=False, narrow=True)]
+msd.append(Transistor("rfnmos", 10.0, MSD_HALF, msd[0].x + msd[0].width - 0.38, msd[0].y, met2=False,
+                      narrow=True))
+for half in msd:
+    full = (half.y + 0.03, half.y + half.height - 0.03)
+    for a, b in MSD_BARS["vss"]:
+        x1, x2 = half.x + a, half.x + b
+        bar(x1, x2, {"Metal2": [full], "Metal3": [full], "Metal4": [full], "Metal5": [(cbyp.y2, full[1])]})
+        half.tap_strips(0, (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4)
+        for y1, y2 in half.ring_rows():
+            cuts("Via1", x1, y1, x2, y2, inset_x=0.05, inset_y=0.01)
+    for a, b in MSD_BARS["sw"]:
+        x1, x2 = half.x + a, half.x + b
+        low, high = local_span(half)
+        bar(x1, x2, {"Metal2": [(low, high)], "Metal3": [(low, high)], "Metal4": [(low, high)],
+                     "Metal5": [(low, csd.y1)]})
+        half.tap_strips(1, (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4)
+# band_on reaches the left half's gate ring from the left; one Metal2 plate joins the two rings.
+band_on_riser = (msd[0].x - 0.4, msd[0].x - 0.1)
+msd_gate = msd[0].gate_tap("left", band_on_riser[0])
+msd[0].gate_tap("right", msd[1].gate_side("left")[1] - 0.05)
+msd[1].gate_tap("left", msd[0].gate_side("right")[0] + 0.05)
+
+rhold = Resistor(0.5, 19.4, csd.x2 - 2.0, csd.y1 - 21.4)
+dummy_resistor(0.5, 19.4, rhold.x - 1.5, rhold.y)
+dummy_resistor(0.5, 19.4, rhold.x + 1.5, rhold.y)
+x1, y1, x2, y2 = rhold.pad("top", 1.5)
+stack("Metal1", "Metal5", x1, y1, x2, y2)
+
+# SECOND FEEDBACK LEG AND DRIVERS
+# Rf2 stands on Rf's upper pad in the gap between Cf and Cout, with its lower head's pad on Rf's
+# (rf_mid), and Mfb above it. Mfb's outer strips (rf2) take a bar down to Rf2's upper head, and its
+# middle strip (d) a bar stacked to TopMetal1 that reaches Cout's upper plate. The two inverters stand
+# above Mfb in two rows with Metal4 tracks between them, as in the switch row: the first row's
+# sources rise and the second's fall to the vss and vdd tracks between the rows. band comes in at the
+# top edge, band_n falls to Mfb's gate, and vdd and band_on run down the gap's right side and along
+# Cout's foot, to vdd's riser from its track beside Cbyp and to Msd's gate.
+RF2_LENGTH = 9.45
+rf2, = resistor_group(1.0, RF2_LENGTH, rf.x - 2.5, rf.y + rf.l + 5.0, 1, 2.0)
+rf_pad_top = rf.head("top")[3] + 1.8
+rf2.pad("bottom", rf2.head("bottom")[1] - rf_pad_top + 0.2)
+mfb = Transistor("rfpmos", 5.0, 2, rf2.x - 2.0, rf2.y + RF2_LENGTH + 2.0, met2=False, narrow=True)
+rf2_bar = (mfb.x + 1.52, mfb.x + 3.12)
+d_bar = (mfb.x + 4.77, mfb.x + 6.32)
+mfb_span = local_span(mfb)
+x1, y1, x2, y2 = rf2.head("top")
+rf2.jog("top", x2)
+rect("Metal2", rf2_bar[0], y1, rf2_bar[1], mfb_span[1])
+mfb.tap_strips(0, sum(rf2_bar) / 2 - 0.4, sum(rf2_bar) / 2 + 0.4)
+rect("Metal2", d_bar[0], mfb_span[0], d_bar[1], mfb_span[1])
+mfb.tap_strips(1, sum(d_bar) / 2 - 0.4, sum(d_bar) / 2 + 0.4)
+d_stack = (d_bar[0] - 0.07, mfb.y + 1.3, d_bar[1] + 0.08, mfb.y + 3.1)
+stack("Metal2", "TopMetal1", *d_stack)
+rect("TopMetal1", d_stack[0], d_stack[1], cout.x1 + 1.0, d_stack[3])
+
+# Local tracks of the drivers, bottom to top, and the risers at the gap's sides
+y0 = mfb.y + mfb.height + 1.8
+gap_track = {"band": (y0, y0 + 0.8), "band_n_low": (y0 + 1.4, y0 + 2.2),
+             "vss": (y0 + 8.1, y0 + 8.9), "vdd": (y0 + 9.5, y0 + 10.3),
+             "band_n_high": (y0 + 16.2, y0 + 17.0), "band_on": (y0 + 17.6, y0 + 18.4)}
+gap_stubs = []
+
+
+def gap_rise(name, x1, y, x2):
+    """A Metal3 stub from y to a driver track, with Via3 there."""
+    low, high = gap_track[name]
+    rect("Metal3", x1, min(y, low), x2, max(y, high))
+    cuts("Via3", x1, low, x2, high)
+    gap_stubs.append((name, x1, x2))
+
+
+DRIVER_X = mfb.x - 0.1
+for row, y in enumerate((y0 + 3.2, y0 + 11.3)):
+    mp = Transistor("rfpmos", 1.0, 1, DRIVER_X + 2.78 + 1.2, y)
+    mn = Transistor("rfnmos", 0.5, 1, DRIVER_X, y + 0.28)
+    # Row 0: band to band_n, drains on strip 0 down, sources on strip 1 up, bulk on the upper ring row.
+    # Row 1: band_n to band_on, sources on strip 0 down, drains on strip 1 up, bulk on the lower ring row.
+    source, drain = (1, 0) if row == 0 else (0, 1)
+    output, gate_net = ("band_n_low", "band") if row == 0 else ("band_on", "band_n_high")
+    for device, supply, (a, b) in ((mn, "vss", (0.0, 0.4)), (mp, "vdd", (0.2, 0.7))):
+        x1, x2 = device.left + a, device.left + b
+        for index, name in ((source, supply), (drain, output)):
+            device.tap_strip(index, x1, x2)
+            _, s1, _, s2 = device.strip(index)
+            gap_rise(name, x1, s2 if index == 0 else s1, x2)  # strip 0 leaves downward, strip 1 upward
+            if device is mn:  # the 0.5 um strips fall short of M2.d's area, so they run on over the free side
+                rect("Metal2", device.x + 0.5, s1, device.right, s2)
+        ring_y = device.ring_rows()[1 if row == 0 else 0]
+        cuts("Via1", x1, ring_y[0], x2, ring_y[1], inset_x=0.05, inset_y=0.01)
+        rect("Metal2", x1 - 0.1, ring_y[0], x2 + 0.1, ring_y[1])
+        cuts("Via2", x1, ring_y[0], x2, ring_y[1], inset_x=0.05, inset_y=0.005)
+    plate = mn.gate_tap("right", mp.gate_side("left")[1] - 0.05)
+    mp.gate_tap("left", mn.gate_side("right")[0] + 0.05)
+    gx = (mn.x + mn.width + 0.25, mp.x - 0.25)
+    cuts("Via2", gx[0], plate[0], gx[1], plate[1], inset_x=0.1)
+    gap_rise(gate_net, gx[0], plate[1] if row == 0 else plate[0], gx[1])
+
+# Risers: vss up to the ring (finished beside it), band up to its pin, band_n down to Mfb's gate,
+# band_on and vdd down to Cout's foot.
+gap_vss = (DRIVER_X - 2.7, DRIVER_X - 2.3)
+gap_band = (DRIVER_X - 1.9, DRIVER_X - 1.5)
+gap_band_n = (DRIVER_X - 1.1, DRIVER_X - 0.7)
+gap_band_on = (mfb.x + 8.2, mfb.x + 8.6)
+gap_vdd = (mfb.x + 9.1, mfb.x + 9.5)
+foot_vdd = (cbyp.y2 - 0.9, cbyp.y2 - 0.5)            # vdd along Cout's foot, Metal3
+foot_band_on = (cbyp.y2 - 0.1, cbyp.y2 + 0.2)         # band_on along Cout's foot, Metal2
+gap_rise("vss", gap_vss[0], cout.y2, gap_vss[1])
+band_pin = (gap_band[0] - 0.1, cout.y2 - 2.7, gap_band[0] + 1.6, cout.y2 - 1.0)
+gap_rise("band", gap_band[0], band_pin[1] + 0.5, gap_band[1])
+stack("Metal3", "TopMetal1", *band_pin)
+jog = mfb.gate_tap("left", gap_band_n[0])
+cuts("Via2", gap_band_n[0], jog[0], gap_band_n[1], jog[1], inset_y=0.005)
+gap_rise("band_n_low", gap_band_n[0], jog[0], gap_band_n[1])
+gap_rise("band_n_high", gap_band_n[0], jog[0], gap_band_n[1])
+gap_rise("band_on", gap_band_on[0], foot_band_on[0], gap_band_on[1])
+gap_rise("vdd", gap_vdd[0], foot_vdd[0], gap_vdd[1])
+for name in gap_track:
+    x1 = min(a for net, a, _ in gap_stubs if net == name)
+    x2 = max(b for net, _, b in gap_stubs if net == name)
+    rect("Metal4", x1, gap_track[name][0], x2, gap_track[name][1])
+# Mfb's well to vdd from its upper ring row
+ring_y = mfb.ring_rows()[1]
+x1 = mfb.x + mfb.width - 1.3
+cuts("Via1", x1, ring_y[0], x1 + 0.8, ring_y[1], inset_x=0.05, inset_y=0.065)
+rect("Metal2", x1, ring_y[0], gap_vdd[1], ring_y[1])
+cuts("Via2", gap_vdd[0], ring_y[0], gap_vdd[1], ring_y[1], inset_x=0.05, inset_y=0.065)
+# Along Cout's foot: vdd on Metal3 to its riser beside Cbyp, band_on on Metal2 to Msd's gate
+vdd_riser = (rdamp.x + rdamp.w + 3.7, rdamp.x + rdamp.w + 4.1)
+rect("Metal3", gap_vdd[0], foot_vdd[0], vdd_riser[1], foot_vdd[1])
+rise("vdd", vdd_riser[0], foot_vdd[1], vdd_riser[1])
+cuts("Via2", gap_band_on[0], foot_band_on[0], gap_band_on[1], foot_band_on[1], inset_x=0.1, inset_y=0.05)
+rect("Metal2", gap_band_on[0], foot_band_on[0], band_on_riser[1], foot_band_on[1])
+rect("Metal2", band_on_riser[0], foot_band_on[0], band_on_riser[1], msd_gate[0] + 0.5)
 
 # BUSES AND TRACKS
 for net, bus, upper in (("g", g_bus, g_top), ("bias", bias_bus, column_top - 0.5), ("vcas", vcas_bus, vcas_top)):
@@ -760,7 +935,12 @@ for x1, y1, x2, y2 in sides[:2] + [(outer.left, outer.bottom, outer.left + 1.0, 
         for below, above in zip(METALS[:4], METALS[1:5]):
             cuts(CUTS[below, above], *block)
 rect("Metal4", cbyp.x1 + 4.0, vss_bus[0], outer.right - 0.5, vss_bus[1])
-rect("Metal5", cdamp.x2, cdamp.y1 + 1.0, outer.right - 0.5, cdamp.y2 - 1.0)
+rect("Metal5", cdamp.x1 + 1.0, cdamp.y2, cdamp.x2 - 1.0, outer.top - 0.5)
+# Msd's return: Cbyp's lower plate meets the right side on Metal5 under Rhold, whose lower head
+# meets it on Metal1. The drivers' vss riser meets the top side.
+rect("Metal5", cbyp.x2, cbyp.y1 + 0.5, outer.right - 0.5, rhold.y - 3.5)
+rect("Metal1", rhold.x + 0.02, rhold.y - 0.43, outer.right - 0.5, rhold.y - 0.13)
+rect("Metal3", gap_vss[0], cout.y2, gap_vss[1], outer.top - 0.5)
 middle = (vss_plate[0] + vss_plate[2]) / 2
 rect("Metal5", middle - 1.5, outer.bottom + 0.5, middle + 1.5, vss_plate[1] + 0.5)
 
@@ -771,6 +951,13 @@ label("d", "Metal5", (d_plate[0] + d_plate[2]) / 2, (d_plate[1] + d_plate[3]) / 
 label("vss", "Metal5", (vss_plate[0] + vss_plate[2]) / 2, (vss_plate[1] + vss_plate[3]) / 2)
 label("fb", "Metal5", cf.x1 + 1.0, cf.y2)
 label("out", "Metal5", cout.x1 + 1.0, cout.y2 + 0.3)
+# d_hi and band cross the ring on TopMetal1 to the core's edge: d_hi from Csd's top plate on the
+# right side, band from its stack in the gap between Cf and Cout on the top side.
+d_hi_pin = (csd.x2 - 1.0, (csd.y1 + csd.y2) / 2 - 2.5, outer.right, (csd.y1 + csd.y2) / 2 + 2.5)
+rect("TopMetal1", *d_hi_pin)
+label("d_hi", "TopMetal1", outer.right - 0.5, (d_hi_pin[1] + d_hi_pin[3]) / 2)
+rect("TopMetal1", band_pin[0], band_pin[1], band_pin[2], outer.top)
+label("band", "TopMetal1", (band_pin[0] + band_pin[2]) / 2, outer.top - 0.5)
 for net in ("vdd", "iref", "sleep_n", "precharge"):
     x1 = min(a for name, a, _ in stubs if name == net)
     label(net, "Metal4", x1 + 0.2, sum(track[net]) / 2)

@@ -177,6 +177,7 @@ class Nets:
         # Resistor bodies are GatPoly too: only poly that crosses Activ conducts, less PolyRes.
         self.poly = gatpoly.interacting(activ) - get(POLYRES)
         self.channels = ((activ & self.poly) - ties).merged()
+        self.nwell = get(NWELL)
         self.diffusion = (activ - gatpoly - ties).merged()
         self.cont = get(CONT)
         self.layers = {name: get(layer) for name, layer in CONDUCTORS}
@@ -369,13 +370,14 @@ def cascode(nets, current):
     """The injections of the three nets of the 14 mA path, found from the gate and strip nets of each finger.
 
     M1's fingers have their gate on g and one side on vss; M2's have one side on d and their gate on
-    vcas where it is labelled. M3 and M4 share the columns but match neither.
+    vcas where it is labelled. M3 and M4 share the columns but match neither. Both are NMOS, so a
+    finger in an NWell (a PMOS switch on d) is neither.
     """
     vss, drain, gate = (nets.port(name).cluster_id for name in (VSS, DRAIN, GATE))
     cascode_gate = nets.net(CASCODE_GATE)
     cascode_gate = cascode_gate.cluster_id if cascode_gate else None
     lower, upper = [], []
-    for channel in nets.channels.each():
+    for channel in (nets.channels - nets.nwell).each():
         strips = list(nets.diffusion.interacting(db.Region(channel)).each())
         if len(strips) != 2:
             continue

@@ -318,6 +318,18 @@ def test_cuts_share_the_current(tmp_path, count, fails):
     assert ("via1_ma_per_cut" in err) == fails
 
 
+def test_pmos_finger_on_d_is_not_m2(tmp_path):
+    # A PMOS finger in an NWell beside M2, one side on d's Metal1 and the other and its gate on nets
+    # of their own, as the high-band feedback switch stands on d: it is not one of M2's fingers. As in
+    # the core, vcas has no label, so any gate but g would do for M2.
+    extra = {ACTIV: [(7.0, 0, 8.26, 4.0)], NWELL: [(6.5, -1.0, 9.0, 5.0)], POLY: [(7.6, -0.5, 7.73, 4.5)],
+             CONT: [(7.25, 0, 7.35, 4.0), (7.95, 0, 8.05, 4.0)], M1: [(6.2, 0, 7.4, 4.0), (7.85, 0, 8.2, 4.0)]}
+    shapes, labels = cascode(width=4.0, squares=0.5, labels=("vss", "g", "d"), extra=extra)
+    rc, figures, err = run_current(tmp_path, shapes, labels, 1.0)
+    assert figures["m1_fingers"] == 1 and figures["m2_fingers"] == 1
+    assert rc == 0, err
+
+
 def test_current_path_cannot_run(tmp_path):
     shapes, labels = cascode(width=4.0, squares=0.5)
     rc, _, err = run_current(tmp_path, shapes, [label for label in labels if label[0] != "vss"], 1.0)
