@@ -9,9 +9,9 @@ XMdp2 band_on band_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * DRAIN SWITCH
 * d sits near the supply, so the switch works at 0 V behind the MIM. Off, the NMOS leaves about
-* 0.27 pF on the branch, which the low setting's match is tuned with.
+* 0.14 pF and its wiring on the branch, which the low setting is tuned with.
 XCsd d_hi sw cap_cmim w=44.7u l=44.7u  ; 3 pF, 5 ohm at 10 GHz
-XMsd sw band_on vss vss sg13_lv_nmos w=400u l=0.13u ng=40  ; 2.1 ohm on at ss_hot, in series with Ld2's own 5 ohm
+XMsd sw band_on vss vss sg13_lv_nmos w=200u l=0.13u ng=20  ; 4.1 ohm on at ss_hot; 400 um detuned the low band off (design notes)
 XRhold sw vss vss rppd w=0.5u l=19.4u b=0  ; 10 kohm holds the node at vss while the switch is off
 
 * SECOND FEEDBACK LEG

@@ -743,19 +743,17 @@ rect("TopMetal1", x1, y2 - 2.0, x2, cdamp.y1 + 1.0)
 
 # BAND SWITCHES
 # Csd stands right of the damper with its top edge at Cout's, and its top plate (d_hi) reaches the
-# core's right edge on TopMetal1. Msd stands in two halves of 20 fingers between Cbyp and Csd: its
-# source bars fall on Metal5 onto Cbyp's lower plate (vss) and its drain bar rises onto Csd's lower
-# plate (sw), so that sw has no wire of its own and the RF path from d_hi to vss is a few um long.
+# core's right edge on TopMetal1. Msd stands between Cbyp and Csd: its source bars fall on Metal5
+# onto Cbyp's lower plate (vss) and its drain bar rises onto Csd's lower plate (sw), so that sw has
+# no wire of its own and the RF path from d_hi to vss is a few um long.
 # The wiring on sw detunes the low setting (design notes, "Msd's strips on sw"), so Msd's strips
 # are Metal1 alone and narrowed, tapped by Via1 under bars of Metal2 to Metal5 over 0.8 um at each
 # bar's middle. Rhold stands in the strip right of Cbyp, between Csd's lower plate and the ring.
 CSD = 44.7
-MSD_HALF = 20                                        # fingers in each half of Msd
+MSD_FINGERS = 20
 MSD_BARS = {"vss": [(1.24, 3.64), (8.64, 11.04)], "sw": [(5.34, 6.94)]}
 csd = Mim(CSD, rdamp.x + rdamp.w + 6.2, cout.y2 - CSD)
-msd = [Transistor("rfnmos", 10.0, MSD_HALF, rsh.x + 2.85, cbyp.y2 + 1.3, met2=False, narrow=True)]
-msd.append(Transistor("rfnmos", 10.0, MSD_HALF, msd[0].x + msd[0].width - 0.38, msd[0].y, met2=False,
-                      narrow=True))
+msd = [Transistor("rfnmos", 10.0, MSD_FINGERS, rsh.x + 2.85, cbyp.y2 + 1.3, met2=False, narrow=True)]
 for half in msd:
     full = (half.y + 0.03, half.y + half.height - 0.03)
     for a, b in MSD_BARS["vss"]:
@@ -770,11 +768,9 @@ for half in msd:
         bar(x1, x2, {"Metal2": [(low, high)], "Metal3": [(low, high)], "Metal4": [(low, high)],
                      "Metal5": [(low, csd.y1)]})
         half.tap_strips(1, (x1 + x2) / 2 - 0.4, (x1 + x2) / 2 + 0.4)
-# band_on reaches the left half's gate ring from the left; one Metal2 plate joins the two rings.
+# band_on reaches the gate ring from the left
 band_on_riser = (msd[0].x - 0.4, msd[0].x - 0.1)
 msd_gate = msd[0].gate_tap("left", band_on_riser[0])
-msd[0].gate_tap("right", msd[1].gate_side("left")[1] - 0.05)
-msd[1].gate_tap("left", msd[0].gate_side("right")[0] + 0.05)
 
 rhold = Resistor(0.5, 19.4, csd.x2 - 2.0, csd.y1 - 21.4)
 dummy_resistor(0.5, 19.4, rhold.x - 1.5, rhold.y)
