@@ -9,14 +9,14 @@ Xcore in g d fb out vdd vss iref sleep_n precharge band d_hi babuwb_core
 * One fixed match serves both settings, 3.1 to 10.6 GHz. Two inductors alone leave S11 near -6.4 dB
 * at 10.6 GHz, so the pad gets a shunt MIM and the ladder a third inductor. Lin stays large because
 * its loss sets most of the low band's NF at the hot corners.
-XCm rfin vss cap_cmim w=10.5u l=10.5u  ; 0.16 pF
-XLs rfin mid inductor l=0.48n
-XLin mid vss inductor l=2.6n
-XLg mid in inductor l=0.36n
+XCm rfin vss cap_cmim w=11.1u l=11.1u  ; 0.18 pF
+XLs rfin mid inductor l=0.54n
+XLin mid vss inductor l=2.67n
+XLg mid in inductor l=0.33n
 
 * LOADS AND FEEDBACK
 XLd vdd d inductor l=3.6n  ; tunes the low band's drain with the off high-band branch on it
 XLd2 d d_hi inductor l=2.1n  ; with Ld, through Sd's MIM, tunes the drain for 6.0 to 10.6 GHz
 XLf fb g inductor l=1.5n
-XLo out rfout inductor l=0.75n  ; peaks the output against the pad's capacitance in the high band
+XLo out rfout inductor l=0.68n  ; peaks the output against the pad's capacitance in the high band
 .ends babuwb_rf

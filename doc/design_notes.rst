@@ -868,9 +868,9 @@ Low band of the high-band circuit
 
    The planted fault was first written for a ladder with Lin of 1.65 nH and read s21_error_db of
    1.92 dB at tt on the schematic. The ladder was refitted for the low band's NF afterwards (Lin
-   2.6 nH, see "High-band setting"), and the fault now writes Lin as 1.3 nH. On the scratch harness
-   of that section it moves S21 at 4 GHz from 12.42 to 11.50 dB at tt. The model bench was not run
-   with this fault outside CI.
+   2.67 nH, see "High-band setting"), and the fault now writes Lin as 1.34 nH. On the scratch
+   harness of that section, with the drawn core of revision a228d1f, it moves S21 at 4 GHz from
+   12.39 to 11.53 dB at tt. The model bench was not run with this fault outside CI.
 
 Burst schedules
 ---------------

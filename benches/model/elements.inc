@@ -41,19 +41,19 @@ X a b cap_cmim w=57.7u l=57.7u
 
 * INPUT LADDER
 .subckt element_cm a b
-X a b cap_cmim w=10.5u l=10.5u
+X a b cap_cmim w=11.1u l=11.1u
 .ends element_cm
 
 .subckt element_ls a b
-X a b inductor l=0.48n
+X a b inductor l=0.54n
 .ends element_ls
 
 .subckt element_lin a b
-X a b inductor l=2.6n
+X a b inductor l=2.67n
 .ends element_lin
 
 .subckt element_lg a b
-X a b inductor l=0.36n
+X a b inductor l=0.33n
 .ends element_lg
 
 * LOADS AND FEEDBACK
@@ -70,12 +70,12 @@ X a b inductor l=1.5n
 .ends element_lf
 
 .subckt element_lo a b
-X a b inductor l=0.75n
+X a b inductor l=0.68n
 .ends element_lo
 
 * BAND SWITCHES, LOW BAND
 * The band pin is tied to vss, so both switches are off and the drivers hold their gates. The
-* drivers stay in, because the 400 um switch's gate is held through a 0.5 um device alone and so
+* drivers stay in, because the 200 um switch's gate is held through a 0.5 um device alone and so
 * is not AC ground at 4 GHz.
 .subckt element_band d d_hi rf_mid vdd vss
 XMdn1 band_n vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -83,7 +83,7 @@ XMdp1 band_n vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMdn2 band_on band_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMdp2 band_on band_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XCsd d_hi sw cap_cmim w=44.7u l=44.7u
-XMsd sw band_on vss vss sg13_lv_nmos w=400u l=0.13u ng=40
+XMsd sw band_on vss vss sg13_lv_nmos w=200u l=0.13u ng=20
 XRhold sw vss vss rppd w=0.5u l=19.4u b=0
 XMfb d band_n rf2 vdd sg13_lv_pmos w=10u l=0.13u ng=2
 XRf2 rf2 rf_mid vss rppd w=1u l=9.45u b=0
