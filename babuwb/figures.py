@@ -7,6 +7,18 @@ from babuwb import MeasurementError
 from babuwb.picks import Pick
 
 
+def _band_edge(text):
+    value = float(text)
+    if not (math.isfinite(value) and value > 0):
+        raise argparse.ArgumentTypeError(f"{text} is not a frequency")
+    return value
+
+
+def _add_band(bench):
+    bench.add_argument("--band", nargs=2, type=_band_edge, metavar=("START", "STOP"),
+                       help="band edges of the linear sweep (Hz); the low band, 3.1 to 5.0 GHz, by default")
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="python3 -m babuwb.figures",
                                      description="Print a bench's figures as 'name = number'.")
@@ -14,12 +26,14 @@ def _parser():
 
     bench = benches.add_parser("sparams", help="wide.s2p and band.s2p")
     bench.add_argument("folder")
+    _add_band(bench)
 
     bench = benches.add_parser("sparams_wide", help="wide.s2p and high.s2p")
     bench.add_argument("folder")
 
     bench = benches.add_parser("noise", help="noise.raw")
     bench.add_argument("folder")
+    _add_band(bench)
 
     bench = benches.add_parser("wake", help="wake.raw")
     bench.add_argument("folder")
@@ -48,6 +62,12 @@ def _parser():
     return parser
 
 
+def _checked_band(parser, args):
+    band = getattr(args, "band", None)
+    if band is not None and band[0] >= band[1]:
+        parser.error(f"--band {band[0]:g} {band[1]:g}: the start must lie below the stop")
+
+
 def figures(args):
     results = {}
     if args.core:
@@ -58,15 +78,16 @@ def figures(args):
 
 def bench_figures(args):
     # Import per bench, since scikit-rf and scipy take most of a run's time.
+    edges = {"edges": tuple(args.band)} if getattr(args, "band", None) else {}
     if args.bench == "sparams":
         from babuwb.sparams import read_sparam_figures
-        return read_sparam_figures(args.folder)
+        return read_sparam_figures(args.folder, **edges)
     if args.bench == "sparams_wide":
         from babuwb.sparams import read_stability_figures
         return read_stability_figures(args.folder)
     if args.bench == "noise":
         from babuwb.noise import read_noise_figures
-        return read_noise_figures(args.folder)
+        return read_noise_figures(args.folder, **edges)
     if args.bench == "wake":
         from babuwb.wake import read_wake_figures
         return read_wake_figures(args.folder, args.stop, args.emf, args.tone)
@@ -93,7 +114,9 @@ def report(results, label):
 
 
 def main(argv=None):
-    args = _parser().parse_args(argv)
+    parser = _parser()
+    args = parser.parse_args(argv)
+    _checked_band(parser, args)
     try:
         results = figures(args)
     except (MeasurementError, OSError) as error:

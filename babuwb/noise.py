@@ -18,13 +18,13 @@ def noise_figure_db(inoise, rs=RS):
     return 10 * np.log10(factor)
 
 
-def noise_figures(frequency, inoise, source="noise sweep"):
+def noise_figures(frequency, inoise, source="noise sweep", edges=(BAND_START, BAND_STOP)):
     frequency = np.real(frequency)
-    check_linear(frequency, BAND_START, BAND_STOP, source)
+    check_linear(frequency, *edges, source)
     return {"nf_max_db": greatest(noise_figure_db(np.real(inoise)), places(frequency, source))}
 
 
-def read_noise_figures(folder):
+def read_noise_figures(folder, edges=(BAND_START, BAND_STOP)):
     path = Path(folder) / "noise.raw"
     plot = read_plot(path, ["frequency", "inoise_spectrum"])
-    return noise_figures(plot.vector("frequency"), plot.vector("inoise_spectrum"), str(path))
+    return noise_figures(plot.vector("frequency"), plot.vector("inoise_spectrum"), str(path), edges)

@@ -47,9 +47,9 @@ def db(values):
         return 20 * np.log10(abs(values))
 
 
-def sparam_figures(wide, band, wide_name="wide.s2p", band_name="band.s2p"):
+def sparam_figures(wide, band, wide_name="wide.s2p", band_name="band.s2p", edges=(BAND_START, BAND_STOP)):
     check_decade(wide.f, WIDE_START, WIDE_STOP, WIDE_PER_DECADE, wide_name)
-    check_linear(band.f, BAND_START, BAND_STOP, band_name)
+    check_linear(band.f, *edges, band_name)
 
     band_places = places(band.f, band_name)
     s21 = db(band.s[:, 1, 0])
@@ -86,11 +86,11 @@ def stability_figures(wide, high, wide_name="wide.s2p", high_name="high.s2p"):
     }
 
 
-def read_sparam_figures(folder):
+def read_sparam_figures(folder, edges=(BAND_START, BAND_STOP)):
     folder = Path(folder)
     wide = read_touchstone(folder / "wide.s2p")
     band = read_touchstone(folder / "band.s2p")
-    return sparam_figures(wide, band, str(folder / "wide.s2p"), str(folder / "band.s2p"))
+    return sparam_figures(wide, band, str(folder / "wide.s2p"), str(folder / "band.s2p"), edges)
 
 
 def read_stability_figures(folder):

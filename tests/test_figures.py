@@ -140,13 +140,13 @@ def test_sweep_missing_part_of_its_grid_fails(attenuator_sp, tmp_path, name, lin
     fails_without_line("sparams", attenuator_sp, tmp_path, ("wide.s2p", "band.s2p"), name, line, match)
 
 
-def fails_without_line(bench, source, tmp_path, files, name, line, match):
+def fails_without_line(bench, source, tmp_path, files, name, line, match, options=()):
     """The bench's post on copies of its Touchstone files, with one line of one file left out."""
     for other in files:
         shutil.copy(source / other, tmp_path / other)
     lines = (source / name).read_text().splitlines(keepends=True)
     copy_without_line(source / name, tmp_path / name, line % len(lines))
-    fails(bench, tmp_path, match=match)
+    fails(bench, tmp_path, *options, match=match)
 
 
 def garbled_and_missing_fail(bench, source, tmp_path, name, number):
@@ -161,6 +161,73 @@ def garbled_and_missing_fail(bench, source, tmp_path, name, number):
 
 def test_garbled_or_missing_touchstone_fails(attenuator_sp, tmp_path):
     garbled_and_missing_fail("sparams", attenuator_sp, tmp_path, "band.s2p", "e-01")
+
+
+# HIGH SETTING
+
+HIGH_BAND = ["--band", "6.0e9", "10.6e9"]
+
+
+@pytest.fixture(scope="module")
+def attenuator_sp_high(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("attenuator_sp_high")
+    simulate("attenuator_sp_high.sp", folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def pad_3db_high(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("pad_3db_high")
+    simulate("pad_3db_high.sp", folder)
+    return folder
+
+
+def test_attenuator_sparams_over_the_high_band(attenuator_sp_high):
+    result = figures("sparams", attenuator_sp_high, *HIGH_BAND)
+    expected = expected_figures(ATTENUATOR)
+    assert list(result) == list(expected)
+    assert result["s21_min_db"] == pytest.approx(expected["s21_min_db"], abs=0.001)
+    assert result["s11_max_db"] == pytest.approx(expected["s11_max_db"], abs=0.05)
+    assert result["flatness_db"] == pytest.approx(0.0, abs=1e-4)
+    assert result["k_min"] == pytest.approx(expected["k_min"], rel=1e-4)
+    assert result["delta_max"] == pytest.approx(expected["delta_max"], rel=1e-4)
+
+
+def test_matched_3db_pad_reads_3db_over_the_high_band(pad_3db_high):
+    assert figures("noise", pad_3db_high, *HIGH_BAND)["nf_max_db"] == pytest.approx(3.0, abs=0.05)
+
+
+@pytest.mark.parametrize("options, match", [
+    ([], "uniform grid from 3.1 to 5 GHz"),
+    (["--band", "6.0e9", "10.5e9"], "uniform grid from 6 to 10.5 GHz"),
+    (["--band", "6.1e9", "10.6e9"], "uniform grid from 6.1 to 10.6 GHz"),
+    (["--band", "3.1e9", "5.0e9"], "uniform grid from 3.1 to 5 GHz"),
+])
+@pytest.mark.parametrize("bench", ["sparams", "noise"])
+def test_high_band_sweep_against_other_edges_fails(attenuator_sp_high, pad_3db_high, bench, options, match):
+    folder = attenuator_sp_high if bench == "sparams" else pad_3db_high
+    fails(bench, folder, *options, match=match)
+
+
+def test_low_band_sweeps_against_the_high_edges_fail(attenuator_sp, tmp_path):
+    fails("sparams", attenuator_sp, *HIGH_BAND, match="uniform grid from 6 to 10.6 GHz")
+    simulate("pad_3db.sp", tmp_path)
+    fails("noise", tmp_path, *HIGH_BAND, match="uniform grid from 6 to 10.6 GHz")
+
+
+@pytest.mark.parametrize("line", [-1, 40])
+def test_high_band_sweep_missing_a_point_fails(attenuator_sp_high, tmp_path, line):
+    fails_without_line("sparams", attenuator_sp_high, tmp_path, ("wide.s2p", "band.s2p"), "band.s2p", line,
+                       "uniform grid from 6 to 10.6 GHz", HIGH_BAND)
+
+
+@pytest.mark.parametrize("edges", [["6.0e9"], ["10.6e9", "6.0e9"], ["6.0e9", "6.0e9"], ["0", "10.6e9"],
+                                   ["nan", "10.6e9"], ["6GHz", "10.6e9"]])
+@pytest.mark.parametrize("bench", ["sparams", "noise"])
+def test_band_that_is_no_band_is_refused(attenuator_sp_high, bench, edges):
+    with pytest.raises(SystemExit) as refused:
+        run_figures(bench, attenuator_sp_high, "--band", *edges)
+    assert refused.value.code == 2
 
 
 # STABILITY TO 40 GHZ

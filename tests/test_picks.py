@@ -10,6 +10,8 @@ from babuwb.sparams import sparam_figures, stability_figures
 WIDE = 1e8 * 10 ** (np.arange(231) / 100)
 BAND = np.linspace(3.1e9, 5.0e9, 20)
 HIGH = np.linspace(20e9, 40e9, 201)
+HIGH_SETTING_EDGES = (6.0e9, 10.6e9)
+HIGH_SETTING = np.linspace(*HIGH_SETTING_EDGES, 96)
 ORDERS = ["rising", "falling"]
 
 
@@ -132,3 +134,58 @@ def test_nf_max(order):
     pick = noise_figures(BAND, inoise)["nf_max_db"]
     assert pick.value == pytest.approx(noise_figure_db(1.5e-9))
     assert pick.where.startswith(f"{end_of(order, 'band') / 1e9:.6g} GHz")
+
+
+# HIGH SETTING PICKS
+
+def edge_of(order, end):
+    """The high setting's edge at which a ramp in this order has its low or its high end."""
+    at_start = (order == "rising") == (end == "low")
+    return HIGH_SETTING[0] if at_start else HIGH_SETTING[-1]
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_high_setting_s21_min_and_s11_max(order):
+    gain = ramp(2.0, 4.0, HIGH_SETTING.size, order)
+    match = ramp(0.1, 0.4, HIGH_SETTING.size, order)
+    band = network(HIGH_SETTING, s21=gain, s11=match)
+    figures = sparam_figures(network(WIDE), band, edges=HIGH_SETTING_EDGES)
+    assert figures["s21_min_db"].value == pytest.approx(20 * np.log10(2.0))
+    assert figures["s21_min_db"].where == f"{edge_of(order, 'low') / 1e9:.6g} GHz in band.s2p"
+    assert figures["s11_max_db"].value == pytest.approx(20 * np.log10(0.4))
+    assert figures["s11_max_db"].where == f"{edge_of(order, 'high') / 1e9:.6g} GHz in band.s2p"
+    assert figures["flatness_db"].value == pytest.approx(20 * np.log10(2.0))
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_high_setting_k_min_and_delta_max(order):
+    feedback = ramp(0.02, 0.2, HIGH_SETTING.size, order)
+    figures = sparam_figures(network(WIDE), network(HIGH_SETTING, s12=feedback), edges=HIGH_SETTING_EDGES)
+    k, delta = rollet_by_hand(0.1, 3.0, feedback, 0.2)
+    place = f"{edge_of(order, 'high') / 1e9:.6g} GHz in band.s2p"
+    assert figures["k_min"].value == pytest.approx(k.min())
+    assert figures["delta_max"].value == pytest.approx(delta.max())
+    assert figures["k_min"].where == place
+    assert figures["delta_max"].where == place
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_high_setting_nf_max(order):
+    inoise = ramp(0.5e-9, 1.5e-9, HIGH_SETTING.size, order)
+    pick = noise_figures(HIGH_SETTING, inoise, edges=HIGH_SETTING_EDGES)["nf_max_db"]
+    assert pick.value == pytest.approx(noise_figure_db(1.5e-9))
+    assert pick.where.startswith(f"{edge_of(order, 'high') / 1e9:.6g} GHz")
+
+
+@pytest.mark.parametrize("frequency, edges, match", [
+    (HIGH_SETTING, None, "3.1 to 5 GHz"),
+    (BAND, HIGH_SETTING_EDGES, "6 to 10.6 GHz"),
+    (HIGH_SETTING[:-1], HIGH_SETTING_EDGES, "6 to 10.6 GHz"),
+    (HIGH_SETTING[1:], HIGH_SETTING_EDGES, "6 to 10.6 GHz"),
+])
+def test_band_edges_must_match_the_sweep(frequency, edges, match):
+    options = {} if edges is None else {"edges": edges}
+    with pytest.raises(MeasurementError, match=match):
+        sparam_figures(network(WIDE), network(frequency), **options)
+    with pytest.raises(MeasurementError, match=match):
+        noise_figures(frequency, np.full(frequency.size, 1e-9), **options)

@@ -27,12 +27,12 @@ def logic(time, at):
     return np.clip((time - at) / 100e-12 + 0.5, 0, 1) * 1.2
 
 
-def run(shape, spur=0.0, delay=0.0, kick=None):
+def run(shape, spur=0.0, delay=0.0, kick=None, frequency=TONE):
     """The tone delayed by delay from the enable edge; kick(time) adds a baseband disturbance."""
     time = time_grid()
     since = np.clip(time - ENABLE_AT, 0, None)
     amplitude = SETTLED * shape(since)
-    tone = np.sin(2 * np.pi * TONE * (since - delay)) + spur * np.sin(2 * np.pi * 6.1e9 * time)
+    tone = np.sin(2 * np.pi * frequency * (since - delay)) + spur * np.sin(2 * np.pi * 6.1e9 * time)
     rfout = np.where(time >= ENABLE_AT, amplitude * tone, 0.0)
     if kick is not None:
         rfout = rfout + kick(time)
@@ -66,8 +66,8 @@ def kicked(time):
     return np.where(in_step(time - ENABLE_AT), 2 * SETTLED, 0.0)
 
 
-def figures(time, rfout, enable, ready, stop=STOP):
-    return wake_figures(time, rfout, enable, ready, stop=stop, emf=EMF, tone=TONE)
+def figures(time, rfout, enable, ready, stop=STOP, tone=TONE):
+    return wake_figures(time, rfout, enable, ready, stop=stop, emf=EMF, tone=tone)
 
 
 # KNOWN ANSWERS
@@ -110,6 +110,14 @@ def test_dip_of_a_few_periods_is_kept():
     for delay in PHASES:
         result = figures(*run(dipped, delay=delay))
         assert result["wake_ns"] == pytest.approx((RELEASE + 2e-9) * 1e9, abs=0.2)
+
+
+# The high setting's bench runs its tone at 8 GHz, where the 200 ps kick spans 1.6 periods.
+@pytest.mark.parametrize("delay", [0.0, 31.25e-12, 62.5e-12, 93.75e-12])
+def test_high_setting_tone_settles_and_drops_the_kick(delay):
+    result = figures(*run(rising, delay=delay, kick=kicked, frequency=8e9), tone=8e9)
+    assert result["wake_ns"] == pytest.approx(-TAU * np.log(1 - INSIDE_BELOW) * 1e9, abs=0.05)
+    assert result["tone_gain_db"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_tone_gain_follows_the_amplitude():

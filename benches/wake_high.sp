@@ -1,0 +1,29 @@
+* babuwb wake-up in the high setting with the sequencer, -30 dBm tone at 8 GHz from the enable edge
+.include ../circuits/babuwb_rf.sp
+.include ports.inc
+.include sequencer.inc
+.include wake.inc
+
+* TONE
+* 20 mV of EMF is -30 dBm available from the 50 ohm source.
+Vtone source 0 dc 0 sin(0 0.02 8g {tenable + 100p})
+Rsource source rfin 50
+Rload rfout 0 50
+Xpad1 rfin pad_port
+Xpad2 rfout pad_port
+Xdut rfin rfout vdd 0 iref sleep_n precharge vdd babuwb_rf
+
+.control
+set num_threads=1
+save v(rfout) v(enable) v(ready) v(vdd) i(Vdd) i(Vref_out)
+* ngspice drops trtol to 1 for XSPICE devices, so it is set back to 7. The 5 ps limit keeps 25 points
+* in a period of the tone, as 10 ps does in the 4 GHz bench.
+set xtrtol=7
+tran 5p 400n
+meas tran idd_avg avg i(Vdd) from=300n to=400n
+meas tran iref_avg avg i(Vref_out) from=300n to=400n
+let p_active_mw = -1e3*(idd_avg + iref_avg)*v(vdd)[0]
+print p_active_mw
+write wake.raw v(rfout) v(enable) v(ready)
+.endc
+.end
