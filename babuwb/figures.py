@@ -16,7 +16,7 @@ def _band_edge(text):
 
 def _add_band(bench):
     bench.add_argument("--band", nargs=2, type=_band_edge, metavar=("START", "STOP"),
-                       help="band edges of the linear sweep (Hz); the low band, 3.1 to 5.0 GHz, by default")
+                       help="edges of the linear sweep (Hz), by default the low band of 3.1 to 5.0 GHz")
 
 
 def _parser():

@@ -16,12 +16,15 @@ Xdut rfin rfout vdd 0 iref sleep_n precharge vdd babuwb_rf
 .control
 set num_threads=1
 save v(rfout) v(enable) v(ready) v(vdd) i(Vdd) i(Vref_out)
-* ngspice drops trtol to 1 for XSPICE devices, so it is set back to 7. The 5 ps limit keeps 25 points
-* in a period of the tone, as 10 ps does in the 4 GHz bench.
+* ngspice drops trtol to 1 for XSPICE devices, so it is set back to 7. Left to the error control, the
+* steps stay near 3 ps and the tone reads 0.085 dB under S21 at 8 GHz; the 2 ps limit brings that to
+* 0.024 dB, as close as the 4 GHz bench comes (schematic, tt).
 set xtrtol=7
-tran 5p 400n
-meas tran idd_avg avg i(Vdd) from=300n to=400n
-meas tran iref_avg avg i(Vref_out) from=300n to=400n
+
+* The tone is settled to 0.01 dB by 150 ns, so the run stops at 250 ns and both windows are its last 100 ns
+tran 2p 250n
+meas tran idd_avg avg i(Vdd) from=150n to=250n
+meas tran iref_avg avg i(Vref_out) from=150n to=250n
 let p_active_mw = -1e3*(idd_avg + iref_avg)*v(vdd)[0]
 print p_active_mw
 write wake.raw v(rfout) v(enable) v(ready)
