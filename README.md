@@ -150,6 +150,48 @@ the shared tone_amplitude, comments, and the pending row above), read every figu
 build/signoff/babuwb/spec/values.csv the same, ended in SIGNOFF PASS for both configurations and
 took 1171 s.
 
+## High setting
+
+The band pin selects the feedback setting. Tied to vss it gives 3.1 to 5.0 GHz, the setting of every
+figure above, and tied to vdd it gives 6.0 to 10.6 GHz. The high setting has benches of its own
+(benches/sparams_high.sp, benches/noise_high.sp and benches/wake_high.sp) and seven project rows in
+signoff/babuwb.toml. The sparams and noise posts take the band edges as `--band START STOP` and fail
+on a sweep with other edges. The sleep bench takes band as a parameter, 0 by default, so the locked
+sleep row runs as before while sleep_current_total is judged at band 0 and 1.
+
+The high setting's wake bench runs an 8 GHz tone with a 2 ps step limit and stops at 250 ns, with the
+settled window and the power window in its last 100 ns. Left to the error control, the steps stay
+near 3 ps and the tone read 0.085 dB under S21 at 8 GHz. With the limit it reads 0.024 dB under,
+close to the 0.027 dB of the 4 GHz bench on the same schematic.
+
+The drawn core has neither the band switches nor the band and d_hi ports yet, so signoff cannot
+extract it and the high rows stand in signoff/pending. We ran each bench once on the schematic with
+`signoff sim signoff/babuwb.toml BENCH --corner tt --samples 0 --schematic` (the sleep bench at
+ff_hot with `--at band=0,1`), wake_high on revision 4f029ed and the others on 611e19f. The posts'
+extraction check fails on a schematic, so their figures were read by running each post again
+without `--core`.
+
+| Row | Limit | Schematic | Where |
+|---|---|---|---|
+| S21, 6.0 to 10.6 GHz | at least 9 dB | 8.66 dB | tt, 10.6 GHz |
+| S11, 6.0 to 10.6 GHz | at most -7 dB | -9.38 dB | tt, 6.0 GHz |
+| NF, 6.0 to 10.6 GHz | at most 5 dB | 3.87 dB | tt, 10.6 GHz |
+| Rollet k, 0.1 to 20 GHz | above 1 | 1.458 | tt, 5.89 GHz |
+| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.805 | tt, 19.95 GHz |
+| Tone gain at 8 GHz, whole circuit with the sequencer | at least 9 dB | 10.18 dB | tt |
+| Active power, supply and reference | at most 24 mW | 17.82 mW | tt |
+| Sleep current of the supply and the reference pin, band high | at most 5 uA | 3.97 uA | ff_hot |
+
+S21 holds 10.2 to 10.3 dB up to 8.4 GHz and falls to 8.66 dB at 10.6 GHz, so s21_high_band is not
+met at tt. With band low the sleep bench reads 3.30 uA of supply and 3.83 uA in all, the same to
+eight digits as the bench before the band parameter on the same schematic. The band pin itself takes
+0.12 nA in the high setting at ff_hot (iband_ua), which the total leaves out as it does for the
+other control pins.
+
+On one thread the runs took 561 s for wake_high, 5 s for sparams_high, 3 s for noise_high and 57 s
+for each sleep run. The 4 GHz wake bench took 360 s on the schematic against 434 to 510 s on the
+extraction in the CI run above.
+
 ## Running
 
 Two commands do all the set-up on a fresh machine (Python packages from requirements.txt, the
