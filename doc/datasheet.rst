@@ -2,16 +2,17 @@ babuwb datasheet
 ================
 
 babuwb is a wideband low-noise amplifier for the 3.1 to 5.0 GHz band of a UWB ranging receiver, on
-IHP SG13G2. It is a cascode with shunt-series feedback (Rf, Cf and Lf from output to input) and an
+IHP SG13G2, with a second setting for 6.0 to 10.6 GHz (UWB channels 5 to 14). It is a cascode with shunt-series feedback (Rf, Cf and Lf from output to input) and an
 inductive load, and it is duty-cycled. In sleep it draws a few microamps. On the rise of enable the
 bias starts at once, a short precharge charges the input gate, and the amplifier reaches its full
 gain well within 200 ns. The macro holds the drawn core (amplifier, bias mirror, cascode gate bias
-and switches) and the wake sequencer. The inductors Lin, Ld and Lf are placed outside the core.
+and switches) and the wake sequencer. The input ladder (Cm, Ls, Lin and Lg), Ld, Ld2, Lf and Lo are
+placed outside the core.
 
 .. image:: figures/layout.png
    :alt: layout of babuwb_core
 
-The core measures about 205 by 146 um.
+The core measures about 206 by 147 um.
 
 Pins
 ----
@@ -24,7 +25,7 @@ Pins
      - Description
    * - rfin
      - input
-     - RF input, 0 V DC, 50 ohm. Lin (2.2 nH) returns it to vss outside the core.
+     - RF input, 0 V DC, 50 ohm. The input ladder outside the core returns it to vss through Lin.
    * - rfout
      - output
      - RF output, 0 V DC, into a grounded 50 ohm load
@@ -53,8 +54,44 @@ Pins
    * - ready
      - output
      - high once the precharge is released
+   * - band
+     - input
+     - static setting, 0 for 3.1 to 5.0 GHz and 1 (vdd) for 6.0 to 10.6 GHz, driven straight to
+       the core and meant to change in sleep
 
-The core reaches the off-core inductors at its ports in (Lin), d (Ld to vdd) and fb and g (Lf).
+The core reaches the off-core elements at its ports in (Lg from the ladder), d (Ld to vdd), d_hi (Ld2
+from d), fb and g (Lf), and out (Lo to rfout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Between
+   * - Cm
+     - 0.18 pF, MIM
+     - rfin and vss
+   * - Ls
+     - 0.54 nH
+     - rfin and the ladder's middle node
+   * - Lin
+     - 2.67 nH
+     - the middle node and vss
+   * - Lg
+     - 0.33 nH
+     - the middle node and in
+   * - Ld
+     - 3.6 nH
+     - vdd and d
+   * - Ld2
+     - 2.1 nH
+     - d and d_hi
+   * - Lf
+     - 1.5 nH
+     - fb and g
+   * - Lo
+     - 0.68 nH
+     - out and rfout
 
 Modes
 -----

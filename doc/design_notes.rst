@@ -345,14 +345,16 @@ Msd's strips on sw
         - 9.82
         - -7.91
 
-   This is left open. What remains, the MIM's 23 fF and 63 fF nearly all in Msd's strips, bars and
-   gate, comes with any 400 um switch. At ss_hot the committed layout reads 8.06 dB. The
+   What remained, the MIM's 23 fF and 63 fF nearly all in Msd's strips, bars and gate, comes with
+   any 400 um switch. At ss_hot that layout read 8.06 dB. The
    schematic core reads 9.94 dB and the extraction less the block's wiring 10.24 dB. At ff_hot
    the layout reads 8.80 dB and the schematic 9.83 dB. At both corners the layout fails
    s21_band's 9 dB and the schematic meets it. Scaling the wiring on sw at ss_hot, 9 dB is
-   crossed near 55 fF, and the MIM's own 23 fF alone reads 9.65 dB. The low setting's match needs
-   retuning to the extracted sw, which is Msd's off capacitance and about 85 fF more. The
-   retuning belongs to the circuit, so circuits/ is unchanged here.
+   crossed near 55 fF, and the MIM's own 23 fF alone reads 9.65 dB. Retuning the off-core
+   elements alone to this extraction did not recover the bias headroom's bars at the ss, bcs,
+   125 C crossing (attempt 4 of "High-band setting"), so Msd was cut to one run of 20 fingers,
+   200 um. Its wiring on sw fell to 56.5 fF with the MIM's own, and s21_min_db at tt rose to
+   12.0 dB before any retune (revision a228d1f, the same deck).
 
 A PMOS on d taken for a finger of M2
    The first ``make layout-rules`` on the new layout stopped with "the drains of M1 and the sources
@@ -2424,3 +2426,150 @@ run, so that two waves of it on 8 cores stay inside CI's 30 minutes. CI itself w
 The clean-clone CI run of 109433f, after the merge, read wake_time 26.1, 37.4, 31.8, 19.5 and 16.4 ns
 at tt, ss_cold, ss_hot, ff_cold and ff_hot and 26.06 to 26.10 ns at the four delays, with each wake
 run taking 434 to 510 s and the whole CI 1312 s.
+
+High-band setting
+-----------------
+
+The band pin selects the drain branch (Ld2 behind Sd's MIM and NMOS) and the second feedback leg (a
+PMOS and Rf2 of 2.5 kohm beside Rf). The input has no switch, so one off-core ladder serves 3.1 to
+10.6 GHz in both settings, and an output inductor Lo sits between the core's out and the pad. The
+off branches stay on d and rf_mid in the low setting, and the low band was tuned with them in place.
+The bias headroom's bars at the ss, bcs, 125 C crossing (S21 at least 10.3 dB, NF at most 4.0 dB)
+were kept as targets of the low setting throughout.
+
+Most trials ran on a scratch harness outside the repository: the extracted core of a signoff run,
+with the band switches as their schematic until they were drawn, the off-core elements of each
+trial, the bench's pads and ports, and the kit's corner models in ngspice, 47 points in each band.
+Once the core was the drawn one, its high-band figures agreed with the high setting's benches below
+to the digits shown. The off-core elements were fitted on a cascade of the
+core's two-port (from its in port to rfout) with the lumped inductor model, which agreed with the
+harness within about 0.2 dB of S21 and 0.5 dB of S11, and each fit was then run on the harness.
+
+Attempt 1: two inductors at the input
+   Lin at the pad and a series Lg, swept with Rf2 of 150 to 400 ohm, Ld2 of 1.2 to 2.6 nH and Lf
+   of 1.0 to 2.5 nH, at tt and ss_hot, on the core of revision 427dddc with the switches as drawn
+   in the schematic (400 um Sd). The best S11 was -6.5 dB at 10.6 GHz (Lg 0.5 nH, Lf 1.0 nH, Rf2
+   250 ohm), with S21 of 6.9 to 8.6 dB over the band at tt, and no case reached 9 dB of S21 with S11
+   under -7 dB. The maximum available gain from the core's in port to rfout showed why: with a
+   250 ohm leg it was 9.2 to 9.4 dB over 8 to 10.6 GHz at tt, and 11.7 to 11.9 dB with the leg
+   open. A strong second leg matches the input by spending the gain, and one shunt inductor at the
+   pad cannot cancel about 0.5 pF of input at 10 GHz.
+
+Attempt 2: a third-order ladder and an output inductor
+   The pad took a shunt MIM Cm, and the ladder became Ls in series, Lin in shunt and Lg in series
+   into the core. Lo peaks the output against the pad's 100 fF, and Rf2 was weakened to 2.5 kohm.
+   With Cm 0.29 pF, Ls 0.48 nH, Lin 1.65 nH, Lg 0.33 nH, Lo 0.63 nH and Lf 1.5 nH every row of both
+   settings held at the five corners, but at the crossing the low band read S21 9.50 dB and NF
+   4.64 dB. Taking the parts out one at a time there, the off high-band branch on d cost 0.9 dB of
+   S21 (10.50 to 9.58 dB) and the ladder 0.67 dB of NF. Lin of 1.65 nH has a Q of 7.8 at 3.1 GHz,
+   about 250 ohm across the input.
+
+Attempt 3: the ladder fitted for noise as well
+   The amplifier's noise parameters at the core's in port were fitted from .noise runs with six
+   source impedances at each frequency (at the crossing and 4 GHz: Fmin 2.96 dB, Rn 24.5 ohm, Zopt
+   38.6+j34.1 ohm), so that the cascade gave NF with the ladder's own loss at the corner's
+   temperature. Fitted for S11, S21 and NF in both settings and at the crossing at once, the ladder
+   moved to Cm 0.16 pF, Ls 0.48 nH, Lin 2.6 nH, Lg 0.36 nH and Lo 0.75 nH, and the harness read
+   10.40 dB and 3.92 dB at the crossing. Ld of 3.3 and 3.9 nH, Ld2 of 1.8 and 2.4 nH and Lf of
+   2.5 nH gave no better fit.
+
+Attempt 4: the drawn block with a 400 um switch
+   Drawn, Sd's switch node carried 86 fF of wiring besides the NMOS's own 0.27 pF off ("Msd's
+   strips on sw"). With Ld2 of 2.1 nH the off branch then resonates near 6.1 GHz, so at 5 GHz it
+   loads d like about 1 pF, and the extraction read s21_band 8.06 dB at ss_hot. Refitted to that
+   extraction over Ld of 2.8 to 3.4 nH and Ld2 of 1.5 to 2.1 nH, the best fit read 9.89 dB and
+   4.06 dB at the crossing, with the high band's S21 down to 9.08 dB. The off-core elements alone
+   could not recover it.
+
+Attempt 5: a 200 um switch
+   Halving Sd's fingers and its wiring on the extracted netlist gave 10.46 dB and 3.87 dB at the
+   crossing in the cascade, so Msd was drawn as one run of 20 fingers (revision a228d1f). It is
+   4.1 ohm on at ss_hot against 2.1 ohm, in series with Ld2's own 5 ohm. The sw node now carries
+   56.5 fF of wiring. Refitted to that extraction, the ladder is Cm 0.18 pF, Ls 0.54 nH, Lin 2.67 nH
+   and Lg 0.33 nH, with Lo 0.68 nH, Ld 3.6 nH, Ld2 2.1 nH and Lf 1.5 nH. The harness read, at the
+   worst corner of each figure:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - S21 min
+        - S11 max
+        - NF max
+        - k min
+      * - low
+        - 10.92 dB (ff_hot)
+        - -8.63 dB (ss_hot)
+        - 3.76 dB (ff_hot)
+        - 1.275 (ss_cold)
+      * - low, ss, bcs, 125 C
+        - 10.42 dB
+        - -10.33 dB
+        - 3.90 dB
+        - 1.351
+      * - high
+        - 9.60 dB (ff_hot)
+        - -8.31 dB (ss_hot)
+        - 4.65 dB (ff_hot)
+        - 1.300 (ss_cold)
+
+The high setting's benches on the same core (``signoff sim signoff/babuwb.toml sparams_high`` and
+``noise_high`` at the five corners, revision 099cdc6) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 min
+     - S11 max
+     - NF max
+     - k min
+     - \|Delta\| max
+   * - tt
+     - 10.79 dB
+     - -9.18 dB
+     - 3.58 dB
+     - 1.322
+     - 0.896
+   * - ss_cold
+     - 11.32 dB
+     - -8.88 dB
+     - 2.90 dB
+     - 1.300
+     - 0.901
+   * - ss_hot
+     - 9.66 dB
+     - -8.31 dB
+     - 4.58 dB
+     - 1.389
+     - 0.898
+   * - ff_cold
+     - 10.88 dB
+     - -8.83 dB
+     - 3.00 dB
+     - 1.303
+     - 0.894
+   * - ff_hot
+     - 9.60 dB
+     - -9.12 dB
+     - 4.65 dB
+     - 1.376
+     - 0.891
+
+With Sd on, Ld2 and the MIM resonate in series near 2 GHz (1.86 to 2.09 GHz at the corners, where
+S21 dips to -3.7 to -5.1 dB), not near the 2.9 GHz of the plan's estimate. k stays above 1.54 from
+1 to 4 GHz at every corner, and its least over 0.1 to 20 GHz, 1.30, lies in the high band.
+
+The sweep to 40 GHz (``signoff sim signoff/babuwb.toml sparams_wide`` at the five corners, low
+setting) reads k at least 1.275, in band, and \|Delta\| at most 0.992, at 40 GHz. \|Delta\| was
+0.915 before the ladder. Cm at the pad and Lo at the output leave both ports nearly lossless far
+above the band (S11 and S22 within 0.05 dB of 0 dB at 40 GHz), so \|Delta\| rises toward 1 from
+below, while k holds.
+
+Sleep in either setting (H5)
+   ``signoff sim signoff/babuwb.toml sleep --corner ff_hot --at band=0,1`` on revision 39f8858:
+   with band low the supply takes 3.447 uA and the reference pin 0.536 uA, 3.983 uA in all; with
+   band high 3.513 and 0.536 uA, 4.049 uA in all, against 5 uA. The band pin itself takes 0.11 nA.
+   The first release's core took 3.43 uA of supply in the same bench at ff_hot, so the off block
+   adds about 0.02 uA, and the high setting 0.066 uA more, which is the drivers' leakage with
+   band_on high and the gate current of Msd's 200 um.

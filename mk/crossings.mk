@@ -1,7 +1,7 @@
 # CROSSINGS
 # Each block's shortest bench at the crossings of the supply, temperature and passive ranges
 # that the locked corners leave out. Run once outside CI, and recorded in runs/crossings.txt.
-CROSSINGS_BENCHES ?= sparams noise sleep wake sparams_wide
+CROSSINGS_BENCHES ?= sparams noise sleep wake sparams_wide sparams_high noise_high
 CROSSINGS_JOBS ?= 6
 
 .PHONY: crossings
