@@ -9,6 +9,7 @@ import sys
 import textwrap
 import tomllib
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -26,6 +27,7 @@ from babuwb.wake import SETTLE_BAND_DB, VECTORS, logic_edge, tone_envelope, wake
 SCRIPT = "babuwb/datasheet.py"
 SCHEMATIC = "circuits/babuwb_core.sp"
 LIMITS = "signoff/babuwb.limits.toml"
+CONFIG = "signoff/babuwb.toml"
 WIDTH, HEIGHT, DPI = 6.0, 3.5, 100
 SENSITIVITY_COLUMNS = ["corner", "lead_ns", "loss_db"]
 K_TOP = 3.0  # k rises past 1000 at 0.1 GHz, so the axis stops where the margin can be read
@@ -39,6 +41,13 @@ BOUNDS = {
     "delta": ("stability_delta", "max"),
     "wake": ("wake_time", "max"),
 }
+HIGH_BOUNDS = {            # project rows, in the configuration rather than the locked file
+    "s21_high": ("s21_high_band", "min"),
+    "s11_high": ("s11_high_band", "max"),
+    "noise_figure_high": ("nf_high_band", "max"),
+    "k_high": ("stability_k_high", "min"),
+    "delta_high": ("stability_delta_high", "max"),
+}
 SOURCES = {"extraction": "extracted core", "schematic": "schematic", "model": "Python model"}
 
 
@@ -50,32 +59,54 @@ class Curves:
     labels: dict = None  # corner name to its legend text, with the judged figure
 
 
+@dataclass(frozen=True)
+class Setting:
+    suffix: str  # on its benches, figures and limits
+    band: tuple  # edges of the band sweep (Hz)
+    title: str  # added to its figures' titles
+
+
+LOW = Setting("", (BAND_START, BAND_STOP), "")
+HIGH = Setting("_high", (6.0e9, 10.6e9), " in the high setting")
+
+
 # LIMITS AND CORNERS
 
-def read_limits(path):
+def read_rows(path):
+    """The file's own corners and rows, without those of a file that it includes."""
     path = Path(path)
     try:
         with path.open("rb") as file:
             data = tomllib.load(file)
-        corners = [corner["name"] for corner in data["corner"]]
+        corners = [corner["name"] for corner in data.get("corner", [])]
         rows = {row["name"]: row for row in data["spec"]}
     except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise MeasurementError(f"{path}: cannot read its corners and rows ({error})") from error
+        raise MeasurementError(f"{path}: cannot read its rows ({error})") from error
+    return corners, rows
+
+
+def read_limits(path):
+    corners, rows = read_rows(path)
     if not corners:
         raise MeasurementError(f"{path}: no corner")
     return corners, rows
 
 
-def read_bounds(path):
-    """Corners and the limit that each figure draws."""
-    corners, rows = read_limits(path)
+def row_bounds(path, rows, table):
     bounds = {}
-    for figure, (name, side) in BOUNDS.items():
+    for figure, (name, side) in table.items():
         try:
             bounds[figure] = float(rows[name][side])
         except (KeyError, TypeError, ValueError):
             raise MeasurementError(f"{path}: no '{side}' for row {name}") from None
-    return corners, bounds
+    return bounds
+
+
+def read_bounds(limits, config):
+    """Corners and the limit that each figure draws, the locked rows' from the locked file."""
+    corners, locked = read_limits(limits)
+    _, project = read_rows(config)
+    return corners, row_bounds(limits, locked, BOUNDS) | row_bounds(config, project, HIGH_BOUNDS)
 
 
 # SOURCE OF THE NETLIST
@@ -120,19 +151,19 @@ def read_bench(run, bench, corners, schematic, reader):
 
 # READERS
 
-def read_sparams(folder):
+def read_sparams(folder, edges=LOW.band):
     wide = read_touchstone(folder / "wide.s2p")
     band = read_touchstone(folder / "band.s2p")
-    sparam_figures(wide, band, str(folder / "wide.s2p"), str(folder / "band.s2p"))
+    sparam_figures(wide, band, str(folder / "wide.s2p"), str(folder / "band.s2p"), edges)
     return wide
 
 
-def read_noise(folder):
+def read_noise(folder, edges=LOW.band):
     path = folder / "noise.raw"
     plot = read_plot(path, ["frequency", "inoise_spectrum"])
     frequency = np.real(plot.vector("frequency"))
     inoise = np.real(plot.vector("inoise_spectrum"))
-    noise_figures(frequency, inoise, str(path))
+    noise_figures(frequency, inoise, str(path), edges)
     return frequency, noise_figure_db(inoise)
 
 
@@ -215,6 +246,10 @@ LABELS = {                 # figure: (row of values.csv, legend text)
     "noise_figure": ("nf_band", "greatest {:.2f} dB"),
     "stability": ("stability_k", "least k {:.3f}"),
     "wake": ("wake_time", "wake {:.1f} ns"),
+    "s21_high": ("s21_high_band", "least {:.2f} dB"),
+    "s11_high": ("s11_high_band", "greatest {:.2f} dB"),
+    "noise_figure_high": ("nf_high_band", "greatest {:.2f} dB"),
+    "stability_high": ("stability_k_high", "least k {:.3f}"),
 }
 
 
@@ -271,64 +306,69 @@ def finish(figure, axes, title, curves, run, legend="best", columns=1):
     return figure
 
 
-def shade_band(axis):
-    axis.axvspan(BAND_START / 1e9, BAND_STOP / 1e9, color="0.9", zorder=0)
+def shade_band(axis, band):
+    axis.axvspan(band[0] / 1e9, band[1] / 1e9, color="0.9", zorder=0)
 
 
-def band_limit(axis, value, label):
-    axis.hlines(value, BAND_START / 1e9, BAND_STOP / 1e9, colors="black", linestyles="--",
+def band_limit(axis, band, value, label):
+    axis.hlines(value, band[0] / 1e9, band[1] / 1e9, colors="black", linestyles="--",
                 linewidth=1.2, label=label, zorder=3)
 
 
-def draw_sparameter(curves, labels, index, name, bound, side, run):
+def draw_sparameter(curves, labels, index, name, bound, side, setting, run):
+    start, stop = (edge / 1e9 for edge in setting.band)
+    title = f"{name}{setting.title} at every corner, {start:.1f} to {stop:.1f} GHz shaded"
     figure, axes = new_figure()
     axis = axes[0]
-    shade_band(axis)
+    shade_band(axis, setting.band)
     palette = colours(curves.corners)
     for corner, network in curves.corners.items():
         axis.plot(network.f / 1e9, db(network.s[:, index[0], index[1]]), color=palette[corner],
                   linewidth=1, label=labels[corner])
-    band_limit(axis, bound, f"limit {bound:g} dB, {side} in band")
+    band_limit(axis, setting.band, bound, f"limit {bound:g} dB, {side} in band")
     axis.set_xlim(0, 20)
     axis.set_xlabel("Frequency (GHz)", fontsize=8)
     axis.set_ylabel(f"{name} (dB)", fontsize=8)
-    return finish(figure, axes, f"{name} at every corner, 3.1 to 5.0 GHz shaded", curves, run)
+    return finish(figure, axes, title, curves, run)
 
 
-def draw_s21(curves, bounds, run):
-    return draw_sparameter(curves, curves.labels["s21"], (1, 0), "S21", bounds["s21"], "least", run)
+def draw_s21(curves, bounds, run, setting=LOW):
+    key = "s21" + setting.suffix
+    return draw_sparameter(curves, curves.labels[key], (1, 0), "S21", bounds[key], "least", setting, run)
 
 
-def draw_s11(curves, bounds, run):
-    return draw_sparameter(curves, curves.labels["s11"], (0, 0), "S11", bounds["s11"], "greatest", run)
+def draw_s11(curves, bounds, run, setting=LOW):
+    key = "s11" + setting.suffix
+    return draw_sparameter(curves, curves.labels[key], (0, 0), "S11", bounds[key], "greatest", setting, run)
 
 
-def draw_noise_figure(curves, bounds, run):
+def draw_noise_figure(curves, bounds, run, setting=LOW):
+    key = "noise_figure" + setting.suffix
     figure, axes = new_figure()
     axis = axes[0]
     palette = colours(curves.corners)
     for corner, (frequency, nf) in curves.corners.items():
         axis.plot(frequency / 1e9, nf, color=palette[corner], linewidth=1.2,
-                  label=curves.labels["noise_figure"][corner])
-    bound = bounds["noise_figure"]
+                  label=curves.labels[key][corner])
+    bound = bounds[key]
     axis.axhline(bound, color="black", linestyle="--", linewidth=1.2, label=f"limit {bound:g} dB")
-    axis.set_xlim(BAND_START / 1e9, BAND_STOP / 1e9)
+    axis.set_xlim(setting.band[0] / 1e9, setting.band[1] / 1e9)
     axis.set_ylim(0, bound + 1)
     axis.set_xlabel("Frequency (GHz)", fontsize=8)
     axis.set_ylabel("NF (dB), 290 K", fontsize=8)
-    return finish(figure, axes, "Noise figure from .noise at every corner", curves, run,
+    return finish(figure, axes, f"Noise figure from .noise{setting.title} at every corner", curves, run,
                   legend="lower center", columns=3)
 
 
-def draw_stability(curves, bounds, run):
+def draw_stability(curves, bounds, run, setting=LOW):
     figure, axes = new_figure(panels=2)
     palette = colours(curves.corners)
     for corner, network in curves.corners.items():
         k, delta = rollet(network.s)
         axes[0].plot(network.f / 1e9, k, color=palette[corner], linewidth=1,
-                     label=curves.labels["stability"][corner])
+                     label=curves.labels["stability" + setting.suffix][corner])
         axes[1].plot(network.f / 1e9, delta, color=palette[corner], linewidth=1)
-    k_bound, delta_bound = bounds["k"], bounds["delta"]
+    k_bound, delta_bound = bounds["k" + setting.suffix], bounds["delta" + setting.suffix]
     axes[0].axhline(k_bound, color="black", linestyle="--", linewidth=1.2, label=f"limit {k_bound:g}")
     axes[1].axhline(delta_bound, color="black", linestyle="--", linewidth=1.2)
     axes[0].set_ylim(0.8, K_TOP)
@@ -339,7 +379,7 @@ def draw_stability(curves, bounds, run):
         axis.set_xscale("log")
         axis.set_xlim(0.1, 20)
         axis.set_xlabel("Frequency (GHz)", fontsize=8)
-    return finish(figure, axes, "Stability, 0.1 to 20 GHz, at every corner", curves, run)
+    return finish(figure, axes, f"Stability{setting.title}, 0.1 to 20 GHz, at every corner", curves, run)
 
 
 def draw_wake(curves, bounds, run):
@@ -376,7 +416,10 @@ def draw_sensitivity(curves, bounds, run):
 
 
 DRAWERS = {"s21": draw_s21, "s11": draw_s11, "noise_figure": draw_noise_figure,
-           "stability": draw_stability, "wake": draw_wake, "sensitivity_loss": draw_sensitivity}
+           "stability": draw_stability, "wake": draw_wake, "sensitivity_loss": draw_sensitivity,
+           "s21_high": partial(draw_s21, setting=HIGH), "s11_high": partial(draw_s11, setting=HIGH),
+           "noise_figure_high": partial(draw_noise_figure, setting=HIGH),
+           "stability_high": partial(draw_stability, setting=HIGH)}
 
 
 def save(figure, path, description):
@@ -389,16 +432,25 @@ def save(figure, path, description):
 
 # RUN
 
+def read_setting(run, corners, schematic, setting):
+    """The small-signal figures' curves of one band setting, from its own sparams and noise benches."""
+    sparams = read_bench(run, "sparams" + setting.suffix, corners, schematic,
+                         partial(read_sparams, edges=setting.band))
+    noise = read_bench(run, "noise" + setting.suffix, corners, schematic,
+                       partial(read_noise, edges=setting.band))
+    return {
+        "s21" + setting.suffix: sparams,
+        "s11" + setting.suffix: sparams,
+        "noise_figure" + setting.suffix: noise,
+        "stability" + setting.suffix: sparams,
+    }
+
+
 def read_curves(run, corners, schematic, sensitivity=None):
     """Every figure's curves, read and checked before anything is drawn."""
-    sparams = read_bench(run, "sparams", corners, schematic, read_sparams)
-    curves = {
-        "s21": sparams,
-        "s11": sparams,
-        "noise_figure": read_bench(run, "noise", corners, schematic, read_noise),
-        "stability": sparams,
-        "wake": read_bench(run, "wake", corners, schematic, read_wake),
-    }
+    curves = read_setting(run, corners, schematic, LOW)
+    curves["wake"] = read_bench(run, "wake", corners, schematic, read_wake)
+    curves |= read_setting(run, corners, schematic, HIGH)
     labels = read_values(run, corners)
     for data in curves.values():
         data.labels = labels
@@ -435,7 +487,9 @@ def _parser():
                         help="the model's sensitivity loss (corner, lead_ns, loss_db); draws sensitivity_loss.png")
     parser.add_argument("--schematic", default=SCHEMATIC,
                         help=f"the core's schematic, to tell extraction from schematic (default {SCHEMATIC})")
-    parser.add_argument("--limits", default=LIMITS, help=f"corners and rows (default {LIMITS})")
+    parser.add_argument("--limits", default=LIMITS, help=f"corners and locked rows (default {LIMITS})")
+    parser.add_argument("--config", default=CONFIG,
+                        help=f"the project's configuration, for the high setting's rows (default {CONFIG})")
     parser.add_argument("--label", help="names the run in the footer in place of its folder")
     return parser
 
@@ -444,7 +498,7 @@ def main(argv=None):
     args = _parser().parse_args(argv)
     run = args.label or f"the run folder {run_name(args.run)}"
     try:
-        corners, bounds = read_bounds(args.limits)
+        corners, bounds = read_bounds(args.limits, args.config)
         curves = read_curves(args.run, corners, args.schematic, args.sensitivity)
         written = draw_all(curves, bounds, run, args.out)
     except (MeasurementError, OSError) as error:

@@ -8,15 +8,24 @@ import pytest
 from PIL import Image
 
 from babuwb import MeasurementError
-from babuwb.datasheet import main, netlist_source, read_sensitivity
+from babuwb.datasheet import DRAWERS, main, netlist_source, read_bounds, read_curves, read_sensitivity
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "babuwb.limits.toml"
+CONFIG = ROOT / "signoff" / "babuwb.toml"
 SCHEMATIC = CASES / "radio_top.sp"
 SENSITIVITY = CASES / "synthetic_sensitivity.csv"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-MEASURED = ["s21", "s11", "noise_figure", "stability", "wake"]
+MEASURED = ["s21", "s11", "noise_figure", "stability", "wake",
+            "s21_high", "s11_high", "noise_figure_high", "stability_high"]
+HIGH_ROWS = {  # each apart from its locked row's limit, so a figure drawn from the wrong row shows
+    "s21_high_band": ("min", 9.5),
+    "s11_high_band": ("max", -8.0),
+    "nf_high_band": ("max", 4.5),
+    "stability_k_high": ("min", 1.1),
+    "stability_delta_high": ("max", 0.9),
+}
 SIZE_LIMIT = 80_000
 WAKE_COMMAND = ("cd /tmp && bash -e -o pipefail -c 'build/venv/bin/python -m babuwb.figures wake "
                 "$SIGNOFF_DIR --stop 400e-9 --emf 0.02 --tone 4e9'\n")
@@ -33,32 +42,45 @@ def decks(tmp_path_factory):
     folder = tmp_path_factory.mktemp("decks")
     for deck in ("attenuator_sp.sp", "pad_3db.sp", "attenuator_wake.sp"):
         simulate(deck, folder)
+
+    # Same file names as the low band's
+    (folder / "high").mkdir()
+    for deck in ("attenuator_sp_high.sp", "pad_3db_high.sp"):
+        simulate(deck, folder / "high")
     return folder
 
 
 @pytest.fixture
 def run(decks, tmp_path):
     """A signoff run folder of the attenuator and the 3 dB pad at every corner, on an extracted core."""
-    files = {"sparams": ["wide.s2p", "band.s2p"], "noise": ["noise.raw"], "wake": ["wake.raw"]}
-    for bench, names in files.items():
+    files = {
+        "sparams": (decks, ["wide.s2p", "band.s2p"]),
+        "noise": (decks, ["noise.raw"]),
+        "wake": (decks, ["wake.raw"]),
+        "sparams_high": (decks / "high", ["wide.s2p", "band.s2p"]),
+        "noise_high": (decks / "high", ["noise.raw"]),
+    }
+    for bench, (source, names) in files.items():
         for corner in CORNERS:
             folder = tmp_path / "run" / "spec" / bench / corner
             folder.mkdir(parents=True)
             for name in names:
-                shutil.copy(decks / name, folder / name)
+                shutil.copy(source / name, folder / name)
             shutil.copy(CASES / "radio_extracted.spice", folder / "cells.spice")
             if bench == "wake":
                 (folder / "post.log.cmd").write_text(WAKE_COMMAND)
-    rows = ["s21_band", "s11_band", "nf_band", "stability_k", "wake_time"]
+    rows = {"s21_band": 1.5, "s11_band": 1.5, "nf_band": 1.5, "stability_k": 1.5, "wake_time": 1.5,
+            "s21_high_band": 2.5, "s11_high_band": 2.5, "nf_high_band": 2.5, "stability_k_high": 2.5}
     lines = ["row,where,value,unit,netlist"]
-    lines += [f"{row},{corner},1.5,dB,configured" for row in rows for corner in CORNERS]
+    lines += [f"{row},{corner},{value},dB,configured" for row, value in rows.items() for corner in CORNERS]
     (tmp_path / "run" / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
     return tmp_path / "run"
 
 
 def datasheet(run, out, *options):
     stdout, stderr = io.StringIO(), io.StringIO()
-    arguments = [str(run), str(out), "--limits", str(LIMITS), "--schematic", str(SCHEMATIC)]
+    arguments = [str(run), str(out), "--limits", str(LIMITS), "--config", str(CONFIG),
+                 "--schematic", str(SCHEMATIC)]
     with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
         returncode = main(arguments + [str(option) for option in options])
     return returncode, stderr.getvalue()
@@ -182,3 +204,102 @@ def test_garbled_values_fail(run, tmp_path):
     path = run / "spec" / "values.csv"
     path.write_text(path.read_text() + "s21_band,tt,twelve,dB,configured\n")
     fails(run, tmp_path / "figures", match="unreadable line")
+
+
+# HIGH SETTING
+
+def write_config(path, rows):
+    path.write_text("".join(f'[[spec]]\nname = "{name}"\n{side} = {value}\n\n'
+                            for name, (side, value) in rows.items()))
+    return path
+
+
+def drawn(run, config, name):
+    corners, bounds = read_bounds(LIMITS, config)
+    curves = read_curves(run, corners, SCHEMATIC)
+    return DRAWERS[name](curves[name], bounds, "the synthetic run").axes
+
+
+def shaded(axis):
+    """Frequency span of the axis's one shaded band (GHz)."""
+    [patch] = axis.patches
+    corners = patch.get_transform().transform(patch.get_path().vertices)
+    frequency = axis.transData.inverted().transform(corners)[:, 0]
+    return min(frequency), max(frequency)
+
+
+def dashed_levels(axis):
+    return [line.get_ydata()[0] for line in axis.lines if line.get_linestyle() == "--"]
+
+
+@pytest.mark.parametrize("bench", ["sparams_high", "noise_high"])
+def test_missing_high_bench_fails(run, tmp_path, bench):
+    shutil.rmtree(run / "spec" / bench)
+    fails(run, tmp_path / "figures", match=f"{bench}/tt: no run folder for corner tt")
+
+
+def test_missing_high_corner_fails(run, tmp_path):
+    shutil.rmtree(run / "spec" / "noise_high" / "ff_cold")
+    fails(run, tmp_path / "figures", match="noise_high/ff_cold: no run folder for corner ff_cold")
+
+
+def test_high_bench_swept_over_the_low_band_fails(run, tmp_path):
+    shutil.copy(run / "spec" / "sparams" / "ss_hot" / "band.s2p", run / "spec" / "sparams_high" / "ss_hot")
+    fails(run, tmp_path / "figures", match="expected a uniform grid from 6 to 10.6 GHz")
+
+
+@pytest.mark.parametrize("row", HIGH_ROWS)
+def test_missing_high_row_fails(run, tmp_path, row):
+    others = {name: limit for name, limit in HIGH_ROWS.items() if name != row}
+    config = write_config(tmp_path / "babuwb.toml", others)
+    side = HIGH_ROWS[row][0]
+    fails(run, tmp_path / "figures", "--config", config, match=f"babuwb.toml: no '{side}' for row {row}")
+
+
+def test_missing_configuration_fails(run, tmp_path):
+    fails(run, tmp_path / "figures", "--config", tmp_path / "absent.toml",
+          match="absent.toml: cannot read its rows")
+
+
+def test_high_values_without_a_row_fail(run, tmp_path):
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if "nf_high_band" not in line))
+    fails(run, tmp_path / "figures", match="no nf_high_band at tt")
+
+
+@pytest.mark.parametrize("name, band, limit", [
+    ("s21", (3.1, 5.0), 9.0),
+    ("s11", (3.1, 5.0), -7.0),
+    ("s21_high", (6.0, 10.6), 9.5),
+    ("s11_high", (6.0, 10.6), -8.0),
+])
+def test_sparameter_figure_shades_its_band_at_its_row_limit(run, tmp_path, name, band, limit):
+    [axis] = drawn(run, write_config(tmp_path / "babuwb.toml", HIGH_ROWS), name)
+    assert shaded(axis) == pytest.approx(band)
+    [line] = axis.collections
+    [segment] = line.get_segments()
+    assert list(segment.ravel()) == pytest.approx([band[0], limit, band[1], limit])
+
+
+def test_high_noise_figure_spans_the_high_band_at_its_row_limit(run, tmp_path):
+    [axis] = drawn(run, write_config(tmp_path / "babuwb.toml", HIGH_ROWS), "noise_figure_high")
+    assert axis.get_xlim() == pytest.approx((6.0, 10.6))
+    assert dashed_levels(axis) == pytest.approx([4.5])
+
+
+def test_high_stability_figure_draws_its_rows_limits(run, tmp_path):
+    k_axis, delta_axis = drawn(run, write_config(tmp_path / "babuwb.toml", HIGH_ROWS), "stability_high")
+    assert dashed_levels(k_axis) == pytest.approx([1.1])
+    assert dashed_levels(delta_axis) == pytest.approx([0.9])
+
+
+@pytest.mark.parametrize("name, label", [
+    ("s21", "tt, least 1.50 dB"),
+    ("s21_high", "tt, least 2.50 dB"),
+    ("s11_high", "tt, greatest 2.50 dB"),
+    ("noise_figure_high", "tt, greatest 2.50 dB"),
+    ("stability_high", "tt, least k 2.500"),
+])
+def test_legend_gives_the_rows_value(run, name, label):
+    axis = drawn(run, CONFIG, name)[0]
+    assert label in [text.get_text() for text in axis.get_legend().get_texts()]

@@ -221,7 +221,9 @@ and record their results in runs/, failures too:
 
 `make datasheet-figures RUN=build/signoff/babuwb SENSITIVITY=runs/sensitivity_lead.csv` draws the
 datasheet's PNGs into doc/figures/ from a signoff run folder, and `make flow` runs the sequencer's
-flow into build/flow.
+flow into build/flow. The high setting's figures (s21_high.png, s11_high.png, noise_figure_high.png
+and stability_high.png) come from the sparams_high and noise_high benches of the same run, with the
+limits of the high rows in signoff/babuwb.toml.
 
 ## Sign-off
 
