@@ -2,14 +2,17 @@
 
 babuwb is a duty-cycled wideband LNA hard macro on IHP SG13G2 for the 3.1 to 5.0 GHz band of an
 automotive UWB ranging receiver. It is a cascode shunt-series feedback amplifier that sleeps at a few
-microamps and wakes to full gain within 200 ns of its enable edge. The supply is 1.14 to 1.26 V over
--40 to 125 C.
+microamps and wakes to full gain within 200 ns of its enable edge. A static pin, band, selects a
+second setting for 6.0 to 10.6 GHz (UWB channels 5 to 14). The supply is 1.14 to 1.26 V over -40 to
+125 C.
 
 ```
- rfin ─┬─ Cin ─┬─ g ── M1 ── x ── M2 ──┬── d ── Ld ── vdd
-       Lin     │       (28 fingers)    │    └─ Cout ── rfout ── Rsh ‖ (Rdamp ── Cdamp) ── vss
-       │       └─ Lf‖Rp ─ fb ─ Cf ─ Rf ┘
-      vss
+ rfin ─┬─ Ls ─┬─ Lg ── in ── Cin ─┬─ g ── M1 ── x ── M2 ──┬── d ─┬─ Ld ── vdd
+       Cm     Lin                 │       (28 fingers)    │      ├─ Ld2 ── d_hi ── Csd ── sw ── Msd (band) ── vss
+       │      │                   │                       │      └─ Cout ── out ── Lo ── rfout
+      vss    vss                  │                       │          out ── Rsh ‖ (Rdamp ── Cdamp) ── vss
+                                  └─ Lf‖Rp ─ fb ─ Cf ─ rf_mid ─ Rf ┘
+                                                       rf_mid ─ Rf2 ── Mfb (band) ── d
  iref ── reference switch ── ref ── Rs ── bias = M3/M4 (cascoded replica, N = 14, Mt returns Rs's current) ── Rbias1 (shorted in precharge) ── Rbias2 ── g
  vdd ── replica switch ── PMOS mirror of a 180 uA share of bias ── vcas (M2 gate, Cbyp) ── Mc (replica of M2) ── Rc (rhigh) ── Me (triode replica of M1) ── vss
  clk, rst_n, enable ── wake_seq (clock gate, synchroniser, counter) ── kit buffers ── sleep_n, precharge ; ready   (supply vdd_seq)
@@ -30,9 +33,10 @@ that the clock's current pulses stay out of the amplifier's bond wire.
 | circuits/bias_mirror.sp | M3, M4, the drain shift Rs with Mt, Rbias in two pieces (Rbias1, Rbias2) |
 | circuits/cascode_bias.sp | replica of M2 (Mc) over Rc (rhigh) on a triode replica of M1 (Me), its current mirror, Cbyp |
 | circuits/wake_switches.sp | sleep clamps, reference, replica supply and Rbias1 switches, local inverters |
-| circuits/babuwb_core.sp | the four blocks above, the drawn core |
+| circuits/band_switches.sp | the high setting's drain switch Sd (Csd, Msd, Rhold), second feedback leg (Mfb, Rf2) and their drivers |
+| circuits/babuwb_core.sp | the five blocks above, the drawn core |
 | circuits/inductor.sp | lumped inductor, Q of 10 at 4 GHz, substrate capacitance at each end |
-| circuits/babuwb_rf.sp | the core with Lin, Ld and Lf |
+| circuits/babuwb_rf.sp | the core with the input ladder (Cm, Ls, Lin, Lg), Ld, Ld2, Lf and Lo |
 | rtl/wake_seq.sv | wake sequencer |
 | layout/babuwb_core.py | the core's layout, drawn from the kit's PCells (`make build`) |
 | flow/ | the sequencer's stock OpenROAD flow (ORFS, platform ihp-sg13g2) and its timing at each corner |
