@@ -472,12 +472,16 @@ SWITCHES = [  # kind, finger width, fingers, gate length, source strips, drain s
 stubs = []
 
 
-def rise(net, x1, y1, x2):
+def track_stub(tracks, found, net, x1, y1, x2):
     """A Metal3 stub from y1 to the net's track, with Via3 there."""
-    low, high = track[net]
+    low, high = tracks[net]
     rect("Metal3", x1, min(y1, low), x2, max(y1, high))
     cuts("Via3", x1, low, x2, high)
-    stubs.append((net, x1, x2))
+    found.append((net, x1, x2))
+
+
+def rise(net, x1, y1, x2):
+    track_stub(track, stubs, net, x1, y1, x2)
 
 
 replica_x = vcas_bus[1] + 3.3
@@ -813,11 +817,7 @@ gap_stubs = []
 
 
 def gap_rise(name, x1, y, x2):
-    """A Metal3 stub from y to a driver track, with Via3 there."""
-    low, high = gap_track[name]
-    rect("Metal3", x1, min(y, low), x2, max(y, high))
-    cuts("Via3", x1, low, x2, high)
-    gap_stubs.append((name, x1, x2))
+    track_stub(gap_track, gap_stubs, name, x1, y, x2)
 
 
 DRIVER_X = mfb.x - 0.1
