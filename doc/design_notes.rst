@@ -2573,3 +2573,32 @@ Sleep in either setting (H5)
    The first release's core took 3.43 uA of supply in the same bench at ff_hot, so the off block
    adds about 0.02 uA, and the high setting 0.066 uA more, which is the drivers' leakage with
    band_on high and the gate current of Msd's 200 um.
+
+Band change while active
+   ``make band-change`` runs benches/band_change.sp at tt on the extracted core with the sequencer:
+   band changes at 131 ns, after ready, with a -30 dBm tone in the setting that the change selects,
+   and the post (babuwb/modes.py) reads the envelope from the band edge (runs/band_up.txt,
+   runs/band_down.txt, revision 099cdc6).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Tone
+        - Before the change
+        - Back within 0.5 dB
+        - Settled tone gain
+      * - 0 to 1
+        - 8 GHz
+        - -14.80 dB
+        - 1.06 ns
+        - 11.33 dB
+      * - 1 to 0
+        - 4 GHz
+        - -3.29 dB
+        - 1.86 ns
+        - 12.37 dB
+
+   No DC node moves with band: Sd's switch node sits at vss and Mfb's drain at d's level in either
+   setting, so the tone settles as fast as the drain network rings. The setting is still meant to
+   change in sleep.
