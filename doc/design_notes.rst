@@ -2578,7 +2578,7 @@ Band change while active
    ``make band-change`` runs benches/band_change.sp at tt on the extracted core with the sequencer:
    band changes at 131 ns, after ready, with a -30 dBm tone in the setting that the change selects,
    and the post (babuwb/modes.py) reads the envelope from the band edge (runs/band_up.txt,
-   runs/band_down.txt, revision 099cdc6).
+   runs/band_down.txt, revision 39f8858).
 
    .. list-table::
       :header-rows: 1
