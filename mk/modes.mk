@@ -56,13 +56,17 @@ endef
 # The record keeps the whole output of signoff sim, failures too.
 define modes_case
 	$(file >$(MODES_BUILD)/$(1).toml,$(call modes_config,$(1),$(2)))
+	$(call record_case,$(1),$(3),$(4))
+endef
+
+define record_case
 	@started=$$(date +%s); \
 	signoff sim $(MODES_BUILD)/$(1).toml $(1) --corner tt > $(MODES_BUILD)/$(1).log 2>&1; status=$$?; \
-	{ echo "# Written by make $(3) on $$(date -u +%F): $(4), tt"; \
+	{ echo "# Written by make $(2) on $$(date -u +%F): $(3), tt"; \
 	  echo "# signoff sim $(MODES_BUILD)/$(1).toml $(1) --corner tt, exit status $$status after $$(( $$(date +%s) - started )) s"; \
-	  cat $(MODES_BUILD)/$(1).log; } > runs/$(subst -,_,$(3)).txt; \
-	cat runs/$(subst -,_,$(3)).txt; \
-	grep -q '^$(1) tt: .*=' $(MODES_BUILD)/$(1).log || { echo "make $(3): no figures were printed"; exit 1; }; \
+	  cat $(MODES_BUILD)/$(1).log; } > runs/$(subst -,_,$(2)).txt; \
+	cat runs/$(subst -,_,$(2)).txt; \
+	grep -q '^$(1) tt.*=' $(MODES_BUILD)/$(1).log || { echo "make $(2): no figures were printed"; exit 1; }; \
 	exit $$status
 endef
 
@@ -88,12 +92,5 @@ endef
 
 define band_case
 	$(file >$(MODES_BUILD)/$(1).toml,$(call band_config,$(1),$(2),$(3)))
-	@started=$$(date +%s); \
-	signoff sim $(MODES_BUILD)/$(1).toml $(1) --corner tt > $(MODES_BUILD)/$(1).log 2>&1; status=$$?; \
-	{ echo "# Written by make $(subst _,-,$(1)) on $$(date -u +%F): $(4), tt"; \
-	  echo "# signoff sim $(MODES_BUILD)/$(1).toml $(1) --corner tt, exit status $$status after $$(( $$(date +%s) - started )) s"; \
-	  cat $(MODES_BUILD)/$(1).log; } > runs/$(1).txt; \
-	cat runs/$(1).txt; \
-	grep -q '^$(1) tt.*=' $(MODES_BUILD)/$(1).log || { echo "make $(subst _,-,$(1)): no figures were printed"; exit 1; }; \
-	exit $$status
+	$(call record_case,$(1),$(subst _,-,$(1)),$(4))
 endef
