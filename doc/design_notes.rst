@@ -2602,3 +2602,41 @@ Band change while active
    No DC node moves with band: Sd's switch node sits at vss and Mfb's drain at d's level in either
    setting, so the tone settles as fast as the drain network rings. The setting is still meant to
    change in sleep.
+
+Crossings with the high setting
+   ``make crossings`` now runs the high setting's sparams and noise benches too. Run on revision
+   9b8f309, it met every row at the six crossings (runs/crossings.txt). The low setting
+   at ss, bcs, 125 C read S21 10.42 dB and NF 3.90 dB against the bias headroom's 10.3 and 4.0 dB.
+   The high setting's closest figures are also there: S21 9.13 dB and NF 4.79 dB, against 9 and
+   5 dB.
+
+   The wake bench was left out of that record. Its tone-delay variants, which wake_time_phase asks for
+   at tt alone, were run at every crossing as well, four more runs of about 8 minutes for each
+   crossing, so the make run with the wake bench was stopped after the six plain wake runs had
+   finished. That run had the same circuits and GDS. Its post logs (not kept in the repository) read
+   as follows, and the tone-delay variants were not run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Crossing
+        - Tone gain at 4 GHz
+        - Wake time
+      * - ss_cold_bcs
+        - 12.14 dB
+        - 26.4 ns
+      * - ff_hot_low
+        - 11.12 dB
+        - 18.0 ns
+      * - ss_hot_bcs
+        - 10.80 dB
+        - 22.7 ns
+      * - ff_cold_wcs
+        - 13.33 dB
+        - 27.4 ns
+      * - tt_cold
+        - 12.74 dB
+        - 28.6 ns
+      * - tt_hot
+        - 11.46 dB
+        - 22.9 ns
