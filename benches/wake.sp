@@ -19,9 +19,10 @@ set num_threads=1
 save v(rfout) v(enable) v(ready) v(vdd) i(Vdd) i(Vref_out)
 * ngspice drops trtol to 1 for XSPICE devices, which more than doubled this run; the 10 ps limit already bounds the error
 set xtrtol=7
-tran 10p 400n
-meas tran idd_avg avg i(Vdd) from=300n to=400n
-meas tran iref_avg avg i(Vref_out) from=300n to=400n
+* Ready rises near 100 ns, so the run stops at 250 ns and both windows are its last 100 ns
+tran 10p 250n
+meas tran idd_avg avg i(Vdd) from=150n to=250n
+meas tran iref_avg avg i(Vref_out) from=150n to=250n
 let p_active_mw = -1e3*(idd_avg + iref_avg)*v(vdd)[0]
 print p_active_mw
 write wake.raw v(rfout) v(enable) v(ready)

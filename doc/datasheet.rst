@@ -133,17 +133,18 @@ enable raised just after a rising clock edge, the longest case.
      - ff_cold
      - ff_hot
    * - Tone within 0.5 dB (wake time)
-     - 26.1 ns
-     - 37.4 ns
-     - 31.8 ns
-     - 19.5 ns
-     - 16.4 ns
+     - 26.2 ns
+     - 37.3 ns
+     - 32.0 ns
+     - 19.6 ns
+     - 17.0 ns
 
 The precharge ends and ready rises at the fifth gated clock edge after enable (the Active row above),
 80 ns after it in the benches, so the tone is within 0.5 dB well before ready at every corner.
-At tt the wake time reads 26.06 to 26.10 ns with the tone delayed by 0, 62.5, 125 and 187.5 ps.
+At tt the wake time reads 26.15 to 26.19 ns with the tone delayed by 0, 62.5, 125 and 187.5 ps.
 A 5 ns drop of enable after ready and a 20 ns pulse of rst_n both run a full precharge again, with
-the tone back within 0.5 dB after 21.0 and 26.8 ns at tt (runs/rewake.txt, runs/reset_case.txt).
+the tone back within 0.5 dB after 21.0 and 26.8 ns at tt (runs/rewake.txt, runs/reset_case.txt,
+run before the high setting's network and not rerun).
 
 Clock spur
 ~~~~~~~~~~
@@ -151,8 +152,8 @@ Clock spur
 The sequencer and its switch buffers take their supply from vdd_seq, bonded apart from vdd, and the
 clock gate stays closed while ready is high. With each supply pin behind 1 nH and 0.5 ohm of bond
 wire and the routed sequencer simulated from the kit cells' layouts, the clock's 64th harmonic
-(3993.6 MHz) at the output reads -123.11 dBm in ready at tt, -135.78 dBm referred to the input by
-S21 at that frequency, against a project limit of -100 dBm, 13 dB under the thermal noise of a
+(3993.6 MHz) at the output reads -135.90 dBm in ready at tt referred to the input by S21 at that
+frequency, against a project limit of -100 dBm, 13 dB under the thermal noise of a
 500 MHz channel. The bench's vss is ideal, so the figure leaves out a shared ground bond and the
 substrate. With the clock gate open in ready and one shared vdd the same bench read -82.64 dBm, and
 with the gate closed and one shared vdd -98.09 dBm (doc/design_notes.rst, "Clock spur in reception
@@ -161,11 +162,11 @@ with the gate closed and one shared vdd -98.09 dBm (doc/design_notes.rst, "Clock
 Characteristics
 ---------------
 
-The figures are from the clean-clone CI run of revision 109433f on 2026-12-24 (``.ci/run``, its tables
+The figures are from the clean-clone CI run of revision 02680aa on 2026-12-25 (``.ci/run``, its tables
 build/signoff/babuwb/spec/values.csv and build/signoff/babuwb_core/spec/values.csv), at the corners
 below. Transistor figures are from the extracted core, simulated finger by finger with the kit's RF
-model, with the off-core inductors as lumped models of Q 10 at 4 GHz and 100 fF of pad capacitance at
-each port.
+model, with the off-core inductors as lumped models of Q 10 at 4 GHz, the kit's MIM for Cm, and 100 fF
+of pad capacitance at each port. The table below is the low setting (band low).
 
 .. list-table::
    :header-rows: 1
@@ -212,13 +213,13 @@ each port.
      - Bench of the run
    * - S21 over 3.1 to 5.0 GHz
      - at least 9 dB
-     - 11.03 dB
+     - 10.92 dB
      - ff_hot
      - extraction
      - sparams
    * - S11 over 3.1 to 5.0 GHz
      - at most -7 dB
-     - -8.75 dB
+     - -8.63 dB
      - ss_hot
      - extraction
      - sparams
@@ -230,37 +231,37 @@ each port.
      - noise
    * - Rollet k, 0.1 to 20 GHz
      - above 1
-     - 1.172
+     - 1.274
      - ss_cold
      - extraction
      - sparams
    * - \|Delta\|, 0.1 to 20 GHz
      - below 1
-     - 0.880
-     - ff_cold
+     - 0.901
+     - ss_cold
      - extraction
      - sparams
    * - Tone gain at 4 GHz, whole circuit with the sequencer, tt
      - at least 9 dB
-     - 12.83 dB
+     - 12.37 dB
      - tt
      - extraction
      - wake
    * - Tone gain at 4 GHz, every corner
      - at least 9 dB
-     - 11.74 dB
+     - 11.29 dB
      - ff_hot
      - extraction
      - wake
    * - Wake time
      - at most 200 ns
-     - 37.4 ns
+     - 37.3 ns
      - ss_cold
      - extraction
      - wake
    * - Sleep current
      - at most 5 uA
-     - 3.43 uA
+     - 3.45 uA
      - ff_hot
      - extraction, routed sequencer, kit cells from their layouts
      - sleep
@@ -272,20 +273,20 @@ each port.
      - wake
    * - S21, 20 mismatch samples
      - at least 9 dB
-     - 12.05 dB
+     - 11.88 dB
      - tt
      - extraction
      - sparams
    * - Mirror current, sigma over mean, 20 samples
      - at most 0.033
-     - 0.0185
+     - 0.0222
      - tt
      - extraction
      - sparams
    * - Model S21 at 4 GHz against the whole circuit
      - at most 0.5 dB
-     - 0.045 dB
-     - ff_cold
+     - 0.090 dB
+     - ss_hot
      - model against the extraction
      - model
    * - Sequencer testbench failures
@@ -320,22 +321,16 @@ each port.
      - flow
    * - S21 of babuwb_core's own configuration
      - at least 9 dB
-     - 11.03 dB
+     - 10.92 dB
      - ff_hot
      - extraction
      - babuwb_core sparams
    * - Flatness (stretch)
      - at most 1 dB
-     - 0.81 dB
+     - 0.38 dB
      - tt
      - extraction
      - sparams
-   * - IIP3 (stretch)
-     - at least -10 dBm
-     - +1.87 dBm
-     - tt
-     - extraction
-     - iip3
    * - Core current against 14 times the reference (project row)
      - within 1.5 %
      - +0.83 %
@@ -344,52 +339,113 @@ each port.
      - sparams
    * - Rollet k, 0.1 to 40 GHz (project row)
      - above 1
-     - 1.172
+     - 1.275
      - ss_cold
      - extraction
      - sparams_wide
    * - \|Delta\|, 0.1 to 40 GHz (project row)
      - below 1
-     - 0.915
-     - ff_cold
+     - 0.992
+     - ss_cold
      - extraction
      - sparams_wide
-   * - Sleep current of the supply and the reference pin together (project row)
+   * - Sleep current of the supply and the reference pin together, band low and high (project row)
      - at most 5 uA
-     - 3.97 uA
-     - ff_hot
+     - 4.05 uA
+     - ff_hot, band high
      - extraction, routed sequencer, kit cells from their layouts
      - sleep
    * - Wake time, partial precharge short (project row)
      - at most 40 ns
-     - 37.4 ns
+     - 37.3 ns
      - ss_cold
      - extraction
      - wake
    * - Wake time at tone delays of 0, 62.5, 125 and 187.5 ps (project row)
      - at most 40 ns
-     - 26.10 ns
-     - tt, delay 0
+     - 26.19 ns
+     - tt, delay 62.5 ps
      - extraction
      - wake
    * - Clock spur at 3993.6 MHz in ready, referred to the input (project row)
      - at most -100 dBm
-     - -135.78 dBm
+     - -135.90 dBm
      - tt
      - extraction, routed sequencer on vdd_seq, each supply pin behind 1 nH and 0.5 ohm
      - spur
    * - Model NF against the noise bench, active (project row)
      - within 0.3 dB
-     - 0.021 dB
-     - ff_hot
+     - 0.008 dB
+     - ss_hot
      - model against the extraction
      - model
    * - Model NF against the noise bench, in precharge (project row)
      - within 0.3 dB
-     - 0.023 dB
-     - ff_hot
+     - 0.006 dB
+     - ss_hot
      - model against the extraction
      - model
+
+IIP3 (stretch, at least -10 dBm) is a make target (``make iip3``, runs/iip3.txt), last run before
+the high setting's network and not rerun.
+
+High setting
+------------
+
+With band high, Sd closes and puts Ld2 (2.1 nH) through its 3 pF MIM in parallel with Ld, and Mfb
+adds Rf2 (2.5 kohm) beside Rf. The input ladder and Lo are the same in both settings. Its rows are
+the project's own, carried from the specification's numbers to 6.0 to 10.6 GHz, and come from the
+same CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 min
+     - S11 max
+     - NF max
+     - k min
+     - \|Delta\| max
+   * - tt
+     - 10.79 dB
+     - -9.18 dB
+     - 3.58 dB
+     - 1.322
+     - 0.896
+   * - ss_cold
+     - 11.32 dB
+     - -8.88 dB
+     - 2.90 dB
+     - 1.300
+     - 0.901
+   * - ss_hot
+     - 9.66 dB
+     - -8.31 dB
+     - 4.58 dB
+     - 1.389
+     - 0.898
+   * - ff_cold
+     - 10.88 dB
+     - -8.83 dB
+     - 3.00 dB
+     - 1.303
+     - 0.894
+   * - ff_hot
+     - 9.60 dB
+     - -9.12 dB
+     - 4.65 dB
+     - 1.376
+     - 0.891
+
+The limits are at least 9 dB of S21, at most -7 dB of S11 and 5 dB of NF over 6.0 to 10.6 GHz, and k
+above 1 with \|Delta\| below 1 over 0.1 to 20 GHz. With Sd on, Ld2 and the MIM resonate in series
+at 1.86 to 2.09 GHz, where k stays above 1.5. At tt the 8 GHz tone gain with the sequencer is
+TONE_HIGH dB (at least 9 dB) and the active power POWER_HIGH mW (at most 24 mW). In sleep at ff_hot
+the supply and the reference pin take 4.05 uA with band high, against 3.98 uA with band low.
+
+band is meant to change in sleep. A change while active brings the tone within 0.5 dB of its settled
+level 1.06 ns after a change to the high setting and 1.86 ns after a change back, at tt
+(runs/band_up.txt, runs/band_down.txt).
 
 Curves
 ------
@@ -410,6 +466,18 @@ in its footer. The sensitivity loss comes from the model's table runs/sensitivit
 .. image:: figures/stability.png
    :alt: Rollet k and |Delta| from 0.1 to 20 GHz
 
+.. image:: figures/s21_high.png
+   :alt: S21 in the high setting at the five corners
+
+.. image:: figures/s11_high.png
+   :alt: S11 in the high setting at the five corners
+
+.. image:: figures/noise_figure_high.png
+   :alt: NF in the high setting at the five corners
+
+.. image:: figures/stability_high.png
+   :alt: Rollet k and |Delta| in the high setting from 0.1 to 20 GHz
+
 .. image:: figures/wake.png
    :alt: output tone envelope after the enable edge
 
@@ -420,11 +488,12 @@ Duty cycling
 ------------
 
 The Python model (babuwb/model.py) composes the amplifier from block runs of the extracted core at
-each corner and agrees with the whole circuit's S21 at 4 GHz within 0.045 dB and with its NF over
-the band within 0.023 dB, active and in precharge, in the CI run above. For a burst schedule it gives the loss of
+each corner and agrees with the whole circuit's S21 at 4 GHz within 0.090 dB and with its NF over
+the band within 0.008 dB, active and in precharge, in the CI run above. For a burst schedule it gives the loss of
 sensitivity against an amplifier that is always on, with a receiver of 10 dB NF after the LNA and the
 amplifier's gain and NF at each instant of the wake, and the supply energy. From runs/bursts.txt
-(``make bursts`` on the circuits and model of revision 109433f, 2026-12-24):
+(``make bursts`` on the circuits and model of revision 109433f, 2026-12-24, before the high
+setting's network, not rerun since):
 
 .. list-table::
    :header-rows: 1

@@ -8,7 +8,8 @@ it, with what that run showed. Runs are of the extracted core, at the corners of
 from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) for the rows up to E3,
 from that of revision 482fdda on the same day for the rows D1 to D9, and from that of revision
 890f347 on the same day for the rows C1 to C3 and the headroom plan's B1 and B2, and from that of
-revision 109433f on the same day for the rows D4, D5, D7, D8 and H4, unless another run is named. The headroom plan's B1 and B2 are findings of the review of the headroom plan, apart from
+revision 109433f on the same day for the rows D4, D5, D7, D8 and H4, and from that of revision
+02680aa on 2026-12-25 for the rows H1, H2, H3, H5 and H6, unless another run is named. The headroom plan's B1 and B2 are findings of the review of the headroom plan, apart from
 the rows B1 and B2 above them. The figures of rows R1 to E3 are those of the first release.
 
 .. list-table::
@@ -217,26 +218,26 @@ the rows B1 and B2 above them. The figures of rows R1 to E3 are those of the fir
      - the off high-band switches on the ports pull the drain resonance from 4.8 toward 4.2 GHz; S11 at 5 GHz near -6.4 dB at ss_hot
      - binding row
      - the low band retuned with the off branches and the ladder in place, Coff from the kit's models and the extraction; Msd cut from 400 to 200 um once drawn, because its off capacitance and 86 fF of wiring on sw detuned the low band (design notes, "High-band setting", attempts 4 and 5)
-     - every locked row in the CI run; the low setting at the ss, bcs, 125 C crossing on the harness of the design notes
-     - S11 -8.63 dB at worst (ss_hot), S21 10.92 dB at worst (ff_hot) on the harness; at the crossing S21 10.42 dB and NF 3.90 dB against the bias headroom's 10.3 and 4.0 dB; with the 400 um switch drawn, s21_band had read 8.06 dB at ss_hot
+     - every locked row in the CI run; ``make crossings`` (runs/crossings.txt) for the ss, bcs, 125 C crossing
+     - every locked row met: S11 -8.63 dB at worst (ss_hot), S21 10.92 dB (ff_hot), NF 3.76 dB (ff_hot); at the crossing S21 10.42 dB and NF 3.90 dB against the bias headroom's 10.3 and 4.0 dB; with the 400 um switch drawn, s21_band had read 8.06 dB at ss_hot
    * - H2
      - a switch at the input costs 1 dB of NF at 6 GHz, and one shunt resonator gives -7.4 dB at both edges of a 1.77 to 1 band
      - high-band rows
      - no switch at the input; one fixed ladder from the pad (shunt Cm, series Ls, shunt Lin, series Lg) for 3.1 to 10.6 GHz, off the core
      - nf_high_band and s11_high_band at every corner; the low-band rows with the ladder in place
-     - NF at most 4.65 dB (ff_hot) and S11 at most -8.31 dB (ss_hot) in the high setting (``signoff sim`` of sparams_high and noise_high at the five corners, revision 099cdc6)
+     - NF at most 4.65 dB (ff_hot) and S11 at most -8.31 dB (ss_hot) in the high setting; low-band NF 3.76 dB with the ladder in place
    * - H3
      - Ld of 3.6 nH with Ld2 of 1.0 nH resonates the drain at 10.7 GHz, not near 8 GHz
      - high-band S21
      - Ld2 of 2.1 nH behind the 3 pF MIM; with Sd on, the series resonance of Ld2 and the MIM lies near 2 GHz
      - s21_high_band and stability_k_high at every corner
-     - S21 at least 9.60 dB (ff_hot) in the high setting; k at least 1.30 over 0.1 to 20 GHz and above 1.54 from 1 to 4 GHz, where the series resonance sits at 1.86 to 2.09 GHz (same runs as H2)
+     - S21 at least 9.60 dB (ff_hot) in the high setting; k at least 1.30 over 0.1 to 20 GHz and above 1.54 from 1 to 4 GHz, where the series resonance sits at 1.86 to 2.09 GHz (the CI run's sparams_high Touchstone files)
    * - H5
      - the sleep row had no room left for the replica's off path, the band drivers and the switches' gate current
      - sleep row
      - each new leg held at ff_hot; the sum of supply and reference pin a project row in both settings
      - sleep_current_total at ff_hot with band at 0 and 1
-     - 3.983 uA with band low and 4.049 uA with band high against 5 uA; the block adds about 0.02 uA off and 0.066 uA more on (``signoff sim`` of sleep at ff_hot, revision 39f8858; design notes)
+     - 3.983 uA with band low and 4.049 uA with band high against 5 uA; the block adds about 0.02 uA off and 0.066 uA more on (design notes)
    * - H6
      - a two-inductor input match reaches only -6.4 dB of S11 at 10.6 GHz
      - high-band S11

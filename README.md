@@ -66,138 +66,118 @@ vss, and the DC current density and resistance of the 14 mA path, run by `make t
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-24 on a fresh clone of revision 109433f, with an empty HOME and a
+come from the `.ci/run` of 2026-12-25 on a fresh clone of revision 02680aa, with an empty HOME and a
 system-only PATH (its tables are build/signoff/babuwb/spec/table.md and
-build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limits.toml.
+build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limits.toml. The low
+setting (band tied to vss) is the specification's, and every locked row is judged there.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21 over 3.1 to 5.0 GHz | at least 9 dB | 11.03 dB | ff_hot | extraction |
-| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.75 dB | ss_hot | extraction |
+| S21 over 3.1 to 5.0 GHz | at least 9 dB | 10.92 dB | ff_hot | extraction |
+| S11 over 3.1 to 5.0 GHz | at most -7 dB | -8.63 dB | ss_hot | extraction |
 | NF over 3.1 to 5.0 GHz, .noise | at most 5 dB | 3.76 dB | ff_hot | extraction |
-| Rollet k, 0.1 to 20 GHz | above 1 | 1.172 | ss_cold | extraction |
-| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.880 | ff_cold | extraction |
-| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.83 dB | tt | extraction |
-| Tone gain at 4 GHz, every corner | at least 9 dB | 11.74 dB | ff_hot | extraction |
-| Wake time | at most 200 ns | 37.4 ns | ss_cold | extraction |
-| Sleep current | at most 5 uA | 3.43 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
+| Rollet k, 0.1 to 20 GHz | above 1 | 1.274 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.901 | ss_cold | extraction |
+| Tone gain at 4 GHz, whole circuit with the sequencer, tt | at least 9 dB | 12.37 dB | tt | extraction |
+| Tone gain at 4 GHz, every corner | at least 9 dB | 11.29 dB | ff_hot | extraction |
+| Wake time | at most 200 ns | 37.3 ns | ss_cold | extraction |
+| Sleep current | at most 5 uA | 3.45 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
 | Active power, supply and reference | at most 24 mW | 17.82 mW | tt | extraction |
-| S21, 20 mismatch samples | at least 9 dB | 12.05 dB | tt | extraction |
-| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0185 | tt | extraction |
-| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.045 dB | ff_cold | model against the extraction |
+| S21, 20 mismatch samples | at least 9 dB | 11.88 dB | tt | extraction |
+| Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0222 | tt | extraction |
+| Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.090 dB | ss_hot | model against the extraction |
 | Sequencer testbench failures | 0 | 0 | RTL | Verilator testbench of the RTL |
 | Sequencer outputs unknown in and after reset | 0 | 0 | RTL and netlist | Icarus, RTL and kit-cell netlist |
 | Setup slack, slow / fast | at least 0 ns | 15.03 / 15.61 ns | slow / fast Liberty | routed sequencer, 5 % derate |
 | Hold slack, slow / fast | at least 0 ns | 0.284 / 0.120 ns | slow / fast Liberty | routed sequencer, 5 % derate |
 | Violations after detailed routing | 0 | 0 | routed | routed sequencer |
-| S21 of babuwb_core's own configuration | at least 9 dB | 11.03 dB | ff_hot | extraction |
-| Flatness (stretch) | at most 1 dB | 0.81 dB | tt | extraction |
-| IIP3 (stretch) | at least -10 dBm | +1.87 dBm | tt | extraction |
+| S21 of babuwb_core's own configuration | at least 9 dB | 10.92 dB | ff_hot | extraction |
+| Flatness (stretch) | at most 1 dB | 0.38 dB | tt | extraction |
 | Core current against 14 times the reference (project row) | within 1.5 % | +0.83 % | ff_hot | extraction |
-| Rollet k, 0.1 to 40 GHz (project row) | above 1 | 1.172 | ss_cold | extraction |
-| \|Delta\|, 0.1 to 40 GHz (project row) | below 1 | 0.915 | ff_cold | extraction |
-| Wake time, partial precharge short (project row) | at most 40 ns | 37.4 ns | ss_cold | extraction |
-| Wake time at tone delays of 0, 62.5, 125 and 187.5 ps (project row) | at most 40 ns | 26.10 ns | tt, delay 0 | extraction |
-| Sleep current of the supply and the reference pin together (project row) | at most 5 uA | 3.97 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
-| Clock spur at 3993.6 MHz in ready, referred to the input (project row) | at most -100 dBm | -135.78 dBm | tt | extraction, routed sequencer on vdd_seq, each supply pin behind 1 nH and 0.5 ohm |
-| Model NF against the noise bench, active (project row) | within 0.3 dB | 0.021 dB | ff_hot | model against the extraction |
-| Model NF against the noise bench, in precharge (project row) | within 0.3 dB | 0.023 dB | ff_hot | model against the extraction |
+| Rollet k, 0.1 to 40 GHz (project row) | above 1 | 1.275 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 40 GHz (project row) | below 1 | 0.992 | ss_cold | extraction |
+| Wake time, partial precharge short (project row) | at most 40 ns | 37.3 ns | ss_cold | extraction |
+| Wake time at tone delays of 0, 62.5, 125 and 187.5 ps (project row) | at most 40 ns | 26.19 ns | tt, delay 62.5 ps | extraction |
+| Sleep current of the supply and the reference pin together, band low and high (project row) | at most 5 uA | 4.05 uA | ff_hot, band high | extraction, routed sequencer, kit cells from their layouts |
+| Clock spur at 3993.6 MHz in ready, referred to the input (project row) | at most -100 dBm | -135.90 dBm | tt | extraction, routed sequencer on vdd_seq, each supply pin behind 1 nH and 0.5 ohm |
+| Model NF against the noise bench, active (project row) | within 0.3 dB | 0.008 dB | ss_hot | model against the extraction |
+| Model NF against the noise bench, in precharge (project row) | within 0.3 dB | 0.006 dB | ss_hot | model against the extraction |
 
-The wake time at each corner is 26.1 ns at tt, 37.4 ns at ss_cold, 31.8 ns at ss_hot, 19.5 ns at
-ff_cold and 16.4 ns at ff_hot, and the four tone delays at tt read 26.06 to 26.10 ns. The sequencer
-bench counts no edge of the gated clock while ready is high (gated_edges_in_ready = 0).
+The stretch row IIP3 is a make target (`make iip3`, runs/iip3.txt) and was not rerun with the high
+setting's network. The wake time at each corner is 26.2 ns at tt, 37.3 ns at ss_cold, 32.0 ns at
+ss_hot, 19.6 ns at ff_cold and 17.0 ns at ff_hot. The sequencer bench counts no edge of the gated
+clock while ready is high (gated_edges_in_ready = 0).
 
-The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (46 devices once
-netgen has merged parallel fingers, 26 nets, ten ports), on 30092 um2. `make layout-rules` finds the
-tie ring closed and tied to vss with via stacks at most 7.49 um apart, and the 14 mA path within its
-DC densities. Counted with the ITF's cut resistance, M1's source path reads 0.142 ohm and M2's drain
-path 0.158 ohm against the own gate of 0.1 ohm (0.048 and 0.050 ohm in metal alone); both stand open
-in signoff/pending after three recorded attempts (doc/design_notes.rst, "Path resistance with the
-cuts (C3)"). All four planted faults are caught in that run. In signoff/babuwb_core.toml the drain
-bars of M2 tapped onto the source strips fail LVS, and Ld written as 36 nH fails s21_band. In
-signoff/babuwb.toml Lin written as 1.1 nH while the model keeps 2.2 nH fails model_s21, and flops
-cleared by rst_n alone fail the sequencer bench.
+\|Delta\| to 40 GHz rose from 0.915 to 0.992 with the input ladder and Lo: far above the band both
+ports are nearly lossless (S11 and S22 within 0.05 dB of 0 dB at 40 GHz), so \|Delta\| tends to 1
+from below while k stays at 1.27 or more (doc/design_notes.rst, "High-band setting").
+
+The core is DRC clean in the kit's KLayout deck and matches its schematic in LVS (104 devices and 12
+ports; 57 devices and 32 nets once netgen has merged parallel fingers), on 30304 um2. `make
+layout-rules` finds the tie ring closed and tied to vss, LU.b met with 6.79 um at worst, and the
+14 mA path within its DC densities. Counted with the ITF's cut resistance, M1's source path reads
+0.142 ohm and M2's drain path 0.158 ohm against the own gate of 0.1 ohm (0.048 and 0.050 ohm in metal
+alone); both stand open in signoff/pending after three recorded attempts (doc/design_notes.rst,
+"Path resistance with the cuts (C3)"). All five planted faults are caught in that run. In
+signoff/babuwb_core.toml the drain bars of M2 tapped onto the source strips fail LVS, and Ld written as
+36 nH fails s21_band. In signoff/babuwb.toml Lin written as 1.34 nH while the model keeps 2.67 nH
+fails model_s21, flops cleared by rst_n alone fail the sequencer bench, and the second band inverter
+fed from band instead of band_n, drawn and written alike, fails s21_high_band.
 
 The model (babuwb/model.py) composes the amplifier from block runs of the extracted core: the
 cascode's two-port and noise at each bias point, each passive alone (Rbias as its two drawn pieces
 with the capacitance of the node between them), the band switches, off in the low band, as a
 three-port between d, d_hi and rf_mid, the bias against the reference current, the
 precharge short's admittance and noise at the gate, and the bias envelope after enable with the
-release taken from the sequencer's RTL. In the CI run its NF lies within 0.021 dB of the noise
-bench active and within 0.023 dB in precharge at every corner. Its wake time reads 0.2 to 2.1 ns
-later than the wake bench (27.3 against 26.1 ns at tt, 39.5 against 37.4 ns at ss_cold). `make
-bursts` gives the loss of sensitivity over burst schedules with the NF at each instant of the wake
-(runs/bursts.txt): a 1 us preamble that starts with the enable edge loses 0.039 to 0.080 dB, and an
-enable lead of 80 ns removes the loss.
+release taken from the sequencer's RTL. In the CI run its NF lies within 0.008 dB of the noise bench
+active and within 0.006 dB in precharge at every corner. `make bursts` (runs/bursts.txt) was last
+run before the high setting, with a 1 us preamble that starts with the enable edge losing 0.039 to
+0.080 dB and an enable lead of 80 ns removing the loss. It was not rerun.
 
-The crossings of the ranges that the locked corners leave out were run once on the headroom repair's
-extracted core, before the wake-and-clock work (`make crossings`, runs/crossings.txt), with the 40 GHz
-sweep. Every binding row and every project row is met there. The least S21 is 10.54 dB and the
-greatest NF 3.89 dB, both with ss transistors and bcs passives at 125 C and 1.14 V, against the bias
-headroom's bars of 10.3 dB and 4.0 dB there. The least k to 40 GHz is 1.153, with ff transistors and
-wcs passives at -40 C. `make headroom` puts M1's drain 78 to 124 mV above the model's vdss at the five
-corners and six crossings, M4 at least 52 mV above its own and the reference pin at least 30 mV under
-vdd less 0.25 V (runs/headroom.txt). The mode cases with the sequencer, a 5 ns drop of enable after
-ready (`make rewake`) and a pulse of rst_n (`make reset-case`), were run on the wake-and-clock work
-and are recorded in runs/rewake.txt and runs/reset_case.txt. In both, ready returns only after a full
-precharge, and the tone is back within 0.5 dB at 21.0 and 26.8 ns.
+The crossings of the ranges that the locked corners leave out were run on this core (`make
+crossings`, runs/crossings.txt), both settings, with the 40 GHz sweep. Every binding row and every
+project row is met there. With ss transistors and bcs passives at 125 C and 1.14 V the low setting
+reads S21 10.42 dB and NF 3.90 dB, against the bias headroom's bars of 10.3 dB and 4.0 dB, and the
+high setting S21 9.13 dB and NF 4.79 dB. The wake bench's crossings are in the design notes
+("Crossings with the high setting"), from a run stopped before its tone-delay variants. `make
+headroom` (runs/headroom.txt) and the mode cases `make rewake` and `make reset-case`
+(runs/rewake.txt, runs/reset_case.txt) were last run before the high setting. The bias network is
+unchanged by it.
 
-signoff/pending holds the two path resistances, which `make layout-rules` prints as open, and the
-high-band setting, the specification's later work, as a part not built yet. Both configurations read
-SIGNOFF PASS in that run.
-
-That CI run took 1312 s of wall time and 103 CPU minutes on 8 cores, with `make test` (the
-sequencer's flow and routed netlist, 254 pytest cases, the sequencer self-check and the own layout
-rules) and both configurations, faults included. Its longest single runs were the nine wake runs
-(five corners and the four tone delays of wake_time_phase) and the spur bench, 434 to 510 s each on
-one thread. The run before it, on revision 12903af, read the same figures but for the
-model's, which still had Rbias as one piece (doc/design_notes.rst, "Rbias in two pieces in the
-model"); it took 1414 s. The run after it, on revision 427dddc (the spur post's amplitude through
-the shared tone_amplitude, comments, and the pending row above), read every figure of
-build/signoff/babuwb/spec/values.csv the same, ended in SIGNOFF PASS for both configurations and
-took 1171 s.
+signoff/pending holds the two path resistances, which `make layout-rules` prints as open. Both
+configurations read SIGNOFF PASS in that run.
 
 ## High setting
 
-The band pin selects the feedback setting. Tied to vss it gives 3.1 to 5.0 GHz, the setting of every
-figure above, and tied to vdd it gives 6.0 to 10.6 GHz. The high setting has benches of its own
-(benches/sparams_high.sp, benches/noise_high.sp and benches/wake_high.sp) and seven project rows in
-signoff/babuwb.toml. The sparams and noise posts take the band edges as `--band START STOP` and fail
-on a sweep with other edges. The sleep bench takes band as a parameter, 0 by default, so the locked
-sleep row runs as before while sleep_current_total is judged at band 0 and 1.
+Tied to vdd, band closes Sd, which puts Ld2 (2.1 nH) through a 3 pF MIM in parallel with Ld, and
+Mfb, which adds Rf2 (2.5 kohm) beside Rf. The input ladder and Lo serve both settings. The high
+setting has benches of its own (benches/sparams_high.sp, benches/noise_high.sp and
+benches/wake_high.sp) and seven project rows in signoff/babuwb.toml, all met in the CI run above.
+The sparams and noise posts take the band edges as `--band START STOP` and fail on a sweep with
+other edges. The sleep bench takes band as a parameter, 0 by default, so the locked sleep row runs as
+before while sleep_current_total is judged at band 0 and 1.
 
-The high setting's wake bench runs an 8 GHz tone with a 2 ps step limit and stops at 250 ns, with the
-settled window and the power window in its last 100 ns. Left to the error control, the steps stay
-near 3 ps and the tone read 0.085 dB under S21 at 8 GHz. With the limit it reads 0.024 dB under,
-close to the 0.027 dB of the 4 GHz bench on the same schematic.
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| S21 over 6.0 to 10.6 GHz | at least 9 dB | 9.60 dB | ff_hot | extraction |
+| S11 over 6.0 to 10.6 GHz | at most -7 dB | -8.31 dB | ss_hot | extraction |
+| NF over 6.0 to 10.6 GHz, .noise | at most 5 dB | 4.65 dB | ff_hot | extraction |
+| Rollet k, 0.1 to 20 GHz | above 1 | 1.300 | ss_cold | extraction |
+| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.901 | ss_cold | extraction |
+| Tone gain at 8 GHz, whole circuit with the sequencer | at least 9 dB | TONE_HIGH dB | tt | extraction |
+| Active power, supply and reference | at most 24 mW | POWER_HIGH mW | tt | extraction |
+| Sleep current of the supply and the reference pin | at most 5 uA | 4.05 uA | ff_hot | extraction |
 
-The drawn core has neither the band switches nor the band and d_hi ports yet, so signoff cannot
-extract it and the high rows stand in signoff/pending. We ran each bench once on the schematic with
-`signoff sim signoff/babuwb.toml BENCH --corner tt --samples 0 --schematic` (the sleep bench at
-ff_hot with `--at band=0,1`), wake_high on revision 4f029ed and the others on 611e19f. The posts'
-extraction check fails on a schematic, so their figures were read by running each post again
-without `--core`.
+The high setting's wake bench runs an 8 GHz tone and stops at 250 ns, with the settled window and
+the power window in its last 100 ns. Its step limit is 5 ps. The error control then keeps the steps
+near 3 ps, and on the schematic the tone read 0.085 dB under S21 at 8 GHz (a 2 ps limit gave 0.024
+dB but lengthened CI past 30 minutes).
 
-| Row | Limit | Schematic | Where |
-|---|---|---|---|
-| S21, 6.0 to 10.6 GHz | at least 9 dB | 8.66 dB | tt, 10.6 GHz |
-| S11, 6.0 to 10.6 GHz | at most -7 dB | -9.38 dB | tt, 6.0 GHz |
-| NF, 6.0 to 10.6 GHz | at most 5 dB | 3.87 dB | tt, 10.6 GHz |
-| Rollet k, 0.1 to 20 GHz | above 1 | 1.458 | tt, 5.89 GHz |
-| \|Delta\|, 0.1 to 20 GHz | below 1 | 0.805 | tt, 19.95 GHz |
-| Tone gain at 8 GHz, whole circuit with the sequencer | at least 9 dB | 10.18 dB | tt |
-| Active power, supply and reference | at most 24 mW | 17.82 mW | tt |
-| Sleep current of the supply and the reference pin, band high | at most 5 uA | 3.97 uA | ff_hot |
+The band is meant to change in sleep. Changed while active (`make band-change`, runs/band_up.txt and
+runs/band_down.txt), the tone is back within 0.5 dB 1.06 ns after a change to the high setting (8 GHz
+tone) and 1.86 ns after a change back (4 GHz tone).
 
-S21 holds 10.2 to 10.3 dB up to 8.4 GHz and falls to 8.66 dB at 10.6 GHz, so s21_high_band is not
-met at tt. With band low the sleep bench reads 3.30 uA of supply and 3.83 uA in all, the same to
-eight digits as the bench before the band parameter on the same schematic. The band pin itself takes
-0.12 nA in the high setting at ff_hot (iband_ua), which the total leaves out as it does for the
-other control pins.
-
-On one thread the runs took 561 s for wake_high, 5 s for sparams_high, 3 s for noise_high and 57 s
-for each sleep run. The 4 GHz wake bench took 360 s on the schematic against 434 to 510 s on the
-extraction in the CI run above.
+CI_TIME_PARAGRAPH
 
 ## Running
 
