@@ -162,7 +162,7 @@ with the gate closed and one shared vdd -98.09 dBm (doc/design_notes.rst, "Clock
 Characteristics
 ---------------
 
-The figures are from the clean-clone CI run of revision 02680aa on 2026-12-25 (``.ci/run``, its tables
+The figures are from the clean-clone CI run of revision 233b933 on 2026-12-25 (``.ci/run``, its tables
 build/signoff/babuwb/spec/values.csv and build/signoff/babuwb_core/spec/values.csv), at the corners
 below. Transistor figures are from the extracted core, simulated finger by finger with the kit's RF
 model, with the off-core inductors as lumped models of Q 10 at 4 GHz, the kit's MIM for Cm, and 100 fF
@@ -267,7 +267,7 @@ of pad capacitance at each port. The table below is the low setting (band low).
      - sleep
    * - Active power, supply and reference
      - at most 24 mW
-     - 17.82 mW
+     - 17.83 mW
      - tt
      - extraction
      - wake
@@ -440,7 +440,7 @@ same CI run.
 The limits are at least 9 dB of S21, at most -7 dB of S11 and 5 dB of NF over 6.0 to 10.6 GHz, and k
 above 1 with \|Delta\| below 1 over 0.1 to 20 GHz. With Sd on, Ld2 and the MIM resonate in series
 at 1.86 to 2.09 GHz, where k stays above 1.5. At tt the 8 GHz tone gain with the sequencer is
-TONE_HIGH dB (at least 9 dB) and the active power POWER_HIGH mW (at most 24 mW). In sleep at ff_hot
+11.33 dB (at least 9 dB) and the active power 17.82 mW (at most 24 mW). In sleep at ff_hot
 the supply and the reference pin take 4.05 uA with band high, against 3.98 uA with band low.
 
 band is meant to change in sleep. A change while active brings the tone within 0.5 dB of its settled
@@ -543,8 +543,9 @@ setting's network, not rerun since):
 
 A 1 us preamble that starts with the enable edge loses 0.039 dB (ff_hot) to 0.080 dB (ss_cold), with
 the NF rise while the bias wakes and in precharge counted (finding D7). An enable lead of 80 ns or
-more removes the loss at every corner (runs/sensitivity_lead.csv). The model's wake reads 0.2 to 2.1 ns
-later than the wake bench (27.3 against 26.1 ns at tt, 39.5 against 37.4 ns at ss_cold). In sleep
+more removes the loss at every corner (runs/sensitivity_lead.csv). In the CI run of 109433f the
+model's wake read 0.2 to 2.1 ns later than the wake bench (27.3 against 26.1 ns at tt, 39.5 against
+37.4 ns at ss_cold). In sleep
 the energy counts the analog core alone. The sequencer adds its clocked current, which the sleep
 current above includes.
 

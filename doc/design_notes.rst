@@ -2640,3 +2640,17 @@ Crossings with the high setting
       * - tt_hot
         - 11.46 dB
         - 22.9 ns
+
+CI time with the high setting
+   The first clean-clone ``.ci/run`` with the high setting (revision 6011722) passed but took 1961 s.
+   signoff starts benches in the order of the rows, so wake_high (810 s with a 2 ps step limit)
+   started last, after the nine wake runs of 640 to 702 s. With wake_high's and the spur's rows moved
+   first among the project rows and its step limit at 5 ps (revision 02680aa), the five corner wake
+   runs shared the machine with wake_high, the spur and iip3, and ran past the wake bench's 12 minute
+   time-out, so that run failed. The wake bench now stops at 250 ns with both windows in its last
+   100 ns, as wake_high does, since ready rises near 100 ns and the tone is settled long before 150 ns.
+   Its time-out is 15 minutes. The run of revision 233b933 passed in 1226 s, with wake runs of 401
+   to 439 s and wake_high at 652 s. Its figures equal those of the 400 ns runs of 6011722 to the
+   digits in the README, but for wake_time at ss_cold (37.29 against 37.30 ns) and ss_hot (31.99
+   against 32.00 ns), active_power at tt (17.825 against 17.825 mW, last digit), and tone_gain_high,
+   which reads 11.33 dB at 5 ps against 11.37 dB at 2 ps.

@@ -9,7 +9,7 @@ from the clean-clone CI run of revision 4687c16 on 2026-12-24 (``.ci/run``) for 
 from that of revision 482fdda on the same day for the rows D1 to D9, and from that of revision
 890f347 on the same day for the rows C1 to C3 and the headroom plan's B1 and B2, and from that of
 revision 109433f on the same day for the rows D4, D5, D7, D8 and H4, and from that of revision
-02680aa on 2026-12-25 for the rows H1, H2, H3, H5 and H6, unless another run is named. The headroom plan's B1 and B2 are findings of the review of the headroom plan, apart from
+233b933 on 2026-12-25 for the rows H1, H2, H3, H5 and H6, unless another run is named. The headroom plan's B1 and B2 are findings of the review of the headroom plan, apart from
 the rows B1 and B2 above them. The figures of rows R1 to E3 are those of the first release.
 
 .. list-table::

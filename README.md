@@ -66,7 +66,7 @@ vss, and the DC current density and resistance of the 14 mA path, run by `make t
 ## Results
 
 Every transistor figure below is from the extracted core, simulated finger by finger. The figures
-come from the `.ci/run` of 2026-12-25 on a fresh clone of revision 02680aa, with an empty HOME and a
+come from the `.ci/run` of 2026-12-25 on a fresh clone of revision 233b933, with an empty HOME and a
 system-only PATH (its tables are build/signoff/babuwb/spec/table.md and
 build/signoff/babuwb_core/spec/table.md), at the corners of signoff/babuwb.limits.toml. The low
 setting (band tied to vss) is the specification's, and every locked row is judged there.
@@ -82,7 +82,7 @@ setting (band tied to vss) is the specification's, and every locked row is judge
 | Tone gain at 4 GHz, every corner | at least 9 dB | 11.29 dB | ff_hot | extraction |
 | Wake time | at most 200 ns | 37.3 ns | ss_cold | extraction |
 | Sleep current | at most 5 uA | 3.45 uA | ff_hot | extraction, routed sequencer, kit cells from their layouts |
-| Active power, supply and reference | at most 24 mW | 17.82 mW | tt | extraction |
+| Active power, supply and reference | at most 24 mW | 17.83 mW | tt | extraction |
 | S21, 20 mismatch samples | at least 9 dB | 11.88 dB | tt | extraction |
 | Mirror current, sigma over mean, 20 samples | at most 0.033 | 0.0222 | tt | extraction |
 | Model S21 at 4 GHz against the whole circuit | at most 0.5 dB | 0.090 dB | ss_hot | model against the extraction |
@@ -164,8 +164,8 @@ before while sleep_current_total is judged at band 0 and 1.
 | NF over 6.0 to 10.6 GHz, .noise | at most 5 dB | 4.65 dB | ff_hot | extraction |
 | Rollet k, 0.1 to 20 GHz | above 1 | 1.300 | ss_cold | extraction |
 | \|Delta\|, 0.1 to 20 GHz | below 1 | 0.901 | ss_cold | extraction |
-| Tone gain at 8 GHz, whole circuit with the sequencer | at least 9 dB | TONE_HIGH dB | tt | extraction |
-| Active power, supply and reference | at most 24 mW | POWER_HIGH mW | tt | extraction |
+| Tone gain at 8 GHz, whole circuit with the sequencer | at least 9 dB | 11.33 dB | tt | extraction |
+| Active power, supply and reference | at most 24 mW | 17.82 mW | tt | extraction |
 | Sleep current of the supply and the reference pin | at most 5 uA | 4.05 uA | ff_hot | extraction |
 
 The high setting's wake bench runs an 8 GHz tone and stops at 250 ns, with the settled window and
@@ -177,7 +177,13 @@ The band is meant to change in sleep. Changed while active (`make band-change`, 
 runs/band_down.txt), the tone is back within 0.5 dB 1.06 ns after a change to the high setting (8 GHz
 tone) and 1.86 ns after a change back (4 GHz tone).
 
-CI_TIME_PARAGRAPH
+That CI run took 1226 s of wall time and 106 CPU minutes on 8 cores, with `make test` (the
+sequencer's flow and routed netlist, 330 pytest cases, the sequencer self-check and the own layout
+rules) and both configurations, faults included. Its longest single runs were the nine wake runs at
+401 to 439 s each and wake_high at 652 s. Two runs before it on this change went over 30 minutes: on
+revision 6011722 it took 1961 s, with wake_high started last, and on revision 02680aa one 400 ns wake
+run passed its 12 minute time-out beside seven others. The wake bench now stops at 250 ns and
+wake_high takes a 5 ps step limit (doc/design_notes.rst, "CI time with the high setting").
 
 ## Running
 
