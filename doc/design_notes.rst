@@ -2652,5 +2652,5 @@ CI time with the high setting
    Its time-out is 15 minutes. The run of revision 233b933 passed in 1226 s, with wake runs of 401
    to 439 s and wake_high at 652 s. Its figures equal those of the 400 ns runs of 6011722 to the
    digits in the README, but for wake_time at ss_cold (37.29 against 37.30 ns) and ss_hot (31.99
-   against 32.00 ns), active_power at tt (17.825 against 17.825 mW, last digit), and tone_gain_high,
+   against 32.00 ns), active_power at tt (17.8252 against 17.8246 mW), and tone_gain_high,
    which reads 11.33 dB at 5 ps against 11.37 dB at 2 ps.
