@@ -23,6 +23,13 @@ def simulate(deck, folder):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+def simulated(factory, deck):
+    """A module's own folder holding the run of one deck of tests/cases."""
+    folder = factory.mktemp(deck.removesuffix(".sp"))
+    simulate(deck, folder)
+    return folder
+
+
 def run_figures(*args):
     """The command run in this process, to spare an interpreter start for each case."""
     stdout, stderr = io.StringIO(), io.StringIO()
@@ -72,16 +79,12 @@ ATTENUATOR_S21_DB = 20 * np.log10(abs(ATTENUATOR[1, 0]))
 
 @pytest.fixture(scope="module")
 def attenuator_sp(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("attenuator_sp")
-    simulate("attenuator_sp.sp", folder)
-    return folder
+    return simulated(tmp_path_factory, "attenuator_sp.sp")
 
 
 @pytest.fixture(scope="module")
 def attenuator_wake(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("attenuator_wake")
-    simulate("attenuator_wake.sp", folder)
-    return folder
+    return simulated(tmp_path_factory, "attenuator_wake.sp")
 
 
 # COMMAND LINE
@@ -100,8 +103,7 @@ def test_module_runs_as_a_command(attenuator_sp, tmp_path):
 
 # S-PARAMETERS
 
-def test_attenuator_sparams(attenuator_sp):
-    result = figures("sparams", attenuator_sp)
+def check_attenuator(result):
     expected = expected_figures(ATTENUATOR)
     assert list(result) == list(expected)
     assert result["s21_min_db"] == pytest.approx(expected["s21_min_db"], abs=0.001)
@@ -109,6 +111,10 @@ def test_attenuator_sparams(attenuator_sp):
     assert result["flatness_db"] == pytest.approx(0.0, abs=1e-4)
     assert result["k_min"] == pytest.approx(expected["k_min"], rel=1e-4)
     assert result["delta_max"] == pytest.approx(expected["delta_max"], rel=1e-4)
+
+
+def test_attenuator_sparams(attenuator_sp):
+    check_attenuator(figures("sparams", attenuator_sp))
 
 
 def test_feedback_amplifier_sparams_keep_their_ports(tmp_path):
@@ -170,27 +176,16 @@ HIGH_BAND = ["--band", "6.0e9", "10.6e9"]
 
 @pytest.fixture(scope="module")
 def attenuator_sp_high(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("attenuator_sp_high")
-    simulate("attenuator_sp_high.sp", folder)
-    return folder
+    return simulated(tmp_path_factory, "attenuator_sp_high.sp")
 
 
 @pytest.fixture(scope="module")
 def pad_3db_high(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("pad_3db_high")
-    simulate("pad_3db_high.sp", folder)
-    return folder
+    return simulated(tmp_path_factory, "pad_3db_high.sp")
 
 
 def test_attenuator_sparams_over_the_high_band(attenuator_sp_high):
-    result = figures("sparams", attenuator_sp_high, *HIGH_BAND)
-    expected = expected_figures(ATTENUATOR)
-    assert list(result) == list(expected)
-    assert result["s21_min_db"] == pytest.approx(expected["s21_min_db"], abs=0.001)
-    assert result["s11_max_db"] == pytest.approx(expected["s11_max_db"], abs=0.05)
-    assert result["flatness_db"] == pytest.approx(0.0, abs=1e-4)
-    assert result["k_min"] == pytest.approx(expected["k_min"], rel=1e-4)
-    assert result["delta_max"] == pytest.approx(expected["delta_max"], rel=1e-4)
+    check_attenuator(figures("sparams", attenuator_sp_high, *HIGH_BAND))
 
 
 def test_matched_3db_pad_reads_3db_over_the_high_band(pad_3db_high):
