@@ -116,12 +116,15 @@ Modes
        gated clock buffer toggles while the amplifier receives; only the clock gate's own clock pin
        does
 
-Every fall of enable, however short, clears the sequencer, so each rise of enable runs a full
-precharge. During the precharge the tone sits at most 0.15 dB under its settled value (ff_hot), since
-the mirror reaches the gate only through Rbias2, and the release leaves no step (doc/design_notes.rst,
-"Partial precharge short (D5)"). The wake time is the last instant at which the output tone lies
-outside 0.5 dB of its settled amplitude, read from an I/Q envelope over whole tone periods, with
-enable raised just after a rising clock edge, the longest case.
+Every fall of enable clears the sequencer, so each rise of enable runs a full precharge. A drop too
+short for the flops to reset can be filtered, and the macro then stays active with ready high.
+During the precharge the tone sits slightly under its settled value, since the mirror reaches the
+gate only through Rbias2, and the release puts a kick shorter than a tone period on the output at
+the rise of ready. The wake time is the last instant at which the output tone lies outside 0.5 dB
+of its settled amplitude, read from an I/Q envelope over one tone period followed by a running
+median over five periods, which leaves out that kick, with enable raised just after a rising clock
+edge, the longest case. Read over single tone periods, the kick takes the tone outside 0.5 dB at the
+release at every corner, so by that reading the wake time is the precharge length (64 to 80 ns).
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +135,7 @@ enable raised just after a rising clock edge, the longest case.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - Tone within 0.5 dB (wake time)
+   * - Tone within 0.5 dB, five-period median (wake time)
      - 26.2 ns
      - 37.3 ns
      - 32.0 ns
@@ -140,7 +143,8 @@ enable raised just after a rising clock edge, the longest case.
      - 17.0 ns
 
 The precharge ends and ready rises at the fifth gated clock edge after enable (the Active row above),
-80 ns after it in the benches, so the tone is within 0.5 dB well before ready at every corner.
+80 ns after it in the benches, so the tone is within 0.5 dB well before ready at every corner,
+apart from the kick at the release.
 At tt the wake time reads 26.15 to 26.19 ns with the tone delayed by 0, 62.5, 125 and 187.5 ps.
 A 5 ns drop of enable after ready and a 20 ns pulse of rst_n both run a full precharge again, with
 the tone back within 0.5 dB after 21.0 and 26.8 ns at tt (runs/rewake.txt, runs/reset_case.txt,

@@ -2322,7 +2322,7 @@ settled amplitude.
      - wake_ns, CI of 890f347
      - wake_ns now
      - Tone during the precharge
-     - Step at the release
+     - Step at the release, five-period median
      - Tone gain
      - Run
    * - tt
@@ -2361,8 +2361,9 @@ settled amplitude.
      - 11.74 dB
      - B
 
-The precharge now costs at most 0.15 dB of tone (at ff_hot), and the release leaves no dip at any
-corner, so wake_ns no longer jumps to the end of the precharge. Every corner meets the new 40 ns row,
+The precharge now costs at most 0.15 dB of tone (at ff_hot) in these runs, and the five-period median
+shows no dip at the release at any corner, so wake_ns no longer jumps to the end of the precharge.
+Over single tone periods the kick at the release still lies outside 0.5 dB. Every corner meets the new 40 ns row,
 but the slow corners wake 10 to 20 ns later than with the whole short, because the gate now settles
 through Rbias2 as well as the mirror. At ss_cold the envelope is still 1.0 dB low 30 ns after enable
 and 0.40 dB low at 40 ns, which leaves 2.6 ns of margin. A smaller Rbias2 would wake faster at the

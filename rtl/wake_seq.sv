@@ -11,7 +11,8 @@ module wake_seq #(
   output logic ready
 );
 
-  // Any low level of enable or rst_n, however short, clears every flop, so every wake runs a full precharge
+  // A low level of enable or rst_n long enough to reset the flops clears every flop, so every wake
+  // runs a full precharge; a shorter drop can be filtered, and ready then stays high
   logic awake_n;
   assign awake_n = enable & rst_n;
 
