@@ -123,8 +123,9 @@ gate only through Rbias2, and the release puts a kick shorter than a tone period
 the rise of ready. The wake time is the last instant at which the output tone lies outside 0.5 dB
 of its settled amplitude, read from an I/Q envelope over one tone period followed by a running
 median over five periods, which leaves out that kick, with enable raised just after a rising clock
-edge, the longest case. Read over single tone periods, the kick takes the tone outside 0.5 dB at the
-release at every corner, so by that reading the wake time is the precharge length (64 to 80 ns).
+edge, the longest case. Read over single tone periods, the kick can take the tone outside 0.5 dB at
+the release at every corner, by an amount that follows the tone's phase there, so by that reading
+the wake time is the precharge length (64 to 80 ns).
 
 .. list-table::
    :header-rows: 1

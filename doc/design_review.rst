@@ -195,7 +195,7 @@ the rows B1 and B2 above them. The figures of rows R1 to E3 are those of the fir
      - wake figure
      - Rbias in two pieces, the precharge shorting only Rbias1 (1.54 kohm) and leaving Rbias2 (0.45 kohm) at the gate; the wake envelope as I/Q over one tone period with a running median over five
      - project rows wake_time_fast (at most 40 ns, every corner) and wake_time_phase (tt, tone delays of 0, 62.5, 125 and 187.5 ps); tests of the envelope with a step shorter than a period at four phases; ``make rewake`` and ``make reset-case``
-     - wake 26.1 (tt), 37.4 (ss_cold), 31.8 (ss_hot), 19.5 (ff_cold) and 16.4 ns (ff_hot); 26.06 to 26.10 ns at the four delays; the tone at most 0.15 dB low during the precharge and no step at the release in the five-period median (design notes, runs of the branch); over single tone periods the release kick lies outside 0.5 dB at every corner (datasheet, Modes); re-wake and reset back within 0.5 dB at 21.0 and 26.8 ns (runs/rewake.txt, runs/reset_case.txt)
+     - wake 26.1 (tt), 37.4 (ss_cold), 31.8 (ss_hot), 19.5 (ff_cold) and 16.4 ns (ff_hot); 26.06 to 26.10 ns at the four delays; the tone at most 0.15 dB low during the precharge and no step at the release in the five-period median (design notes, runs of the branch); over single tone periods the release kick can lie outside 0.5 dB at every corner, following the tone's phase (datasheet, Modes); re-wake and reset back within 0.5 dB at 21.0 and 26.8 ns (runs/rewake.txt, runs/reset_case.txt)
    * - D7
      - the sensitivity loss kept the settled NF through the wake
      - loss figure (about 0.03 dB at tt)
