@@ -116,8 +116,9 @@ Modes
        gated clock buffer toggles while the amplifier receives; only the clock gate's own clock pin
        does
 
-Every fall of enable clears the sequencer, so each rise of enable runs a full precharge. A drop too
-short for the flops to reset can be filtered, and the macro then stays active with ready high.
+Every fall of enable long enough for the flops to reset clears the sequencer, so each rise of enable
+after it runs a full precharge. A drop too short for the flops to reset can be filtered, and the
+macro then stays active with ready high.
 During the precharge the tone sits slightly under its settled value, since the mirror reaches the
 gate only through Rbias2, and the release puts a kick shorter than a tone period on the output at
 the rise of ready. The wake time is the last instant at which the output tone lies outside 0.5 dB

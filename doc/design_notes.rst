@@ -2364,8 +2364,8 @@ settled amplitude.
 The precharge now costs at most 0.15 dB of tone (at ff_hot) in these runs, and the five-period median
 shows no dip at the release at any corner, so wake_ns no longer jumps to the end of the precharge.
 Over single tone periods the kick at the release can still lie outside 0.5 dB, by an amount that
-follows the tone's phase. Every corner meets the new 40 ns row,
-but the slow corners wake 10 to 20 ns later than with the whole short, because the gate now settles
+follows the tone's phase. Every corner meets the new 40 ns row, but the slow corners wake 10 to 20 ns
+later than with the whole short, because the gate now settles
 through Rbias2 as well as the mirror. At ss_cold the envelope is still 1.0 dB low 30 ns after enable
 and 0.40 dB low at 40 ns, which leaves 2.6 ns of margin. A smaller Rbias2 would wake faster at the
 cost of more loading during the precharge. An rppd 0.5 um wide cannot go much below 400 ohm, since

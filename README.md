@@ -106,8 +106,8 @@ setting (band tied to vss) is the specification's, and every locked row is judge
 The stretch row IIP3 is a make target (`make iip3`, runs/iip3.txt) and was not rerun with the high
 setting's network. The wake time at each corner is 26.2 ns at tt, 37.3 ns at ss_cold, 32.0 ns at
 ss_hot, 19.6 ns at ff_cold and 17.0 ns at ff_hot, read with the five-period median, which leaves out
-the kick at the precharge release. The sequencer bench counts no edge of the gated
-clock while ready is high (gated_edges_in_ready = 0).
+the kick at the precharge release. The sequencer bench counts no edge of the gated clock while ready
+is high (gated_edges_in_ready = 0).
 
 \|Delta\| to 40 GHz rose from 0.915 to 0.992 with the input ladder and Lo: far above the band both
 ports are nearly lossless (S11 and S22 within 0.05 dB of 0 dB at 40 GHz), so \|Delta\| tends to 1
@@ -148,7 +148,8 @@ unchanged by it.
 signoff/pending holds the two path resistances, which `make layout-rules` prints as open, and two
 finds in files that the project does not edit: "babuwb architecture" (Sequencer) says that any drop
 of enable, however short, clears the sequencer, and "Design review of the plan" asks in its fix of
-D5 for a release with no step, which holds only in the five-period median reading. Both configurations read SIGNOFF PASS in that run.
+D5 for a release with no step, which holds only in the five-period median reading. Both
+configurations read SIGNOFF PASS in that run.
 
 ## High setting
 
